@@ -1,0 +1,61 @@
+# asaro-match: views, layout, sign-off and tests of the threshold comparator
+
+PDK_ROOT ?= /opt/pdk
+KIT := sky130
+DESIGN := designs/threshold_comparator/$(KIT)
+BUILD := build/$(KIT)
+TCLSH ?= tclsh
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LIBRARY := $(wildcard lib/asaro/*.tcl)
+SIGNOFF_CONFIGS := signoff/threshold_comparator_sky130.toml
+
+.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean
+
+all: signoff
+
+# Schematic, symbol and benches from sizes.tcl, written into the design folder
+views:
+	$(TCLSH) bin/asaro-match views --kit $(KIT)
+
+# The same views written into build/, which sign-off compares with the committed ones
+rebuilt-views:
+	$(TCLSH) bin/asaro-match views --kit $(KIT) --out $(BUILD)/views
+
+# xschem needs a writable home with a .xschem folder, so it gets one of its own
+netlist:
+	mkdir -p $(BUILD) build/home/.xschem
+	rm -f $(BUILD)/threshold_comparator.spice
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(BUILD) -N threshold_comparator.spice $(DESIGN)/threshold_comparator.sch
+	test -s $(BUILD)/threshold_comparator.spice
+
+layout: $(BUILD)/threshold_comparator.gds
+
+$(BUILD)/threshold_comparator.gds: $(DESIGN)/sizes.tcl $(LIBRARY) $(wildcard layout/*.tcl)
+	mkdir -p $(BUILD)
+	ASARO_SIZES=$(DESIGN)/sizes.tcl ASARO_GDS=$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/threshold_comparator.tcl < /dev/null
+	test -s $@
+
+signoff: netlist layout rebuilt-views
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+tcltest: netlist layout
+	$(TCLSH) tests/all.tcl
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Sign-off and the tcltest suite both run, whichever fails first
+test: netlist layout rebuilt-views
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

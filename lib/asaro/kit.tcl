@@ -1,0 +1,80 @@
+# Kit table: the only place that names model files, sections, devices and supplies.
+
+namespace eval asaro::kit {
+    variable table
+
+    # sky130A at transistor level
+    dict set table sky130 {
+        pdk            sky130A
+        supply         1.8
+        models         {sky130A/libs.tech/combined/sky130.lib.spice}
+        sections       {tt tt ss ss ff ff sf sf fs fs}
+        mismatch       {tt tt_mm ss ss_mm ff ff_mm sf sf_mm fs fs_mm}
+        xschemrc       sky130A/libs.tech/xschem/xschemrc
+        symbols        sky130A/libs.tech/xschem
+        magic_tech     sky130A/libs.tech/magic/sky130A.tech
+        magicrc        sky130A/libs.tech/magic/sky130A.magicrc
+        nmos           {name sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym
+                        model nfet_01v8 wmin 0.42 lmin 0.15}
+        pmos           {name sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym
+                        model pfet_01v8 wmin 0.42 lmin 0.15}
+    }
+}
+
+proc asaro::kit::names {} {
+    variable table
+    return [lsort [dict keys $table]]
+}
+
+proc asaro::kit::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# Kit entry with every path made absolute and checked on this machine
+proc asaro::kit::get {kit} {
+    variable table
+    if {![dict exists $table $kit]} {
+        set known [join [names] ", "]
+        error "unknown kit '$kit': the kit table knows $known" {} [list ASARO KIT $kit]
+    }
+    set entry [dict get $table $kit]
+    set root [pdk_root]
+
+    set kitdir [file join $root [dict get $entry pdk]]
+    if {![file isdirectory $kitdir]} {
+        error "kit '$kit' is not on this machine: missing $kitdir" {} [list ASARO KIT $kit]
+    }
+    foreach key {xschemrc symbols magic_tech magicrc} {
+        dict set entry $key [file join $root [dict get $entry $key]]
+    }
+    set models {}
+    foreach path [dict get $entry models] {
+        lappend models [file join $root $path]
+    }
+    dict set entry models $models
+    foreach key {models xschemrc symbols magic_tech magicrc} {
+        foreach path [dict get $entry $key] {
+            if {![file exists $path]} {
+                error "kit '$kit' is incomplete: missing $path" {} [list ASARO KIT $kit]
+            }
+        }
+    }
+    return $entry
+}
+
+proc asaro::kit::device {kit polarity} {
+    set entry [get $kit]
+    if {$polarity ni {nmos pmos}} {
+        error "device polarity must be nmos or pmos, not '$polarity'"
+    }
+    return [dict get $entry $polarity]
+}
+
+# Test hook: add or replace an entry
+proc asaro::kit::define {kit entry} {
+    variable table
+    dict set table $kit $entry
+}

@@ -1,0 +1,6 @@
+package ifneeded asaro 0.1 [list apply {{dir} {
+    foreach file {kit sizes circuit schematic benches} {
+        source [file join $dir $file.tcl]
+    }
+    package provide asaro 0.1
+}} $dir]

@@ -1,0 +1,115 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require asaro
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set design [file join $root designs threshold_comparator sky130]
+set netlist [file join $root build sky130 threshold_comparator.spice]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Netlist lines joined over continuations, one instance a line
+proc netlist_instances {path} {
+    set text [string map [list "\n+" " "] [read_text $path]]
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name d g s b model rest]} {
+            regexp {\mW=(\S+)} $rest -> w
+            regexp {\mL=(\S+)} $rest -> l
+            dict set result $name [dict create d $d g $g s $s b $b model $model w $w l $l]
+        }
+    }
+    return $result
+}
+
+test schematic-1.1 {the schematic holds one kit symbol per instance and the six ports in order} -setup {
+    set out [makeDirectory schematic_out]
+} -body {
+    lassign [asaro::schematic::write sky130 [file join $design sizes.tcl] $out] sch sym
+    set text [read_text $sch]
+    set devices [regexp -all {C \{sky130_fd_pr/[np]fet_01v8\.sym\}} $text]
+    set ports [regexp -all -inline {lab=(\w+) sim_pinnumber} $text]
+    list $devices [lmap {all port} $ports {set port}] [file exists $sym]
+} -cleanup {
+    removeDirectory schematic_out
+} -result {15 {vdd vss inp inn ibias out} 1}
+
+test schematic-1.2 {a garbled sizes file stops the writer before it writes} -setup {
+    set out [makeDirectory schematic_bad]
+} -body {
+    set code [catch {asaro::schematic::write sky130 [file join $cases sizes_garbled.tcl] $out} message]
+    list $code [string match "sizes file *garbled*" $message] [glob -nocomplain -directory $out *]
+} -cleanup {
+    removeDirectory schematic_bad
+} -result {1 1 {}}
+
+test schematic-1.3 {the committed schematic and symbol are what the writer gives} -setup {
+    set out [makeDirectory schematic_again]
+} -body {
+    asaro::schematic::write sky130 [file join $design sizes.tcl] $out
+    list [string equal [read_text [file join $out threshold_comparator.sch]] \
+              [read_text [file join $design threshold_comparator.sch]]] \
+         [string equal [read_text [file join $out threshold_comparator.sym]] \
+              [read_text [file join $design threshold_comparator.sym]]]
+} -cleanup {
+    removeDirectory schematic_again
+} -result {1 1}
+
+test schematic-2.1 {the netlist is a subcircuit with the ports in the order of the port table} -body {
+    regexp -line {^\.subckt threshold_comparator (.*)$} [read_text $netlist] -> ports
+    string trim $ports
+} -result {vdd vss inp inn ibias out}
+
+test schematic-2.2 {inp drives the device on the diode side of the mirror} -body {
+    set devices [netlist_instances $netlist]
+    set diode [dict get $devices MN1]
+    set input [dict get [dict filter $devices script {name device} {
+        expr {[dict get $device g] eq "inp"}
+    }] MP1]
+    list [expr {[dict get $diode d] eq [dict get $diode g]}] \
+         [expr {[dict get $input d] eq [dict get $diode d]}] \
+         [dict get [dict get $devices MP2] g] [dict get [dict get $devices MN3] g] \
+         [dict get [dict get $devices MP2] d]
+} -result {1 1 inn n1 n1}
+
+test schematic-2.3 {every current source is a repeat of the bias unit} -body {
+    set devices [netlist_instances $netlist]
+    set unit [dict get $devices MB]
+    set sources [dict filter $devices key MT_* MP3_* ML_*]
+    set odd {}
+    dict for {name device} $sources {
+        if {[dict get $device w] ne [dict get $unit w] || [dict get $device l] ne [dict get $unit l]
+                || [dict get $device g] ne "ibias" || [dict get $device model] ne [dict get $unit model]} {
+            lappend odd $name
+        }
+    }
+    list [dict size $sources] $odd
+} -result {7 {}}
+
+test schematic-2.4 {the pair sits in its own well on the common source} -body {
+    set devices [netlist_instances $netlist]
+    lmap name {MP1 MP2} {list [dict get $devices $name s] [dict get $devices $name b]}
+} -result {{tail tail} {tail tail}}
+
+test schematic-2.5 {no device carries a multiplier other than one} -body {
+    regexp -all -inline {\m(?:m|mult)=(?!1\M)\S+} [read_text $netlist]
+} -result {}
+
+test schematic-2.6 {only kit devices are in the block} -body {
+    set text [string map [list "\n+" " "] [read_text $netlist]]
+    set other {}
+    foreach line [split $text \n] {
+        if {[regexp {^[A-Za-z]} $line] && ![regexp {^(X\S+ .* sky130_fd_pr__[np]fet_01v8 |\.subckt |\.ends)} $line]} {
+            lappend other [lindex $line 0]
+        }
+    }
+    set other
+} -result {}
+
+cleanupTests

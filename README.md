@@ -1,0 +1,46 @@
+# asaro-match
+
+asaro-match is a Tcl tool for analog designers who want their own figures for a kit's mismatch. It learns the area-scaling matching coefficients of a PDK from the kit's own statistical models, sizes a micropower threshold comparator from them, and draws, signs off and hands over that comparator on SKY130 and SG13G2.
+
+The first block is the threshold comparator on SKY130, drawn from the hand sizes of the feasibility run. The matching fit, the sizing tool and the SG13G2 block follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the views and the layout from `sizes.tcl` and signs off the comparator |
+| `make test` | builds every netlist and layout from source, runs `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
+
+Smaller targets serve while working: `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/sky130/`, `make netlist` has xschem write `build/sky130/threshold_comparator.spice`, and `make layout` has Magic draw `build/sky130/threshold_comparator.gds`.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
+
+The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
+
+## Tools
+
+The project runs on a Debian machine with these tools on the PATH and the kits under `PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| `tclsh` 8.6 with tcllib | the tool itself and the tcltest suite (`.ci/run` installs Debian's `tcl` and `tcllib` where missing) |
+| `xschem` | schematic netlists |
+| `ngspice` | simulation |
+| `magic` | layout generation and extraction |
+| `netgen` | LVS, through sign-off |
+| `klayout` | DRC, through sign-off, and bounding boxes in the layout tests |
+| `signoff` | sign-off of every block |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `bin/asaro-match` | command line |
+| `lib/asaro/` | the Tcl package: kit table, sizes reader, instance list, schematic and bench writers |
+| `layout/` | Magic Tcl layout generator and its footprint procedure |
+| `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
+| `signoff/` | sign-off configurations, locked limits copies and `pending` |
+| `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |
+| `doc/` | design review table |

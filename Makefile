@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard lib/asaro/*.tcl)
 SIGNOFF_CONFIGS := signoff/threshold_comparator_sky130.toml
 
-.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean
+.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage
 
 all: signoff
 
@@ -59,3 +59,9 @@ test: netlist layout rebuilt-views
 
 clean:
 	rm -rf build
+
+# Leakage of MN4 against ML at ff and 125 C (second review of the plan, case 1)
+mn4-leakage:
+	( echo "# made by: make mn4-leakage"; $(TCLSH) designs/threshold_comparator/studies/mn4_leakage.tcl ) \
+	  > designs/threshold_comparator/studies/mn4_leakage.txt
+	cat designs/threshold_comparator/studies/mn4_leakage.txt

@@ -8,9 +8,14 @@ test kit-1.1 {the SKY130 entry resolves to files on this machine} -body {
         [dict get [dict get $entry pmos] name]
 } -result {1.8 1 sky130_fd_pr__pfet_01v8}
 
+test kit-1.6 {the SG13G2 entry carries the kit's .spiceinit} -body {
+    set entry [asaro::kit::get sg13g2]
+    list [dict get $entry supply] [file exists [dict get $entry spiceinit]] [dict get [dict get $entry nmos] name]
+} -result {1.2 1 sg13_lv_nmos}
+
 test kit-1.2 {an unknown kit name is refused} -body {
     asaro::kit::get nokit
-} -returnCodes error -match glob -result {unknown kit 'nokit': the kit table knows *sky130*}
+} -returnCodes error -match glob -result {unknown kit 'nokit': the kit table knows sg13g2, sky130}
 
 test kit-1.3 {a kit missing from the machine names its path} -setup {
     set saved $asaro::kit::table

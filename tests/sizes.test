@@ -47,4 +47,8 @@ test sizes-1.9 {the parser cannot reach the file system} -setup {
     removeFile sizes_exec.tcl
 } -returnCodes error -match glob -result {*garbled: invalid command name "exec"}
 
+test sizes-1.10 {a finger above SG13G2's widest model fails} -body {
+    asaro::sizes::read $design sg13g2
+} -returnCodes error -match glob -result {*MP finger width 10.5 um is above the kit's maximum 10 um; draw more fingers}
+
 cleanupTests

@@ -11,10 +11,12 @@ proc asaro::circuit::ports {} {
     return $ports
 }
 
+# Widths and lengths are kept as reals, so that w/nf never divides integers
 proc asaro::circuit::record {name role polarity d g s b size} {
     return [dict create name $name role $role polarity $polarity \
         d $d g $g s $s b $b \
-        w [dict get $size w] l [dict get $size l] nf [dict get $size nf] \
+        w [expr {double([dict get $size w])}] l [expr {double([dict get $size l])}] \
+        nf [dict get $size nf] \
         rows [dict get $size rows]]
 }
 

@@ -3,7 +3,7 @@
 namespace eval asaro::kit {
     variable table
 
-    # sky130A at transistor level
+    # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
         pdk            sky130A
         supply         1.8
@@ -18,6 +18,25 @@ namespace eval asaro::kit {
                         model nfet_01v8 wmin 0.42 lmin 0.15}
         pmos           {name sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym
                         model pfet_01v8 wmin 0.42 lmin 0.15}
+    }
+
+    # ihp-sg13g2: the models need the kit's .spiceinit beside each deck for their OSDI files
+    dict set table sg13g2 {
+        pdk            ihp-sg13g2
+        supply         1.2
+        models         {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
+        sections       {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+        mismatch       {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch
+                        sf mos_sf_mismatch fs mos_fs_mismatch}
+        spiceinit      ihp-sg13g2/libs.tech/ngspice/.spiceinit
+        xschemrc       ihp-sg13g2/libs.tech/xschem/xschemrc
+        symbols        ihp-sg13g2/libs.tech/xschem
+        magic_tech     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
+        magicrc        ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+        nmos           {name sg13_lv_nmos symbol sg13g2_pr/sg13_lv_nmos.sym
+                        model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13}
+        pmos           {name sg13_lv_pmos symbol sg13g2_pr/sg13_lv_pmos.sym
+                        model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13}
     }
 }
 
@@ -47,15 +66,20 @@ proc asaro::kit::get {kit} {
     if {![file isdirectory $kitdir]} {
         error "kit '$kit' is not on this machine: missing $kitdir" {} [list ASARO KIT $kit]
     }
-    foreach key {xschemrc symbols magic_tech magicrc} {
-        dict set entry $key [file join $root [dict get $entry $key]]
+    foreach key {xschemrc symbols magic_tech magicrc spiceinit} {
+        if {[dict exists $entry $key]} {
+            dict set entry $key [file join $root [dict get $entry $key]]
+        }
     }
     set models {}
     foreach path [dict get $entry models] {
         lappend models [file join $root $path]
     }
     dict set entry models $models
-    foreach key {models xschemrc symbols magic_tech magicrc} {
+    foreach key {models xschemrc symbols magic_tech magicrc spiceinit} {
+        if {![dict exists $entry $key]} {
+            continue
+        }
         foreach path [dict get $entry $key] {
             if {![file exists $path]} {
                 error "kit '$kit' is incomplete: missing $path" {} [list ASARO KIT $kit]

@@ -121,9 +121,12 @@ proc asaro::sizes::check_kit {path sizes kit} {
     set polarity {MB pmos MP pmos MN nmos MN4 nmos MP4 pmos}
     dict for {name size} [dict get $sizes device] {
         set device [asaro::kit::device $kit [dict get $polarity $name]]
-        set finger [expr {[dict get $size w] / [dict get $size nf]}]
+        set finger [expr {double([dict get $size w]) / [dict get $size nf]}]
         if {$finger < [dict get $device wmin]} {
             fail $path "$name finger width $finger um is below the kit's minimum [dict get $device wmin] um"
+        }
+        if {[dict exists $device wmax] && $finger > [dict get $device wmax]} {
+            fail $path "$name finger width $finger um is above the kit's maximum [dict get $device wmax] um; draw more fingers"
         }
         if {[dict get $size l] < [dict get $device lmin]} {
             fail $path "$name length [dict get $size l] um is below the kit's minimum [dict get $device lmin] um"

@@ -1,0 +1,124 @@
+Design review of the plan
+=========================
+
+The plan was read before any design work by six readers who had only the requirements, the plan and the limits files, and a second reading of the plan added one case. Each finding keeps its identifier. The table gives the failing case in short, its severity, what was done about it, and the test or run that covers it. Where that test does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the held-out pairs 16 and 26 percent high.
+     - serious
+     - The fit is to be weighted by 1/sigma^2 and start at 2 x 2 um, with the small geometries reported apart. The fit is not built yet.
+     - Not built yet: the held-out test (``asaro:fit:mos`` in the pending list).
+   * - DR-2
+     - Full dummy units and rows put the cell near 3100 um2, over the 3000 um2 row.
+     - serious
+     - The pair is drawn as 32 fingers of 10.5 um per side in four rows, with one dummy finger at each row end and short dummy rows. The footprint procedure gives the bounding box from the generator's own pitches.
+     - The area row in sign-off, and ``tests/layout.test`` (footprint against the drawn box within 5 percent).
+   * - DR-3
+     - No bench failed a block with ``inp`` and ``inn`` swapped.
+     - serious
+     - ``inp`` drives ``MP1`` on the diode side. The offset crossing is taken on the rising edge of ``out`` only, and the output rows fix the sense.
+     - The output rows in sign-off, ``tests/benches.test`` (a netlist copy with swapped inputs gives no ``vos_mv`` and fails the output rows) and ``tests/schematic.test`` (``inp`` drives the diode side).
+   * - DR-4
+     - The range at the skewed corners ran only at 27 C.
+     - margin
+     - The limits run both skewed corners at -40 C and 125 C. The sizing constraints are not built yet.
+     - The common-mode rows at all nine corners in sign-off. ``make crossings`` is not built yet (``asaro:crossings``).
+   * - DR-5
+     - The top of the range at ss, -40 C and VDD - 10 percent had no stated margin.
+     - margin
+     - Margins are stated as headroom. The sizing constraint is not built yet.
+     - Not built yet: ``make crossings`` (``asaro:crossings``).
+   * - DR-6
+     - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
+     - serious on 2 cores
+     - The common-mode bench sweeps in 1 mV steps with a fine search at the crossing, and the offset bench sweeps coarse then fine. The fit cache comes with the fit.
+     - The measured CI time of each change.
+   * - DR-7
+     - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
+     - serious for the stretch sizing
+     - No stretch sizing is used. The block is drawn from the hand sizes.
+     - Not built yet: the sizing tool (``asaro:sizing``).
+   * - DR-8
+     - A scan that reads comments or stops at the first ``.param`` misreads the nfet's mismatch term.
+     - margin
+     - The scan is to skip comments and follow ``.param`` chains. It is not built yet.
+     - Not built yet: ``tests/models.test`` (``asaro:fit:mos``).
+   * - DR-9
+     - SG13G2's per-instance W and L terms make A_beta fit narrow devices poorly.
+     - minor
+     - A study point at 3 x 10 um is to be reported beside the acceptance. Not built yet.
+     - Not built yet: the matching report (``asaro:fit:mos``).
+   * - DR-10
+     - With ``ibias`` open, ``out`` is undefined.
+     - minor
+     - The inverter's pull-up runs through ``ML``, so a lost bias leaves no pull-up. The datasheet is to state that ``ibias`` must be present.
+     - The stretch row ``output_without_bias`` in sign-off. The datasheet is not built yet (``asaro:views:datasheet``).
+   * - DR-11
+     - A corner whose mismatch silently stays off, or an extractor that merges fingers, would not be caught.
+     - margin
+     - The tt sigma of sign-off is to be compared with an own 400-copy run, and the extracted netlist's sigma with the schematic's.
+     - Not built yet: ``tests/sizing.test`` (``asaro:sizing:prediction``).
+   * - DR-12
+     - ``MN3`` scaled with the mirror's area takes the delay to 9.3 us.
+     - serious for the sizing tool
+     - ``MN3`` takes the mirror's sizes (20/2 um) in ``sizes.tcl``. The delay constraint of the sizing tool is not built yet.
+     - The delay row at three common-mode levels in sign-off.
+   * - DR-13
+     - The offset at ff and -40 C runs at 1.60 to 1.71 mV, with a few percent chance of a 40-sample miss.
+     - margin
+     - The offset row runs at five corners. The per-corner prediction of the sizing tool is not built yet.
+     - The offset row in sign-off. ``tests/sizing.test`` is not built yet (``asaro:sizing:prediction``).
+   * - DR-14
+     - A worker pool sized by the core count ignores the cores that sign-off grants.
+     - margin
+     - The pool is to take ``ASARO_JOBS``, then ``OMP_NUM_THREADS``. It comes with the fit.
+     - Not built yet (``asaro:fit:mos``).
+   * - DR-15
+     - Seeds set in ``.control`` leave the kits' draws unfixed, and one seed for all decks repeats the draws.
+     - serious
+     - ``.option seed`` in each deck with a distinct seed per deck. It comes with the fit.
+     - Not built yet: ``tests/matching.test`` (``asaro:fit:mos``).
+   * - DR-16
+     - The DC-only range includes points where the tail has collapsed.
+     - margin
+     - The common-mode bench also needs the supply current at the trip point within 10 percent of its mid-range value.
+     - The common-mode rows in sign-off.
+   * - DR-17
+     - A layout that does not read the sizes would let a fault change only the schematic.
+     - margin and fault coverage
+     - The schematic writer and the layout generator draw from one instance procedure, which reads ``sizes.tcl``, and the circuit faults patch that procedure. The gm/ID tables come with the sizing tool.
+     - The two circuit faults in sign-off.
+   * - DR-18
+     - A failed ``meas`` exits 0 and can void a binding figure.
+     - serious
+     - Measures that a search expects to miss are listed in ``may_fail``, and ``tpd_small_us`` feeds no line of ``tpd_us``.
+     - The delay and common-mode rows in sign-off, and ``tests/benches.test``, which counts the values it expects. ``tests/ngspice.test`` comes with the simulation layer.
+   * - DR-19
+     - A plain inverter draws 0.9 to 3.3 uA within 1 mV of the trip point and settles high without bias.
+     - serious
+     - The pull-up runs through one bias unit ``ML``, and the supply bench prints the peak current of a sweep over +-2 mV around the trip point.
+     - The supply row and the stretch row ``output_without_bias`` in sign-off.
+   * - DR-20
+     - Devices below the kit's minimum simulate silently, and SG13G2's ``mm_ok`` can turn one device of a pair off.
+     - margin
+     - The kit table holds each device's size limits, and the sizes reader refuses a finger below them. The SG13G2 checks come with the fit.
+     - ``tests/sizes.test`` (a finger below the minimum). The SG13G2 part is not built yet (``asaro:fit:mos``).
+   * - DR-21
+     - Fault patches against generated sizes stop applying, and a 1/area patch that swaps only the regressor is caught in 75 percent of seeds.
+     - margin
+     - The circuit faults patch the instance procedure. The 1/area patch comes with the fit.
+     - The faults check in sign-off. The 1/area fault is not built yet (``asaro:fault:fit_one_over_area``).
+   * - R2-1
+     - On SG13G2, leakage of ``MN4`` at ff and 125 C could cancel the 100 nA pull-up of ``ML`` in a part 2.3 sigma off.
+     - margin, smaller than stated
+     - One device at one corner was simulated (``make mn4-leakage``). At ff and 125 C ``MN4`` (0.3/0.5 um) leaks 18.7 nA, not the 60 nA that scaling from 20/2 um gave, and 46.6 nA with its threshold 4 sigma (40 mV) low, against 101 nA from one ``ML`` unit at half the supply. About half the pull-up is left at 4 sigma, so by hand ``out`` still rises, only more slowly. On SKY130 ``MN4`` (0.5/1 um) leaks 0.02 nA there. The SG13G2 block is not built yet and was not simulated. Its sizing must hold this leakage at 4 sigma well below the current of ``ML``.
+     - Not built yet: the SG13G2 block (``asaro:threshold_comparator_sg13g2``), with a 400-copy check of the output-high level and rising delay at ff and 125 C.

@@ -112,4 +112,24 @@ test schematic-2.6 {only kit devices are in the block} -body {
     set other
 } -result {}
 
+test schematic-3.1 {the symbol places the comparator with its pins in port order} -setup {
+    set out [makeDirectory symbol_parent]
+    file mkdir [file join $out home .xschem]
+} -body {
+    set xschemrc [dict get [asaro::kit::get sky130] xschemrc]
+
+    # xschem exits 10 after this hierarchical netlist even when it is complete,
+    # so the netlist itself is judged
+    catch {
+        exec env HOME=[file join $out home] xschem -n -s -q -x --rcfile $xschemrc \
+            --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$design" \
+            -o $out -N parent.spice [file join $cases symbol_parent.sch] </dev/null 2>@1
+    }
+    set text [read_text [file join $out parent.spice]]
+    regexp -line {^x1 .*$} $text line
+    list $line [regexp {MISSING} $text]
+} -cleanup {
+    removeDirectory symbol_parent
+} -result {{x1 supply ground plus minus bias result threshold_comparator} 0}
+
 cleanupTests

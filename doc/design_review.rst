@@ -13,7 +13,7 @@ The plan was read before any design work by six readers who had only the require
      - Fix, or the reason for none
      - Covered by
    * - DR-1
-     - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the held-out pairs 16 and 26 percent high.
+     - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the 3 x 3 and 12 x 6 um pairs 16 and 26 percent high.
      - serious
      - The fit is to be weighted by 1/sigma^2 and start at 2 x 2 um, with the small geometries reported apart. The fit is not built yet.
      - Not built yet: the held-out test (``asaro:fit:mos`` in the pending list).

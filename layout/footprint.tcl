@@ -1,0 +1,327 @@
+# Floor plan of the threshold comparator, shared by the Magic generator and
+# asaro::layout::footprint. The rows are lists of strips (shared source or drain
+# diffusion), gates and gaps between diffusion islands. The plan places them in
+# five bands from the bottom: the NMOS row on the vss rail, a routing channel,
+# the input pair in its rings, a second channel and the PMOS row under the vdd rail.
+
+source [file join [file dirname [info script]] sky130.tcl]
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require asaro
+
+proc asaro::layout::snap {value} {
+    set grid [rule grid]
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc asaro::layout::fail {message} {
+    error "layout: $message" {} [list ASARO LAYOUT]
+}
+
+# Row elements
+proc asaro::layout::strip {net} {
+    return [dict create kind strip net $net]
+}
+
+proc asaro::layout::gate {net w l side head} {
+    return [dict create kind gate net $net w [snap $w] l [snap $l] side $side head $head]
+}
+
+proc asaro::layout::gap {} {
+    return [dict create kind gap]
+}
+
+proc asaro::layout::row_length {elements} {
+    set length 0.0
+    foreach element $elements {
+        switch [dict get $element kind] {
+            strip { set length [expr {$length + [rule strip]}] }
+            gate  { set length [expr {$length + [dict get $element l]}] }
+            gap   { set length [expr {$length + [rule island_gap]}] }
+        }
+    }
+    return [snap $length]
+}
+
+proc asaro::layout::row_height {elements} {
+    set height 0.0
+    foreach element $elements {
+        if {[dict get $element kind] eq "gate"} {
+            set height [expr {max($height, [dict get $element w])}]
+        }
+    }
+    return $height
+}
+
+proc asaro::layout::finger_width {record} {
+    return [snap [expr {[dict get $record w] / double([dict get $record nf])}]]
+}
+
+# Chain the fingers of one instance onto a row, sharing a strip with the
+# previous finger where the nets allow and opening a new island where not
+proc asaro::layout::chain {elementsName record side head} {
+    upvar 1 $elementsName elements
+    set width [finger_width $record]
+    set length [dict get $record l]
+    set source [dict get $record s]
+    set drain [dict get $record d]
+    set last ""
+    if {[llength $elements] > 0} {
+        set tail [lindex $elements end]
+        if {[dict get $tail kind] eq "strip"} {
+            set last [dict get $tail net]
+        }
+    }
+    for {set finger 0} {$finger < [dict get $record nf]} {incr finger} {
+        if {$last eq $source} {
+            set next $drain
+        } elseif {$last eq $drain} {
+            set next $source
+        } else {
+            if {$last ne ""} {
+                lappend elements [gap]
+            }
+            lappend elements [strip $source]
+            set next $drain
+        }
+        lappend elements [gate [dict get $record g] $width $length $side $head]
+        lappend elements [strip $next]
+        set last $next
+    }
+}
+
+proc asaro::layout::by_role {list role} {
+    set found {}
+    foreach record $list {
+        if {[dict get $record role] eq $role} {
+            lappend found $record
+        }
+    }
+    return $found
+}
+
+proc asaro::layout::by_name {list name} {
+    foreach record $list {
+        if {[dict get $record name] eq $name} {
+            return $record
+        }
+    }
+    fail "instance $name is not in the device list"
+}
+
+# PMOS row: bias, tail and load units, then the inverter pull-up
+proc asaro::layout::bias_row {list} {
+    set elements {}
+    foreach role {MB MT MP3 ML MP4} {
+        foreach record [by_role $list $role] {
+            chain elements $record bottom bus
+        }
+    }
+    return $elements
+}
+
+# Two-finger units in common-centroid order, ABBA for A and B
+proc asaro::layout::centroid_order {countA countB shift} {
+    set order {}
+    set position $shift
+    while {$countA > 0 || $countB > 0} {
+        set wantA [expr {($position % 4) in {0 3}}]
+        if {($wantA && $countA > 0) || $countB == 0} {
+            lappend order A
+            incr countA -1
+        } else {
+            lappend order B
+            incr countB -1
+        }
+        incr position
+    }
+    return $order
+}
+
+proc asaro::layout::unit {elementsName record side head} {
+    upvar 1 $elementsName elements
+    set width [finger_width $record]
+    set length [dict get $record l]
+    lappend elements [gate [dict get $record g] $width $length $side $head]
+    lappend elements [strip [dict get $record d]]
+    lappend elements [gate [dict get $record g] $width $length $side $head]
+    lappend elements [strip [dict get $record s]]
+}
+
+# NMOS row: interdigitated mirror, second stage, then the inverter pull-down
+proc asaro::layout::nmos_row {list} {
+    set mirrorA [by_name $list MN1]
+    set mirrorB [by_name $list MN2]
+    set stage [by_name $list MN3]
+    set ground [dict get $mirrorA s]
+    foreach record [list $mirrorA $mirrorB] {
+        if {[dict get $record nf] % 2 != 0} {
+            fail "[dict get $record name] needs an even number of fingers for the interdigitated mirror"
+        }
+    }
+    set length [expr {max([dict get $mirrorA l], [dict get $mirrorB l], [dict get $stage l])}]
+    set height [expr {max([finger_width $mirrorA], [finger_width $mirrorB])}]
+
+    set elements [list [strip $ground] [gate $ground $height $length top tie] [strip $ground]]
+    foreach which [centroid_order [expr {[dict get $mirrorA nf] / 2}] [expr {[dict get $mirrorB nf] / 2}] 0] {
+        unit elements [expr {$which eq "A" ? $mirrorA : $mirrorB}] top bus
+    }
+    lappend elements [gate $ground [expr {max($height, [finger_width $stage])}] $length top tie]
+    lappend elements [strip $ground]
+    chain elements $stage top bus
+    if {[dict get [lindex $elements end] net] ne $ground} {
+        lappend elements [gap] [strip $ground]
+    }
+    lappend elements [gate $ground [finger_width $stage] $length top tie] [strip $ground]
+    chain elements [by_name $list MN4] top bus
+    return $elements
+}
+
+# Input pair rows, each closed by one dummy finger at both ends; a row holds
+# the same number of fingers of MP1 (A) and MP2 (B)
+proc asaro::layout::pair_rows {list} {
+    set first [by_name $list MP1]
+    set second [by_name $list MP2]
+    set common [dict get $first s]
+    set rows [dict get $first rows]
+    foreach key {nf rows s} {
+        if {[dict get $first $key] ne [dict get $second $key]} {
+            fail "MP1 and MP2 differ in $key, so they cannot share one array"
+        }
+    }
+    set fingers [expr {[dict get $first nf] / $rows}]
+    if {[dict get $first nf] % $rows != 0 || $fingers % 2 != 0} {
+        fail "the pair needs an even number of fingers of each device in each row, not [dict get $first nf] in $rows rows"
+    }
+    set height [expr {max([finger_width $first], [finger_width $second])}]
+    set length [expr {max([dict get $first l], [dict get $second l])}]
+
+    set result {}
+    set countA 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set order [centroid_order [expr {$fingers / 2}] [expr {$fingers / 2}] [expr {2 * ($row % 2)}]]
+        set elements [list [strip $common] [gate $common $height $length top tie] [strip $common]]
+        foreach which $order {
+            if {$which eq "A"} {
+                unit elements $first top bus
+                incr countA 2
+            } else {
+                unit elements $second bottom bus
+            }
+        }
+        lappend elements [gate $common $height $length top tie] [strip $common]
+        lappend result $elements
+    }
+    if {$countA != [dict get $first nf]} {
+        fail "the pair array of $rows rows does not split [dict get $first nf] fingers evenly between MP1 and MP2"
+    }
+    return $result
+}
+
+# Short dummy row with the same poly pitch as the active rows
+proc asaro::layout::dummy_row {row net side} {
+    set elements {}
+    foreach element $row {
+        if {[dict get $element kind] eq "gate"} {
+            lappend elements [gate $net [rule dummy_width] [dict get $element l] $side pad]
+        } else {
+            lappend elements [strip $net]
+        }
+    }
+    return $elements
+}
+
+proc asaro::layout::plan {sizes} {
+    if {[catch {asaro::circuit::instances $sizes} list]} {
+        fail "sizes are not usable for the device list: $list"
+    }
+    set plan [dict create list $list]
+    set bias [bias_row $list]
+    set nmos [nmos_row $list]
+    set pair [pair_rows $list]
+    set common [dict get [by_name $list MP1] s]
+    dict set plan bias $bias
+    dict set plan nmos $nmos
+    dict set plan pair $pair
+    dict set plan dummy_low [dummy_row [lindex $pair 0] $common bottom]
+    dict set plan dummy_high [dummy_row [lindex $pair end] $common top]
+
+    # Ring stack from a dummy row's outer edge to the p-tap ring's outer edge
+    set tap [rule tap_width]
+    set outer [expr {[rule head_depth] + [rule ring_bar] + $tap + [rule well_tap] + [rule ptap_well] + $tap}]
+    set uring [expr {[rule ring_diff] + $tap + [rule well_tap] + [rule ptap_well] + $tap}]
+    dict set plan ring_outer $outer
+    dict set plan ring_u $uring
+
+    # Pair columns: v runs along x, u along y
+    set height 0.0
+    set ulength 0.0
+    foreach row $pair {
+        set height [expr {max($height, [row_height $row])}]
+        set ulength [expr {max($ulength, [row_length $row])}]
+    }
+    set gapRow [rule row_gap]
+    set dummy [rule dummy_width]
+    set columns {}
+    set v [expr {$outer + $dummy + $gapRow}]
+    dict set plan dummy_low_v [expr {$outer}]
+    foreach row $pair {
+        lappend columns [snap $v]
+        set v [expr {$v + $height + $gapRow}]
+    }
+    dict set plan pair_columns $columns
+    dict set plan pair_height $height
+    dict set plan pair_length $ulength
+    dict set plan dummy_high_v [snap $v]
+    set pairRight [snap [expr {$v + $dummy + $outer}]]
+    dict set plan pair_right $pairRight
+
+    # Bands from the bottom
+    set nmosHeight [row_height $nmos]
+    set biasHeight [row_height $bias]
+    set gapChannel [rule channel_gap]
+    set collector [rule collector]
+    set y [expr {$tap + [rule rail_gap]}]
+    dict set plan nmos_v0 [snap $y]
+    set y [expr {$y + $nmosHeight + [rule head_depth] + $gapChannel}]
+    dict set plan band_na [snap $y]
+    set y [expr {$y + $collector + $gapChannel}]
+    dict set plan band_n1 [snap $y]
+    set y [expr {$y + $collector + $gapChannel}]
+    dict set plan pair_bottom [snap $y]
+    dict set plan pair_u0 [snap [expr {$y + $uring}]]
+    set y [expr {$y + 2 * $uring + $ulength}]
+    dict set plan pair_top [snap $y]
+    set y [expr {$y + $gapChannel}]
+    dict set plan band_tail [snap $y]
+    set y [expr {$y + $collector + $gapChannel + [rule head_depth] + [rule stack_clear]}]
+    dict set plan bias_v0 [snap $y]
+    set y [expr {$y + $biasHeight + [rule rail_gap]}]
+    dict set plan vdd_tap [snap $y]
+    set y [expr {$y + $tap + [rule well_tap]}]
+    dict set plan top [snap $y]
+
+    # Columns from the left; the long n2 and out links run past every row
+    set start [expr {$tap + [rule left_margin]}]
+    dict set plan nmos_u0 [snap $start]
+    dict set plan bias_u0 [snap $start]
+    set nmosRight [expr {$start + [row_length $nmos]}]
+    set biasRight [expr {$start + [row_length $bias] + [rule well_diff]}]
+    set right [expr {max($pairRight, $nmosRight, $biasRight)}]
+    set linkN2 [snap [expr {$right + [rule side_gap] + [rule m3_width] / 2.0}]]
+    dict set plan link_n2 $linkN2
+    dict set plan link_out [snap [expr {$linkN2 + [rule m3_pitch]}]]
+    dict set plan right [snap [expr {$linkN2 + [rule m3_pitch] + [rule m3_width] / 2.0}]]
+    return $plan
+}
+
+proc asaro::layout::footprint {sizes} {
+    if {[catch {dict size $sizes}] || ![dict exists $sizes device] || ![dict exists $sizes units]} {
+        fail "footprint needs the sizes dictionary read by asaro::sizes::read, got '[string range $sizes 0 60]'"
+    }
+    set plan [plan $sizes]
+
+    # Select implants reach past the p-taps on the left, right and bottom edges
+    set implant [rule implant]
+    return [list [snap [expr {[dict get $plan right] + 2 * $implant}]] [snap [expr {[dict get $plan top] + $implant}]]]
+}

@@ -68,6 +68,13 @@ proc asaro::layout::draw::via2_at {u v} {
     rect [layer via2] [expr {$u - $half}] [expr {$v - $half}] [expr {$u + $half}] [expr {$v + $half}]
 }
 
+proc asaro::layout::draw::stack_m1_m3 {u v} {
+    m1_pad $u $v
+    via1_at $u $v
+    m2_pad $u $v
+    via2_at $u $v
+}
+
 proc asaro::layout::draw::m1_pad {u v} {
     set long [rule pad_long]
     set short [rule pad_short]
@@ -620,10 +627,7 @@ proc asaro::layout::draw::comparator {plan} {
     via2_at $linkN1 $trackN1
     lassign [dict get $nmos buses "top $drainB"] from to low high
     set busMiddle [expr {$nmosV0 + ($low + $high) / 2.0}]
-    m1_pad $linkN1 $busMiddle
-    via1_at $linkN1 $busMiddle
-    m2_pad $linkN1 $busMiddle
-    via2_at $linkN1 $busMiddle
+    stack_m1_m3 $linkN1 $busMiddle
 
     # tail: metal3 from the tail units down to the pair's collector
     lassign [dict get $pmos tracks $common] from to low high center
@@ -648,10 +652,7 @@ proc asaro::layout::draw::comparator {plan} {
         bus_to $info "$side $second" [expr {$linkN2 - $u0Row}]
         lassign [dict get $info buses "$side $second"] from to low high
         set busMiddle [expr {$v0 + ($low + $high) / 2.0}]
-        m1_pad $linkN2 $busMiddle
-        via1_at $linkN2 $busMiddle
-        m2_pad $linkN2 $busMiddle
-        via2_at $linkN2 $busMiddle
+        stack_m1_m3 $linkN2 $busMiddle
         dict lappend ends $second $busMiddle
     }
     foreach {net link} [list $second $linkN2 $output $linkOut] {

@@ -1,0 +1,222 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require asaro
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set netlist [file join $root build sky130 threshold_comparator.spice]
+
+set bench_figures {
+    supply       {idd_ua vout_high_v vout_low_v vout_nobias_v}
+    offset       {vos_mv}
+    delay        {tpd_us tpd_small_us}
+    supply_shift {trip_shift_mv}
+    common_mode  {vcm_min_v vcm_max_v}
+}
+
+proc bench_read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench_write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc bench_decks {name} {
+    set out [makeDirectory $name]
+    asaro::benches::write sky130 $out
+    return $out
+}
+
+# Names that a deck echoes as "name = value"
+proc bench_echoed {text} {
+    lsort -unique [lmap {all name} [regexp -all -inline -line {^\s*echo "(\w+) = } $text] {set name}]
+}
+
+# Deck for ngspice alone: models, supply and temperature, the netlist, then the bench
+proc bench_run_deck {bench netlist folder} {
+    set kit [asaro::kit::get sky130]
+    set section [dict get [dict get $kit sections] tt]
+    set lines [split [bench_read [file join $folder $bench.sp]] \n]
+    set text [join [list \
+        "* $bench bench on [file tail $netlist]" \
+        ".lib [lindex [dict get $kit models] 0] $section" \
+        ".param vdd=[dict get $kit supply]" \
+        ".temp 27" \
+        ".include $netlist" \
+        {*}[lrange $lines 1 end]] \n]
+    set deck [file join $folder $bench.run.sp]
+    bench_write $deck $text
+    bench_write [file join $folder .spiceinit] "set num_threads=1\n"
+    return $deck
+}
+
+# Values come from standard output alone, where stderr cannot break into a line.
+# Failed measures are kept apart from the errors, since a search may expect one.
+proc bench_parse {output messages} {
+    set values {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $output] {
+        dict lappend values $name $value
+    }
+    set log "$output\n$messages"
+    set failed [lmap {all name} [regexp -all -inline -line {^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!} $log] {set name}]
+    set errors {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL|error:)} $line] && ![regexp {^\s*Error: measure } $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    return [dict create values $values failed $failed errors $errors ran [regexp {Doing analysis} $log]]
+}
+
+# Offset and supply benches on a netlist, as {bench result ...}. The two benches
+# run at once, each in its own folder with its own start-up file.
+proc bench_sense_runs {label netlist} {
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    set pipes {}
+    foreach bench {offset supply} {
+        set folder [bench_decks sense_${label}_$bench]
+        set deck [bench_run_deck $bench $netlist $folder]
+        set ::env(SPICE_USERINIT_DIR) $folder
+        set messages [file join $folder stderr.log]
+        lappend pipes $bench [open |[list ngspice -b $deck 2> $messages] r] $messages
+    }
+    unset ::env(SPICE_USERINIT_DIR)
+    array set ::env $saved
+
+    set runs {}
+    foreach {bench pipe messages} $pipes {
+        set output [read $pipe]
+        set status ok
+        if {[catch {close $pipe} message]} {
+            set status "ngspice failed: $message"
+        }
+        set result [bench_parse $output [bench_read $messages]]
+        dict set result status $status
+        lappend runs $bench $result
+        removeDirectory sense_${label}_$bench
+    }
+    return $runs
+}
+
+proc bench_swapped_netlist {netlist} {
+    set text [bench_read $netlist]
+    set count [regsub -line {^(\.subckt threshold_comparator vdd vss) inp inn (ibias out)\s*$} $text {\1 inn inp \2} text]
+    if {$count != 1} {
+        error "no .subckt line with the ports in order in $netlist"
+    }
+    return [makeFile $text swapped_threshold_comparator.spice]
+}
+
+# One value of a figure as a number, or an error naming what is missing
+proc bench_value {result name} {
+    set values [expr {[dict exists $result values $name] ? [dict get $result values $name] : {}}]
+    if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]]} {
+        error "$name printed [llength $values] times as {$values}"
+    }
+    return [lindex $values 0]
+}
+
+proc bench_clean {result} {
+    if {[dict get $result status] ne "ok" || ![dict get $result ran]} {
+        return "[dict get $result status], analysis ran: [dict get $result ran]"
+    }
+    if {[llength [dict get $result errors]] > 0} {
+        return "errors: [join [dict get $result errors] {; }]"
+    }
+    return clean
+}
+
+test benches-1.1 {the writer gives the five decks} -setup {
+    set out [bench_decks benches_five]
+} -body {
+    lsort [lmap path [glob -directory $out *.sp] {file tail $path}]
+} -cleanup {
+    removeDirectory benches_five
+} -result {common_mode.sp delay.sp offset.sp supply.sp supply_shift.sp}
+
+test benches-1.2 {every deck has a title line and names its generator} -setup {
+    set out [bench_decks benches_title]
+} -body {
+    lmap bench [dict keys $bench_figures] {
+        lassign [split [bench_read [file join $out $bench.sp]] \n] title note
+        list $bench [regexp {^\* Threshold comparator: \S} $title] [string match {* bin/asaro-match views *} $note]
+    }
+} -cleanup {
+    removeDirectory benches_title
+} -result {{supply 1 1} {offset 1 1} {delay 1 1} {supply_shift 1 1} {common_mode 1 1}}
+
+test benches-1.3 {every deck instantiates the comparator by name and feeds it from vdd} -setup {
+    set out [bench_decks benches_dut]
+} -body {
+    lmap bench [dict keys $bench_figures] {
+        set text [bench_read [file join $out $bench.sp]]
+        list [regexp -line {^xdut vdd 0 inp inn ibias out threshold_comparator$} $text] \
+             [regexp -line {^vsupply vdd 0 \{vdd\}$} $text] \
+             [regexp -nocase -line {^\s*\.(lib|temp|subckt|param vdd)\M} $text]
+    }
+} -cleanup {
+    removeDirectory benches_dut
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test benches-1.4 {every deck prints exactly its own figures} -setup {
+    set out [bench_decks benches_figures]
+} -body {
+    set wrong {}
+    dict for {bench figures} $bench_figures {
+        set names [bench_echoed [bench_read [file join $out $bench.sp]]]
+        if {$names ne [lsort $figures]} {
+            lappend wrong $bench $names
+        }
+    }
+    set wrong
+} -cleanup {
+    removeDirectory benches_figures
+} -result {}
+
+test benches-1.5 {the supply deck prints the current high, low, then at the peak} -setup {
+    set out [bench_decks benches_order]
+} -body {
+    set text [bench_read [file join $out supply.sp]]
+    lmap {all name} [regexp -all -inline -line {^\s*echo "(idd_ua|vout_\w+) = } $text] {set name}
+} -cleanup {
+    removeDirectory benches_order
+} -result {idd_ua vout_high_v idd_ua vout_low_v idd_ua vout_nobias_v}
+
+test benches-1.6 {an unknown kit fails before any deck is written} -setup {
+    set out [file join [temporaryDirectory] benches_nokit]
+} -body {
+    set code [catch {asaro::benches::write nokit $out} message]
+    list $code [string match {unknown kit 'nokit'*} $message] [file exists $out]
+} -result {1 1 0}
+
+test benches-2.1 {the comparator as drawn trips within 5 mV and meets the output rows} -body {
+    set runs [bench_sense_runs plain $netlist]
+    set offset [dict get $runs offset]
+    set supply [dict get $runs supply]
+    set vos [bench_value $offset vos_mv]
+    set high [bench_value $supply vout_high_v]
+    set low [bench_value $supply vout_low_v]
+    list [bench_clean $offset] [bench_clean $supply] [expr {abs($vos) <= 5}] \
+        [llength [dict get $supply values idd_ua]] [expr {$high >= 1.62 && $low <= 0.18}]
+} -result {clean clean 1 3 1}
+
+test benches-2.2 {with inp and inn swapped there is no trip point and an output row fails} -setup {
+    set swapped [bench_swapped_netlist $netlist]
+} -body {
+    set runs [bench_sense_runs swapped $swapped]
+    set offset [dict get $runs offset]
+    set supply [dict get $runs supply]
+    set high [bench_value $supply vout_high_v]
+    set low [bench_value $supply vout_low_v]
+    list [bench_clean $offset] [dict get $offset failed] [dict exists $offset values vos_mv] \
+        [bench_clean $supply] [expr {$high < 1.62 || $low > 0.18}]
+} -cleanup {
+    removeFile swapped_threshold_comparator.spice
+} -result {clean trip_coarse 0 clean 1}
+
+cleanupTests

@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard lib/asaro/*.tcl)
 SIGNOFF_CONFIGS := signoff/threshold_comparator_sky130.toml
 
-.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage
+.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias
 
 all: signoff
 
@@ -65,3 +65,9 @@ mn4-leakage:
 	( echo "# made by: make mn4-leakage"; $(TCLSH) designs/threshold_comparator/studies/mn4_leakage.tcl ) \
 	  > designs/threshold_comparator/studies/mn4_leakage.txt
 	cat designs/threshold_comparator/studies/mn4_leakage.txt
+
+# Operating point without bias current at tt (the stretch row output_without_bias)
+no-bias: netlist
+	( echo "# made by: make no-bias"; $(TCLSH) designs/threshold_comparator/studies/no_bias.tcl ) \
+	  > designs/threshold_comparator/studies/no_bias.txt
+	cat designs/threshold_comparator/studies/no_bias.txt

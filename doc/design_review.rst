@@ -40,8 +40,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-6
      - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
      - serious on 2 cores
-     - The common-mode bench sweeps in 1 mV steps with a fine search at the crossing, and the offset bench sweeps coarse then fine. The fit cache comes with the fit.
-     - The measured CI time of each change.
+     - The common-mode bench steps the common mode by 10 mV and narrows each crossing in steps of 10, 1, 0.1 and 0.01 mV, and the offset bench sweeps in 1 mV and then 0.01 mV steps. The fit cache comes with the fit.
+     - The measured CI time of each change, in the README.
    * - DR-7
      - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
      - serious for the stretch sizing
@@ -60,8 +60,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-10
      - With ``ibias`` open, ``out`` is undefined.
      - minor
-     - The inverter's pull-up runs through ``ML``, so a lost bias leaves no pull-up. The datasheet is to state that ``ibias`` must be present.
-     - The stretch row ``output_without_bias`` in sign-off. The datasheet is not built yet (``asaro:views:datasheet``).
+     - The inverter's pull-up runs through ``ML``, which the plan expected to pull ``out`` low without bias. The measurement says otherwise: ``out`` settles between 1.15 and 1.78 V at the nine corners, because leakage through the pair lifts ``n1``, ``MN3`` holds ``n2`` low and ``out`` floats on the off-state leakage of ``ML`` (``make no-bias``). The datasheet is to state that ``ibias`` must be present whenever ``out`` is used.
+     - The stretch row ``output_without_bias`` in sign-off, missed and listed (``asaro:stretch:output_without_bias``). The datasheet is not built yet (``asaro:views:datasheet``).
    * - DR-11
      - A corner whose mismatch silently stays off, or an extractor that merges fingers, would not be caught.
      - margin
@@ -75,7 +75,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-13
      - The offset at ff and -40 C runs at 1.60 to 1.71 mV, with a few percent chance of a 40-sample miss.
      - margin
-     - The offset row runs at five corners. The per-corner prediction of the sizing tool is not built yet.
+     - The offset row runs at five corners. On the extracted layout the 40-sample sigma is 1.70 mV at ff and -40 C, the worst of the five (``make test``). The per-corner prediction of the sizing tool is not built yet.
      - The offset row in sign-off. ``tests/sizing.test`` is not built yet (``asaro:sizing:prediction``).
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
@@ -105,8 +105,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-19
      - A plain inverter draws 0.9 to 3.3 uA within 1 mV of the trip point and settles high without bias.
      - serious
-     - The pull-up runs through one bias unit ``ML``, and the supply bench prints the peak current of a sweep over +-2 mV around the trip point.
-     - The supply row and the stretch row ``output_without_bias`` in sign-off.
+     - The pull-up runs through one bias unit ``ML``, and the supply bench prints the peak current of a sweep over +-2 mV around the trip point. On the extracted layout the peak is 0.80 uA at the worst corner (``make test``). A lost bias still leaves ``out`` high (see DR-10).
+     - The supply row in sign-off, and the stretch row ``output_without_bias``, which is missed and listed.
    * - DR-20
      - Devices below the kit's minimum simulate silently, and SG13G2's ``mm_ok`` can turn one device of a pair off.
      - margin

@@ -689,7 +689,7 @@ set status [catch {
     file mkdir [file dirname $gdsPath]
 
     drc off
-    load threshold_comparator
+    load threshold_comparator -silent
     box values -1000um -1000um 1000um 1000um
     erase *
     erase labels

@@ -101,7 +101,7 @@ The plan was read before any design work by six readers who had only the require
      - A failed ``meas`` exits 0 and can void a binding figure.
      - serious
      - Measures that a search expects to miss are listed in ``may_fail``, and ``tpd_small_us`` feeds no line of ``tpd_us``.
-     - The delay and common-mode rows in sign-off, and ``tests/benches.test``, which counts the values it expects. ``tests/ngspice.test`` comes with the simulation layer.
+     - The delay and common-mode rows in sign-off, ``tests/benches.test``, which counts the values it expects, and ``tests/ngspice.test``, in which a log that lacks a value, repeats it or prints no number fails. The worker pool of the simulation layer comes with the fit.
    * - DR-19
      - A plain inverter draws 0.9 to 3.3 uA within 1 mV of the trip point and settles high without bias.
      - serious

@@ -3,10 +3,13 @@
 namespace eval asaro::kit {
     variable table
 
+    # scale is the suffix that an instance size in um needs on the kit's models
+
     # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
         pdk            sky130A
         supply         1.8
+        scale          {}
         models         {sky130A/libs.tech/combined/sky130.lib.spice}
         sections       {tt tt ss ss ff ff sf sf fs fs}
         mismatch       {tt tt_mm ss ss_mm ff ff_mm sf sf_mm fs fs_mm}
@@ -24,6 +27,7 @@ namespace eval asaro::kit {
     dict set table sg13g2 {
         pdk            ihp-sg13g2
         supply         1.2
+        scale          u
         models         {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
         sections       {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
         mismatch       {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch
@@ -66,25 +70,19 @@ proc asaro::kit::get {kit} {
     if {![file isdirectory $kitdir]} {
         error "kit '$kit' is not on this machine: missing $kitdir" {} [list ASARO KIT $kit]
     }
-    foreach key {xschemrc symbols magic_tech magicrc spiceinit} {
-        if {[dict exists $entry $key]} {
-            dict set entry $key [file join $root [dict get $entry $key]]
-        }
-    }
-    set models {}
-    foreach path [dict get $entry models] {
-        lappend models [file join $root $path]
-    }
-    dict set entry models $models
     foreach key {models xschemrc symbols magic_tech magicrc spiceinit} {
         if {![dict exists $entry $key]} {
             continue
         }
+        set paths {}
         foreach path [dict get $entry $key] {
+            set path [file join $root $path]
             if {![file exists $path]} {
                 error "kit '$kit' is incomplete: missing $path" {} [list ASARO KIT $kit]
             }
+            lappend paths $path
         }
+        dict set entry $key [expr {$key eq "models" ? $paths : [lindex $paths 0]}]
     }
     return $entry
 }

@@ -14,37 +14,9 @@ set cases {
 set temperature 125
 set shift 4
 
-proc run_deck {folder deck spiceinit} {
-    file mkdir $folder
-    set path [file join $folder leakage.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {$spiceinit ne ""} {
-        file copy -force $spiceinit [file join $folder .spiceinit]
-    }
-    set log [file join $folder leakage.out]
-    set ::env(PDK_ROOT) [asaro::kit::pdk_root]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b leakage.sp > leakage.out 2>&1"} message]} {
-        error "ngspice failed in $folder: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach name {ileak ileak_shifted iml} {
-        if {![regexp -line "^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-            error "no value of $name in $log"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 puts [format "%-8s %-10s %12s %16s %10s" kit MN4 "leak (nA)" "leak 4 sigma" "ML (nA)"]
 dict for {kit study} $cases {
     set entry [asaro::kit::get $kit]
-    set ::env(PDK) [dict get $entry pdk]
     set nmos [dict get $entry nmos]
     set pmos [dict get $entry pmos]
     set supply [dict get $entry supply]
@@ -53,7 +25,7 @@ dict for {kit study} $cases {
     set sigma [expr {[dict get $study avt] / sqrt($w * $l) / 1000.0}]
     set gate [expr {$shift * $sigma}]
     set ff [dict get [dict get $entry sections] ff]
-    set scale [expr {$kit eq "sg13g2" ? "u" : ""}]
+    set scale [dict get $entry scale]
     set device_scale "w=${w}$scale l=${l}$scale"
     set unit_scale "w=${unit_w}$scale l=${unit_l}$scale"
     set deck [join [list \
@@ -81,7 +53,8 @@ dict for {kit study} $cases {
         "echo \"iml = \$&iml\"" \
         ".endc" \
         ".end"] \n]\n
-    set values [run_deck [file join $root build studies mn4_leakage $kit] $deck [expr {[dict exists $entry spiceinit] ? [dict get $entry spiceinit] : ""}]]
+    set values [asaro::ngspice::run [file join $root build studies mn4_leakage $kit] $deck \
+        {ileak ileak_shifted iml} $kit]
     puts [format "%-8s %-10s %12.4g %16.4g %10.4g" $kit "$w/$l" \
         [expr {[dict get $values ileak] * 1e9}] [expr {[dict get $values ileak_shifted] * 1e9}] \
         [expr {[dict get $values iml] * 1e9}]]

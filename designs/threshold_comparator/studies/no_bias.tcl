@@ -31,20 +31,9 @@ set deck [join [list \
     ".endc" \
     ".end"] \n]\n
 
-set folder [file join $root build studies no_bias]
-file mkdir $folder
-set channel [open [file join $folder no_bias.sp] w]
-puts -nonewline $channel $deck
-close $channel
-exec sh -c "cd '$folder' && ngspice -b no_bias.sp > no_bias.out 2>&1"
-set channel [open [file join $folder no_bias.out] r]
-set text [read $channel]
-close $channel
+set values [asaro::ngspice::run [file join $root build studies no_bias] $deck $nodes $kit]
 
 puts [format "%-10s %s" node "voltage (V)"]
 foreach node $nodes {
-    if {![regexp -line "^[string map {. \\.} $node] = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no voltage of $node in [file join $folder no_bias.out]"
-    }
-    puts [format "%-10s %.3f" [string map {xdut. ""} $node] $value]
+    puts [format "%-10s %.3f" [string map {xdut. ""} $node] [dict get $values $node]]
 }

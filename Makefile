@@ -10,7 +10,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard lib/asaro/*.tcl)
 SIGNOFF_CONFIGS := signoff/threshold_comparator_sky130.toml
 
-.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias
+FIT_KITS := sky130 sg13g2
+FIT_TEMPS := 25,50,75,100
+
+.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias \
+	fit fit-cache matching-test bench-fit
 
 all: signoff
 
@@ -39,7 +43,7 @@ $(BUILD)/threshold_comparator.gds: $(DESIGN)/sizes.tcl $(LIBRARY) $(wildcard lay
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/threshold_comparator.tcl < /dev/null
 	test -s $@
 
-signoff: netlist layout rebuilt-views
+signoff: netlist layout rebuilt-views fit-cache
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 tcltest: netlist layout
@@ -49,8 +53,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# The sigmas of the held-out test at 25 C, cached in build/fit. Sign-off's 1/area
+# fault runs the test in copies of the project, which find them there.
+fit-cache:
+	for kit in $(FIT_KITS); do \
+	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps 25 --groups fit,heldout --out build/fit/tables || exit 1; \
+	done
+
+# The held-out test on its own
+matching-test:
+	$(TCLSH) tests/all.tcl matching.test
+
 # Sign-off and the tcltest suite both run, whichever fails first
-test: netlist layout rebuilt-views
+test: netlist layout rebuilt-views fit-cache
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	$(TCLSH) tests/all.tcl || status=1; \
@@ -71,3 +86,16 @@ no-bias: netlist
 	( echo "# made by: make no-bias"; $(TCLSH) designs/threshold_comparator/studies/no_bias.tcl ) \
 	  > designs/threshold_comparator/studies/no_bias.txt
 	cat designs/threshold_comparator/studies/no_bias.txt
+
+# Matching coefficients of both kits at every temperature, with 400 pairs, and the report
+fit:
+	mkdir -p build
+	for kit in $(FIT_KITS); do \
+	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps $(FIT_TEMPS) || exit 1; \
+	done
+	$(TCLSH) bin/asaro-match report
+
+# One deck of many pairs against one ngspice run a sample, timed on one geometry
+bench-fit:
+	$(TCLSH) bin/asaro-match bench-fit --kit sky130
+	$(TCLSH) bin/asaro-match report

@@ -15,8 +15,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-1
      - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the 3 x 3 and 12 x 6 um pairs 16 and 26 percent high.
      - serious
-     - The fit is to be weighted by 1/sigma^2 and start at 2 x 2 um, with the small geometries reported apart. The fit is not built yet.
-     - Not built yet: the held-out test (``asaro:fit:mos`` in the pending list).
+     - The fit is weighted by 1/sigma^2 through the origin and starts at 2 x 2 um, with 0.5 x 0.5, 1 x 1 and 2 x 1 um reported apart. In ``make fit`` the SKY130 nfet predicts 3 x 3 and 12 x 6 um 1.1 and 7.2 percent high at 25 C, with residuals of +97, +12 and +16 percent at 0.5 x 0.5, 1 x 1 and 2 x 1 um.
+     - ``tests/matching.test`` (held-out geometries of all four devices within 15 percent at 25 C, with 400 pairs, in CI) and ``make fit`` at four temperatures.
    * - DR-2
      - Full dummy units and rows put the cell near 3100 um2, over the 3000 um2 row.
      - serious
@@ -40,7 +40,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-6
      - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
      - serious on 2 cores
-     - The common-mode bench steps the common mode by 10 mV and narrows each crossing in steps of 10, 1, 0.1 and 0.01 mV, and the offset bench sweeps in 1 mV and then 0.01 mV steps. The fit cache comes with the fit.
+     - The common-mode bench steps the common mode by 10 mV and narrows each crossing in steps of 10, 1, 0.1 and 0.01 mV, and the offset bench sweeps in 1 mV and then 0.01 mV steps. The fit caches the sigma of every geometry under ``build/fit``, so the 1/area fault reruns only the regression.
      - The measured CI time of each change, in the README.
    * - DR-7
      - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
@@ -50,13 +50,13 @@ The plan was read before any design work by six readers who had only the require
    * - DR-8
      - A scan that reads comments or stops at the first ``.param`` misreads the nfet's mismatch term.
      - margin
-     - The scan is to skip comments and follow ``.param`` chains. It is not built yet.
-     - Not built yet: ``tests/models.test`` (``asaro:fit:mos``).
+     - The scan skips comments and follows ``.param`` chains to the instance parameter. It finds the nfet term through ``swx_vth`` and ignores the commented ``deltox`` and ``mulu0`` lines.
+     - ``tests/models.test``, on a fixture of the kit's real nfet_01v8 and pfet_01v8 lines, on the kit files themselves and on a ``nokit`` case with no statistical call.
    * - DR-9
      - SG13G2's per-instance W and L terms make A_beta fit narrow devices poorly.
      - minor
-     - A study point at 3 x 10 um is to be reported beside the acceptance. Not built yet.
-     - Not built yet: the matching report (``asaro:fit:mos``).
+     - A study point at 3 x 10 um is reported beside the acceptance. In ``make fit`` the SG13G2 current factor comes out 1.28 (nmos) and 1.58 (pmos) times the factuo constant, and at 3 x 10 um the measured sigma is 40 and 45 percent above the fitted line.
+     - The report "Matching coefficients", and ``tests/matching.test``, which checks the spread at 16 x 8 um against factuo and the W and L draws by hand.
    * - DR-10
      - With ``ibias`` open, ``out`` is undefined.
      - minor
@@ -80,13 +80,13 @@ The plan was read before any design work by six readers who had only the require
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
      - margin
-     - The pool is to take ``ASARO_JOBS``, then ``OMP_NUM_THREADS``. It comes with the fit.
-     - Not built yet (``asaro:fit:mos``).
+     - The pool takes ``ASARO_JOBS``, then ``OMP_NUM_THREADS``, then the core count. The 1/area fault sits in the SKY130 configuration only and reruns from the cached sigmas.
+     - ``tests/ngspice.test`` (the pool size and a failed run among good ones), and the measured CI time in the README.
    * - DR-15
      - Seeds set in ``.control`` leave the kits' draws unfixed, and one seed for all decks repeats the draws.
      - serious
-     - ``.option seed`` in each deck with a distinct seed per deck. It comes with the fit.
-     - Not built yet: ``tests/matching.test`` (``asaro:fit:mos``).
+     - ``.option seed`` in each deck, with a seed of its own for every device and geometry and the same seed at every temperature.
+     - ``tests/matching.test`` (a rerun with the same seed draws the same pairs, and two geometries draw uncorrelated ones).
    * - DR-16
      - The DC-only range includes points where the tail has collapsed.
      - margin
@@ -101,7 +101,7 @@ The plan was read before any design work by six readers who had only the require
      - A failed ``meas`` exits 0 and can void a binding figure.
      - serious
      - Measures that a search expects to miss are listed in ``may_fail``, and ``tpd_small_us`` feeds no line of ``tpd_us``.
-     - The delay and common-mode rows in sign-off, ``tests/benches.test``, which counts the values it expects, and ``tests/ngspice.test``, in which a log that lacks a value, repeats it or prints no number fails. The worker pool of the simulation layer comes with the fit.
+     - The delay and common-mode rows in sign-off, ``tests/benches.test``, which counts the values it expects, and ``tests/ngspice.test``, in which a log that lacks a value, repeats it or prints no number fails. The pool fails on a run that ngspice ends with an error, and the fit's table reader on a missing, short or garbled table.
    * - DR-19
      - A plain inverter draws 0.9 to 3.3 uA within 1 mV of the trip point and settles high without bias.
      - serious
@@ -110,13 +110,13 @@ The plan was read before any design work by six readers who had only the require
    * - DR-20
      - Devices below the kit's minimum simulate silently, and SG13G2's ``mm_ok`` can turn one device of a pair off.
      - margin
-     - The kit table holds each device's size limits, and the sizes reader refuses a finger below them. The SG13G2 checks come with the fit.
-     - ``tests/sizes.test`` (a finger below the minimum). The SG13G2 part is not built yet (``asaro:fit:mos``).
+     - The kit table holds each device's size limits, the sizes reader refuses a finger below them, and the pair decks refuse a geometry below them and draw SG13G2 devices wider than 10 um with fingers. The scan reads the mismatch section that the fit loads, and each fitted threshold of a plain area term is compared with the square root of 2 times the kit's constant (0.974 to 0.984 in ``make fit``).
+     - ``tests/sizes.test``, ``tests/matching.test`` (a geometry below the minimum, the fingers, and the thresholds within 10 percent of the constants) and ``tests/models.test``.
    * - DR-21
      - Fault patches against generated sizes stop applying, and a 1/area patch that swaps only the regressor is caught in 75 percent of seeds.
      - margin
-     - The circuit faults patch the instance procedure. The 1/area patch comes with the fit.
-     - The faults check in sign-off. The 1/area fault is not built yet (``asaro:fault:fit_one_over_area``).
+     - The circuit faults patch the instance procedure. The 1/area patch replaces the one area law that the regression and the predictions share.
+     - The faults check in sign-off, in which the 1/area fault fails the held-out test at 12 x 6 um on every fitted coefficient.
    * - R2-1
      - On SG13G2, leakage of ``MN4`` at ff and 125 C could cancel the 100 nA pull-up of ``ML`` in a part 2.3 sigma off.
      - margin, smaller than stated

@@ -3,12 +3,14 @@
 namespace eval asaro::kit {
     variable table
 
-    # scale is the suffix that an instance size in um needs on the kit's models
+    # scale is the suffix that an instance size in um needs on the kit's models;
+    # temperature is the range of the specification's corners, which the fit keeps to
 
     # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
         pdk            sky130A
         supply         1.8
+        temperature    {-40 125}
         scale          {}
         models         {sky130A/libs.tech/combined/sky130.lib.spice}
         sections       {tt tt ss ss ff ff sf sf fs fs}
@@ -27,6 +29,7 @@ namespace eval asaro::kit {
     dict set table sg13g2 {
         pdk            ihp-sg13g2
         supply         1.2
+        temperature    {-40 125}
         scale          u
         models         {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
         sections       {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}

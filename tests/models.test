@@ -26,7 +26,7 @@ proc classes {scan} {
     lmap class {threshold current_factor geometry bipolar} {dict get $scan $class}
 }
 
-# ---------------------------------------------------------------- the SKY130 fixture
+# The SKY130 fixture
 
 test models-1.1 {the nfet threshold term is found through swx_vth feeding delvto} -body {
     set scan [asaro::models::scan $fixture tt_mm sky130_fd_pr__nfet_01v8]
@@ -87,7 +87,7 @@ test models-1.7 {the nfet amplitude at 16 x 8 um keeps its geometry factors} -bo
         [expr {abs($amplitude / (0.98 * 3.356e-3 / sqrt(128)) - 1) < 0.001}]
 } -result {1 1}
 
-# ---------------------------------------------------------------- the kits' own files
+# The kits' own files
 
 test models-2.1 {SKY130 tt_mm: the nfet threshold through swx_vth, no current factor} -body {
     set scan [asaro::models::scan $sky130 tt_mm sky130_fd_pr__nfet_01v8]
@@ -135,7 +135,7 @@ test models-2.6 {SG13G2 hbt_typ_mismatch: npn13G2 varies its area through qarea}
 } -result {{{area bipolar qarea}} {{not modelled} {not modelled} {not modelled} modelled}\
     {agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))} 1}
 
-# ---------------------------------------------------------------- written cases of the kit nokit
+# Written cases of the kit nokit
 
 test models-3.1 {a device without a statistical call models nothing} -body {
     set scan [asaro::models::scan $nokit nokit_tt_mm nokit_nmos]
@@ -176,7 +176,7 @@ test models-3.5 {comments after " ;" and "\$ " are dropped, and each line knows 
 } -result {{Mnokit_nmos_mm d g s b nokit_nmos_model w={w} l={l} m={m} delvto={vt_mm} mulu0={gauss(1, nokit_abeta/sqrt(w*l*m), 3)}}\
     {nokit_models.spice:18 nokit_models.spice:20 nokit_models.spice:21}}
 
-# ---------------------------------------------------------------- errors
+# Errors
 
 test models-4.1 {a missing model file is an error naming its path} -body {
     asaro::models::scan [file join $cases nokit_missing.spice] nokit_tt_mm nokit_nmos

@@ -338,7 +338,7 @@ proc asaro::report::matching {root kits} {
                 "a sample took %.1f s in all, each method on one worker, so the one-deck method is %.1f times faster."
                 "Most of a single run goes into reading the kit's models, which the one deck does once."
                 "The two methods gave a sigma of dVT of %.3f and %.3f mV, which agree within the standard error of"
-                "400 pairs. The command was %s, run on an otherwise idle machine."
+                "400 pairs. The command was %s."
             }] [dict get $run device] [dict get $run w_um] [dict get $run l_um] [dict get $run samples] \
                 [dict get $run one_deck_s] [dict get $run per_sample_s] \
                 [dict get $run ratio] [dict get $run sigma_one_deck_mv] [dict get $run sigma_per_sample_mv] \

@@ -89,7 +89,6 @@ no-bias: netlist
 
 # Matching coefficients of both kits at every temperature, with 400 pairs, and the report
 fit:
-	mkdir -p build
 	for kit in $(FIT_KITS); do \
 	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps $(FIT_TEMPS) || exit 1; \
 	done

@@ -165,8 +165,10 @@ proc asaro::fit::measure {items {progress ""}} {
         set deck [asaro::pairs::deck $kit $polarity {*}$geometry $temperature $pairs $seed]
         set crc [zlib crc32 $deck]
         lassign [place {*}$item] cache folder
-        lappend places [list $cache $folder $crc]
-        if {[read_cache $cache $crc] eq ""} {
+        set record [read_cache $cache $crc]
+        lappend places [list $cache $folder $crc $record]
+        if {$record eq ""} {
+            file delete [file join $folder pairs.txt]
             lappend runs [list $folder $deck $kit]
         }
     }
@@ -176,8 +178,7 @@ proc asaro::fit::measure {items {progress ""}} {
 
     set records {}
     foreach item $items place $places {
-        lassign $place cache folder crc
-        set record [read_cache $cache $crc]
+        lassign $place cache folder crc record
         if {$record eq ""} {
             set record [extract $item $folder $crc]
             file mkdir [file dirname $cache]
@@ -246,6 +247,7 @@ proc asaro::fit::kit {kit args} {
 
     # Every geometry is checked against the kit before anything runs
     set items {}
+    set memberships {}
     set scans {}
     foreach polarity {nmos pmos} {
         dict set scans $polarity [scan $kit $polarity]
@@ -255,6 +257,7 @@ proc asaro::fit::kit {kit args} {
                 foreach temperature $temperatures {
                     lappend items [list $kit $polarity $geometry $temperature $pairs \
                         [asaro::pairs::seed $seed $polarity {*}$geometry]]
+                    lappend memberships $group
                 }
             }
         }
@@ -263,16 +266,8 @@ proc asaro::fit::kit {kit args} {
 
     set sigmas {}
     set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans]
-    foreach item $items record $records {
-        lassign $item kit polarity geometry temperature
-        set group ""
-        dict for {name members} $groups {
-            if {$geometry in $members && $name in $wanted} {
-                set group $name
-            }
-        }
-        dict set record group $group
-        lappend sigmas $record
+    foreach record $records group $memberships {
+        lappend sigmas [dict replace $record group $group]
     }
     dict set result sigmas $sigmas
 
@@ -447,6 +442,7 @@ proc asaro::fit::write_lines {path lines} {
 proc asaro::fit::speed {kit polarity geometry samples seed} {
     variable build
     set folder [file join $build runs bench-fit $kit]
+    file delete -force $folder
     set deck [asaro::pairs::deck $kit $polarity {*}$geometry 25 $samples $seed]
     set started [clock milliseconds]
     asaro::ngspice::pool [list [list [file join $folder one_deck] $deck $kit]] "" 1

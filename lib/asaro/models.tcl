@@ -423,6 +423,15 @@ proc asaro::models::scan {file section device {scale auto}} {
     return $result
 }
 
+# The assignments of text, a line of entry, added to params as name and {expression source}
+proc asaro::models::add_params {params entry text} {
+    foreach assignment [assignments $text] {
+        lassign $assignment name value offset
+        dict set params $name [list $value [where_text $entry $offset]]
+    }
+    return $params
+}
+
 # The global .param values of a section's lines and the subckt of device in
 # them, as {globals header body}: globals maps a lower-case name to {expression
 # source}, header is the .subckt line and body the lines up to its .ends. The
@@ -453,10 +462,7 @@ proc asaro::models::split_section {lines device} {
                 continue
             }
         } elseif {$word eq ".param" && $depth == 0} {
-            foreach assignment [assignments $text] {
-                lassign $assignment name value offset
-                dict set globals $name [list $value [where_text $entry $offset]]
-            }
+            set globals [add_params $globals $entry $text]
         }
         if {$state eq "inside"} {
             lappend body $entry
@@ -475,10 +481,7 @@ proc asaro::models::split_section {lines device} {
 proc asaro::models::read_subckt {header body} {
     set locals {}
     regsub -nocase {\mparams:} [lindex $header 0] { } text
-    foreach assignment [assignments $text] {
-        lassign $assignment name value offset
-        dict set locals $name [list $value [where_text $header $offset]]
-    }
+    set locals [add_params {} $header $text]
     set instances {}
     set nested 0
     foreach entry $body {
@@ -491,10 +494,7 @@ proc asaro::models::read_subckt {header body} {
         } elseif {$nested > 0} {
             continue
         } elseif {$word eq ".param"} {
-            foreach assignment [assignments $text] {
-                lassign $assignment name value offset
-                dict set locals $name [list $value [where_text $entry $offset]]
-            }
+            set locals [add_params $locals $entry $text]
         } elseif {[string is alpha [string index $text 0]]} {
             lappend instances [list [where_text $entry 0] $entry]
         }

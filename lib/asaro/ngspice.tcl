@@ -40,10 +40,11 @@ proc asaro::ngspice::deck {title seed models netlist control} {
     return "[join $lines \n]\n"
 }
 
-# The folder is emptied first, so that no table of an earlier run can be read as this one's
+# The log of an earlier run in the folder goes first. A caller that reads a table
+# of its own deletes that table before the run.
 proc asaro::ngspice::prepare {folder deck kit} {
-    file delete -force $folder
     file mkdir $folder
+    file delete [file join $folder run.out] [file join $folder .spiceinit]
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck
     close $channel

@@ -359,14 +359,18 @@ proc asaro::report::matching {root kits} {
 # Plain sentences on what the tables show at 25 C, with their figures
 proc asaro::report::findings {tables kits} {
     set paragraphs {}
-
     set missing {}
+    set fitted {}
     foreach kit $kits {
-        lassign [dict get $tables $kit] coefficients
-        foreach row [select $coefficients temperature_c 25 value "not modelled"] {
-            lappend missing "[dict get $row coefficient] of [dict get $row device]"
+        foreach row [select [lindex [dict get $tables $kit] 0] temperature_c 25] {
+            if {[dict get $row value] eq "not modelled"} {
+                lappend missing "[dict get $row coefficient] of [dict get $row device]"
+            } else {
+                lappend fitted $row
+            }
         }
     }
+
     if {[llength $missing] > 0} {
         lappend paragraphs [join [list \
             "The scan found no statistical term behind [series $missing], so the tables read \"not modelled\" there." \
@@ -376,13 +380,10 @@ proc asaro::report::findings {tables kits} {
     }
 
     set ratios {}
-    foreach kit $kits {
-        lassign [dict get $tables $kit] coefficients
-        foreach row [select $coefficients temperature_c 25] {
-            if {[dict get $row value] ne "not modelled" && [dict get $row ratio_to_kit] ne ""} {
-                lappend ratios [format "%.3f for %s of %s" [dict get $row ratio_to_kit] \
-                    [dict get $row coefficient] [dict get $row device]]
-            }
+    foreach row $fitted {
+        if {[dict get $row ratio_to_kit] ne ""} {
+            lappend ratios [format "%.3f for %s of %s" [dict get $row ratio_to_kit] \
+                [dict get $row coefficient] [dict get $row device]]
         }
     }
     if {[llength $ratios] > 0} {
@@ -396,21 +397,16 @@ proc asaro::report::findings {tables kits} {
     }
 
     set smallest {}
-    foreach kit $kits {
-        lassign [dict get $tables $kit] coefficients
-        foreach row [select $coefficients temperature_c 25] {
-            if {[dict get $row value] ne "not modelled"} {
-                lappend smallest [format "%s%%%% for %s of %s" [percent [dict get $row smallest_residual_pct]] \
-                    [dict get $row coefficient] [dict get $row device]]
-            }
-        }
+    foreach row $fitted {
+        lappend smallest [format "%s%% for %s of %s" [percent [dict get $row smallest_residual_pct]] \
+            [dict get $row coefficient] [dict get $row device]]
     }
-    lappend paragraphs [format [join [list \
+    lappend paragraphs [join [list \
         "The residual at the smallest geometry, 0.5 x 0.5 um, is [series $smallest]. The SKY130 nfet model" \
         "multiplies its threshold term by factors in 1/W, 1/L and 1/(W L), which double it at 0.5 x 0.5 um and" \
         "take it to 0.98 of the plain law at 16 x 8 um. That is why the nfet has no plain constant to compare" \
         "with and why its small geometries lie far above the line. The thesis also reports its smallest device apart" \
         "(section 2.3.2), but its departure there is put down to gradient offsets between the test devices, which a" \
-        "simulation of the kit's models does not have."]]]
+        "simulation of the kit's models does not have."]]
     return $paragraphs
 }

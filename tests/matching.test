@@ -14,6 +14,10 @@ proc fitted {kit} {
     return $fits($kit)
 }
 
+proc bipolar_names {kit} {
+    dict keys [dict get [asaro::kit::get $kit] bipolar]
+}
+
 proc record {kit polarity geometry} {
     foreach record [dict get [fitted $kit] sigmas] {
         if {[dict get $record polarity] eq $polarity && [dict get $record geometry] eq $geometry} {
@@ -239,10 +243,155 @@ test matching-6.3 {SKY130's current factor reads not modelled} -body {
     list [dict get $fit devices nmos 25 current_factor value] [dict get $fit devices pmos 25 current_factor value]
 } -result {{not modelled} {not modelled}}
 
+# Bipolar pairs
+
+# A sweep of 10 mV steps from 0.40 V whose collector current rises in each step
+# with the given ideality factors, at 25 C
+proc synthetic {factors} {
+    set thermal [expr {1.380649e-23 * 298.15 / 1.602176634e-19}]
+    set vbe {0.4}
+    set currents {1e-9}
+    foreach factor $factors {
+        lappend vbe [format %.2f [expr {[lindex $vbe end] + 0.01}]]
+        lappend currents [expr {[lindex $currents end] * exp(0.01 / ($factor * $thermal))}]
+    }
+    list $vbe $currents
+}
+
+test matching-8.1 {an ideal exponential reads an ideality factor of 1} -body {
+    lassign [synthetic {1 1 1 1}] vbe currents
+    lmap factor [asaro::bipolar::ideality $vbe $currents 25] {format %.6f $factor}
+} -result {1.000000 1.000000 1.000000}
+
+# Inner point i sees the steps on each side: 1.10 below 0.43 V, 1.00 from there to
+# 0.54 V and rising above. The least factor (1.00) is first met at 0.44 V; 0.56 V
+# reads 1.0199, inside 2 percent, and 0.57 V 1.0448. sigma(dIc/Ic) is 3 percent
+# high at 0.56 V, so the region ends at 0.55 V.
+test matching-8.2 {the ideal region ends where the ideality factor or the spread leaves its tolerance} -body {
+    lassign [synthetic {1.1 1.1 1.1 1 1 1 1 1 1 1 1 1 1 1 1 1.01 1.03 1.06 1.1 1.2}] vbe currents
+    set sigmas [lrepeat 21 1.0]
+    lset sigmas 16 1.03
+    set region [asaro::bipolar::region $vbe $currents $sigmas 25]
+    list [dict get $region low] [dict get $region high] [format %.4f [dict get $region least]]
+} -result {0.44 0.55 1.0000}
+
+test matching-8.3 {a fixed VBE just outside the ideal region is refused, at either end} -body {
+    set region {low 0.44 high 0.55}
+    list [catch {asaro::bipolar::check_region test 0.55 $region}] \
+        [catch {asaro::bipolar::check_region test 0.44 $region}] \
+        [catch {asaro::bipolar::check_region test 0.56 $region} message] $message \
+        [catch {asaro::bipolar::check_region test 0.43 $region}]
+} -result {0 0 1 {VBE 0.56 V lies outside the ideal region of test (0.44 to 0.55 V), where the ideality factor of the collector current stays within 2 percent of its least value and sigma(dIc/Ic) within 2 percent of its value there} 1}
+
+# Two straight stretches of the Gummel plot with a bend of 5 percent between
+# them: the region is the straighter one, whichever side it lies on. The points
+# next to the bend see one step of each and read 1.024, outside 2 percent.
+test matching-8.4 {the region is found around the least ideality factor in both orders} -body {
+    set low [lrepeat 8 1.0]
+    set bend [lrepeat 4 1.05]
+    set high [lrepeat 8 1.015]
+    set sigmas [lrepeat 21 1.0]
+    set found {}
+    foreach factors [list [concat $low $bend $high] [concat $high $bend $low]] {
+        lassign [synthetic $factors] vbe currents
+        set region [asaro::bipolar::region $vbe $currents $sigmas 25]
+        lappend found [dict get $region low] [dict get $region high]
+    }
+    set found
+} -result {0.41 0.47 0.53 0.59}
+
+test matching-8.5 {a collector current that does not rise, and short lists, are refused} -body {
+    list [catch {asaro::bipolar::ideality {0.4 0.41 0.42} {1e-9 1e-9 1e-9} 25} message] $message \
+        [catch {asaro::bipolar::region {0.4 0.41} {1e-9 2e-9} {1 1} 25} message] $message
+} -result {1 {the collector current does not rise with VBE at 0.41 V} 1 {a region needs at least 3 sweep points with one current and one sigma each}}
+
+test matching-8.6 {each side holds k repeated instances at VCB = 0, never m=} -body {
+    set decks [asaro::bipolar::decks sg13g2 npn13G2 3 "" 25 2 1]
+    set deck [lindex $decks 0 1]
+    list [llength $decks] [regexp -all -line {^x1a_[0-9] c1a b 0 0 npn13G2$} $deck] \
+        [regexp -all -line {^vc1a b c1a 0$} $deck] [regexp -nocase {\sm=} $deck] \
+        [regexp -all -line {^\.options klu$} $deck]
+} -result {1 3 1 0 1}
+
+test matching-8.7 {a large multiplicity is split into decks of at most 6400 instances, each with its own seed} -body {
+    set decks [asaro::bipolar::decks sg13g2 npn13G2 32 "" 25 400 1]
+    list [asaro::bipolar::splits 32 400] [asaro::bipolar::splits 24 400] [asaro::bipolar::splits 8 400] \
+        [llength [lsort -unique [lmap deck $decks {lindex $deck 0}]]]
+} -result {{100 100 100 100} {100 100 100 100} 400 4}
+
+test matching-8.8 {bipolar seeds differ between devices, multiplicities, Nx and splits} -body {
+    set seeds {}
+    foreach name [bipolar_names sky130] {
+        foreach k {1 2 3 4 6 8 16 24 32} {
+            foreach split {0 1 2 3} {
+                lappend seeds [asaro::bipolar::seed 1 sky130 $name $k "" $split]
+            }
+        }
+    }
+    foreach nx {1 2 4 8 10} {
+        lappend seeds [asaro::bipolar::seed 1 sg13g2 npn13G2 1 $nx 0]
+    }
+    list [llength $seeds] [llength [lsort -unique $seeds]] [expr {[lindex [lsort -integer $seeds] 0] > 29999}]
+} -result {185 185 1}
+
+test matching-8.9 {bad bipolar requests are refused with their reason} -body {
+    list [catch {asaro::bipolar::decks sg13g2 npn13G2 4 "" 150 10 1} message] $message \
+        [catch {asaro::bipolar::decks sg13g2 nokit_npn 4 "" 25 10 1} message] $message \
+        [catch {asaro::bipolar::decks sg13g2 npn13G2 1 11 25 10 1} message] $message \
+        [catch {asaro::bipolar::decks sky130 sky130_fd_pr__pnp_05v5_W0p68L0p68 1 2 25 10 1} message] $message \
+        [catch {asaro::bipolar::decks sg13g2 npn13G2 0 "" 25 10 1} message] $message
+} -result {1 {150 C is outside the range of the sg13g2 models (-40 to 125 C)} 1 {sg13g2 fits no bipolar device 'nokit_npn': it fits npn13G2} 1 {Nx of npn13G2 must be a whole number from 1 to 10, not '11'} 1 {sky130_fd_pr__pnp_05v5_W0p68L0p68 on sky130 has no Nx parameter} 1 {a multiplicity must be a whole number of at least 1, not '0'}}
+
+test matching-8.10 {an odd or currentless pair table is refused} -body {
+    list [catch {asaro::bipolar::extract [list [dict create v-sweep {0.4 0.5} i(vc1a) {1e-9 2e-9}]]} message] \
+        $message \
+        [catch {asaro::bipolar::extract [list [dict create v-sweep {0.4 0.5} i(vc1a) {0 2e-9} i(vc1b) {1e-9 2e-9}]]} message] \
+        $message [catch {asaro::bipolar::point {0.4 0.5} 0.45} message] $message
+} -result {1 {the table holds an odd number of collector currents} 1 {i(vc1a) carries no collector current at 0.4 V} 1 {VBE 0.45 V is not a point of the sweep (0.4 to 0.5 V)}}
+
+# By hand: npn13G2 draws its area with 10 percent a device, so k = 4 in parallel
+# spread 5 percent a side and sqrt(2) x 5 = 7.07 percent a pair. The 1 x 1 um
+# SKY130 npn draws its saturation current with 1.58 x 0.3 = 0.474 percent, so
+# sqrt(2) x 0.474 / 2 = 0.335 percent at k = 4.
+test matching-8.11 {the dIc/Ic spreads agree with the kits' terms by hand} -body {
+    set found {}
+    foreach {kit name expected} {sg13g2 npn13G2 7.071 sky130 sky130_fd_pr__npn_05v5_W1p00L1p00 0.3352} {
+        set sigma [dict get [record $kit $name {k 4}] sigma_dic_pct]
+        lappend found [expr {abs($sigma / $expected - 1) < 0.12 ? "ok" : "off: $sigma %"}]
+    }
+    set found
+} -result {ok ok}
+
+# A switch that acted on one device of each pair gives 1/sqrt(2) of the kit's constant
+test matching-8.12 {every fitted A-factor lies within 10 percent of the kit's constant} -body {
+    set found {}
+    foreach kit {sky130 sg13g2} {
+        foreach name [bipolar_names $kit] {
+            set outcome [dict get [fitted $kit] devices $name 25 bipolar]
+            lappend found [expr {abs([dict get $outcome kit_ratio] - 1) < 0.1 ? 1 : "$name [dict get $outcome kit_ratio]"}]
+        }
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test matching-8.13 {the fixed VBE of npn13G2 lies inside the region of its sweep, and 10 mV above it does not} -body {
+    set record [record sg13g2 npn13G2 {k 4}]
+    set region [asaro::bipolar::region [dict get $record sweep_vbe_v] [dict get $record sweep_ic_a] \
+        [dict get $record sweep_sigma_pct] 25]
+    set above [expr {[dict get $region high] + 0.01}]
+    list [catch {asaro::bipolar::check_region npn13G2 0.65 $region}] \
+        [catch {asaro::bipolar::check_region npn13G2 $above $region} message] \
+        [string match "VBE $above V lies outside the ideal region of npn13G2 *" $message]
+} -result {0 1 1}
+
+test matching-8.14 {a bipolar class the scan did not find reads not modelled} -body {
+    asaro::fit::judge {bipolar {not modelled} constant_bipolar ""} bipolar $asaro::fit::bipolar_coefficient {}
+} -result {value {not modelled}}
+
 # Held-out acceptance: every fitted coefficient predicts the 400-pair sigma at
-# 3 x 3 and 12 x 6 um within 15 percent. A miss passes only where signoff/pending
+# 3 x 3 and 12 x 6 um, and every bipolar A-factor at k = 6 and 24, within 15 percent. A miss passes only where signoff/pending
 # lists it, and a listed row that no longer misses fails, so that it is removed.
-test matching-7.1 {held-out geometries within 15 percent on both kits at 25 C} -body {
+test matching-7.1 {held-out geometries and multiplicities within 15 percent on both kits at 25 C} -body {
     set listed [listed_misses]
     set misses {}
     set mended {}
@@ -264,6 +413,22 @@ test matching-7.1 {held-out geometries within 15 percent on both kits at 25 C} -
                     if {!$missed && $key in $listed} {
                         lappend mended $key
                     }
+                }
+            }
+        }
+        foreach name [bipolar_names $kit] {
+            set outcome [dict get $fit devices $name 25 bipolar]
+            if {[dict get $outcome value] eq "not modelled"} {
+                continue
+            }
+            dict for {geometry error} [dict get $outcome heldout] {
+                set key $kit:$name:[dict get $asaro::fit::bipolar_coefficient name]:$geometry
+                set missed [expr {abs($error) > 15.0}]
+                if {$missed && $key ni $listed} {
+                    lappend misses [format "%s %+.1f%%" $key $error]
+                }
+                if {!$missed && $key in $listed} {
+                    lappend mended $key
                 }
             }
         }

@@ -89,19 +89,35 @@ test models-1.7 {the nfet amplitude at 16 x 8 um keeps its geometry factors} -bo
 
 # The kits' own files
 
+# The .model cards of the SKY130 subckts add process terms (wint, lint and the
+# junction capacitances), which the tt_mm section switches off
+proc live_terms {scan} {
+    set live {}
+    set dead {}
+    foreach term [dict get $scan terms] triple [term_list $scan] {
+        if {[dict get $term amplitude] != 0} {
+            lappend live $triple
+        } else {
+            lappend dead [lindex $triple 0]
+        }
+    }
+    list $live $dead
+}
+
 test models-2.1 {SKY130 tt_mm: the nfet threshold through swx_vth, no current factor} -body {
     set scan [asaro::models::scan $sky130 tt_mm sky130_fd_pr__nfet_01v8]
     set term [lindex [dict get $scan terms] 0]
-    list [term_list $scan] [classes $scan] [file tail [dict get $term source]] \
+    list [live_terms $scan] [classes $scan] [file tail [dict get $term source]] \
         [near [dict get $term amplitude] 4.5240115008e-3]
-} -result {{{delvto threshold swx_vth}} {modelled {not modelled} {not modelled} {not modelled}}\
-    models_fet.spice:10041 1}
+} -result {{{{delvto threshold swx_vth}} {wint lint cjs cjsws cjswgs}}\
+    {modelled {not modelled} {not modelled} {not modelled}} models_fet.spice:10041 1}
 
 test models-2.2 {SKY130 tt_mm: the pfet threshold on the instance line, no current factor} -body {
     set scan [asaro::models::scan $sky130 tt_mm sky130_fd_pr__pfet_01v8]
-    list [term_list $scan] [classes $scan] [near [dict get $scan constant_threshold] 5.856e-3] \
+    list [live_terms $scan] [classes $scan] [near [dict get $scan constant_threshold] 5.856e-3] \
         [dict get $scan constant_current_factor]
-} -result {{{delvto threshold {}}} {modelled {not modelled} {not modelled} {not modelled}} 1 {}}
+} -result {{{{delvto threshold {}}} {wint lint cjs cjsws cjswgs}}\
+    {modelled {not modelled} {not modelled} {not modelled}} 1 {}}
 
 test models-2.3 {SG13G2 mos_tt_mismatch: sg13_lv_nmos, each term once for six branches} -body {
     set scan [asaro::models::scan [file join $sg13g2 cornerMOSlv.lib] mos_tt_mismatch sg13_lv_nmos]
@@ -135,6 +151,32 @@ test models-2.6 {SG13G2 hbt_typ_mismatch: npn13G2 varies its area through qarea}
 } -result {{{area bipolar qarea}} {{not modelled} {not modelled} {not modelled} modelled}\
     {agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))} 1}
 
+test models-2.7 {SKY130 tt_mm: the npn saturation current varies in the .model card of its subckt} -body {
+    set scan [asaro::models::scan $sky130 tt_mm sky130_fd_pr__npn_05v5_W1p00L1p00]
+    set found {}
+    foreach term [dict get $scan terms] {
+        if {[dict get $term class] eq "bipolar" && [dict get $term amplitude] != 0} {
+            lappend found [dict get $term parameter] [dict get $term card] [dict get $term via]
+        }
+    }
+    list $found [classes $scan] [near [dict get $scan relative_bipolar] 4.74e-3]
+} -result {{is model var_is} {{not modelled} {not modelled} {not modelled} modelled} 1}
+
+# 1.58 x sw_mm_npn_is (0.3 percent) on the 1 x 1 um npn, 0.13 x 1.662 percent on the 3.4 x 3.4 um pnp
+test models-2.8 {SKY130 bipolar spreads agree with the kit's switches by hand} -body {
+    list [near [dict get [asaro::models::scan $sky130 tt_mm sky130_fd_pr__pnp_05v5_W3p40L3p40]         relative_bipolar] 2.1606e-3] [near [dict get [asaro::models::scan $sky130 tt_mm         sky130_fd_pr__npn_05v5_W1p00L2p00] relative_bipolar] 3.6e-3]
+} -result {1 1}
+
+test models-2.9 {SG13G2 pnpMPA has no statistical term and reads not modelled} -body {
+    set scan [asaro::models::scan [file join $sg13g2 cornerHBT.lib] hbt_typ_mismatch pnpMPA]
+    list [term_list $scan] [dict get $scan bipolar] [dict get $scan relative_bipolar]
+} -result {{} {not modelled} {}}
+
+test models-2.10 {npn13G2 varies by 10 percent a device} -body {
+    set scan [asaro::models::scan [file join $sg13g2 cornerHBT.lib] hbt_typ_mismatch npn13G2]
+    near [dict get $scan relative_bipolar] 0.1
+} -result 1
+
 # Written cases of the kit nokit
 
 test models-3.1 {a device without a statistical call models nothing} -body {
@@ -142,6 +184,16 @@ test models-3.1 {a device without a statistical call models nothing} -body {
     list [dict get $scan terms] [classes $scan] [dict get $scan constant_threshold] \
         [dict get $scan constant_current_factor]
 } -result {{} {{not modelled} {not modelled} {not modelled} {not modelled}} {} {}}
+
+test models-3.6 {a bipolar device without a statistical call reads not modelled} -body {
+    set scan [asaro::models::scan $nokit nokit_tt_mm nokit_npn]
+    list [dict get $scan terms] [dict get $scan bipolar] [dict get $scan relative_bipolar]
+} -result {{} {not modelled} {}}
+
+test models-3.7 {a .model card term feeds the bipolar class, its gain term another} -body {
+    set scan [asaro::models::scan $nokit nokit_tt_mm nokit_npn_mm]
+    list [term_list $scan] [dict get $scan bipolar] [near [dict get $scan relative_bipolar] 0.02]
+} -result {{{is bipolar var_is} {bf other {}}} modelled 1}
 
 test models-3.2 {a term of zero amplitude reads not modelled, never 0} -body {
     set scan [asaro::models::scan $nokit nokit_tt_mm nokit_zero]

@@ -22,6 +22,18 @@ namespace eval asaro::fit {
         threshold      {name A_VT unit {mV um} field dvt_mv scale 1000.0}
         current_factor {name A_beta unit %um field dbeta_pct scale 100.0}
     }
+
+    # Bipolar pairs by multiplicity k, and the Nx study at k = 1 as their study group
+    variable multiplicities {
+        reported {1}
+        fit      {2 3 4 8 16 32}
+        heldout  {6 24}
+    }
+    variable nx_study {1 2 4 8 10}
+    variable bipolar_coefficient {name A_dIc unit %um field dic_pct scale 100.0}
+
+    # The multiplicity whose VBE sweep the report shows
+    variable sweep_multiplicity 4
 }
 
 # The area law of the thesis, equation 14: sigma falls as one over the square root of the area
@@ -108,8 +120,28 @@ proc asaro::fit::compare {first second} {
     return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}]
 }
 
+# A MOS geometry {W L} reads WxL, a bipolar one {k 6} or {nx 4} reads k6 or nx4
 proc asaro::fit::label {geometry} {
+    if {[lindex $geometry 0] in {k nx}} {
+        return [join $geometry ""]
+    }
     return [join $geometry x]
+}
+
+# The rectangle whose area a row's sigma scales with: W x L of a MOS pair, and
+# the emitter of a bipolar side, k or Nx emitters long
+proc asaro::fit::shape {row} {
+    if {[dict exists $row shape]} {
+        return [dict get $row shape]
+    }
+    return [dict get $row geometry]
+}
+
+proc asaro::fit::device_name {kit device} {
+    if {$device in {nmos pmos}} {
+        return [dict get [asaro::kit::device $kit $device] name]
+    }
+    return $device
 }
 
 proc asaro::fit::check_temperatures {kit temperatures} {
@@ -133,9 +165,22 @@ proc asaro::fit::scan {kit polarity} {
         [dict get $entry scale]]
 }
 
+# Scan of the kit's bipolar mismatch section for one device. Its constant is the
+# spread of one device times the square root of its emitter area, in um.
+proc asaro::fit::bipolar_scan {kit name} {
+    set entry [asaro::kit::get $kit]
+    set scan [asaro::models::scan [dict get $entry bipolar_models] [dict get $entry bipolar_section] $name]
+    set constant ""
+    if {[dict get $scan relative_bipolar] ne "" && [dict exists $entry bipolar $name]} {
+        set emitter [dict get [asaro::kit::bipolar $kit $name] emitter]
+        set constant [expr {[dict get $scan relative_bipolar] * sqrt([tcl::mathop::* {*}$emitter])}]
+    }
+    return [dict replace $scan constant_bipolar $constant]
+}
+
 proc asaro::fit::place {kit polarity geometry temperature pairs seed} {
     variable build
-    set name [dict get [asaro::kit::device $kit $polarity] name]
+    set name [device_name $kit $polarity]
     set key "T${temperature}_N${pairs}_S$seed"
     set cache [file join $build fit $kit $name [label $geometry] $key.dict]
     set folder [file join $build runs fit $kit $name [label $geometry] $key]
@@ -155,21 +200,42 @@ proc asaro::fit::read_cache {path crc} {
     return $record
 }
 
+# The decks of one item, each as {seed deck}: one for a MOS pair, and for a
+# bipolar multiplicity as many as its instance budget needs
+proc asaro::fit::decks {item} {
+    lassign $item kit device geometry temperature pairs seed
+    if {$device in {nmos pmos}} {
+        return [list [list $seed [asaro::pairs::deck $kit $device {*}$geometry $temperature $pairs $seed]]]
+    }
+    lassign $geometry what value
+    if {$what eq "k"} {
+        return [asaro::bipolar::decks $kit $device $value "" $temperature $pairs $seed]
+    }
+    return [asaro::bipolar::decks $kit $device 1 $value $temperature $pairs $seed]
+}
+
 # Measures every pair deck of the list that the cache does not hold yet. Each
-# item is {kit polarity geometry temperature pairs seed}; returns the records in order.
+# item is {kit device geometry temperature pairs seed}, the device being nmos,
+# pmos or the name of a bipolar device; returns the records in order.
 proc asaro::fit::measure {items {progress ""}} {
     set runs {}
     set places {}
     foreach item $items {
-        lassign $item kit polarity geometry temperature pairs seed
-        set deck [asaro::pairs::deck $kit $polarity {*}$geometry $temperature $pairs $seed]
-        set crc [zlib crc32 $deck]
+        set decks [decks $item]
+        set texts [lmap deck $decks {lindex $deck 1}]
+        set crc [zlib crc32 [join $texts ""]]
         lassign [place {*}$item] cache folder
+        set folders [list $folder]
+        if {[llength $decks] > 1} {
+            set folders [lmap deck $decks {file join $folder seed[lindex $deck 0]}]
+        }
         set record [read_cache $cache $crc]
-        lappend places [list $cache $folder $crc $record]
+        lappend places [list $cache $folders $crc $record [lmap deck $decks {lindex $deck 0}]]
         if {$record eq ""} {
-            file delete [file join $folder pairs.txt]
-            lappend runs [list $folder $deck $kit]
+            foreach run $folders text $texts {
+                file delete [file join $run pairs.txt]
+                lappend runs [list $run $text [lindex $item 0]]
+            }
         }
     }
     if {[llength $runs] > 0} {
@@ -178,9 +244,13 @@ proc asaro::fit::measure {items {progress ""}} {
 
     set records {}
     foreach item $items place $places {
-        lassign $place cache folder crc record
+        lassign $place cache folders crc record seeds
         if {$record eq ""} {
-            set record [extract $item $folder $crc]
+            if {[lindex $item 1] in {nmos pmos}} {
+                set record [extract $item [lindex $folders 0] $crc]
+            } else {
+                set record [extract_bipolar $item $folders $crc $seeds]
+            }
             file mkdir [file dirname $cache]
             set channel [open $cache.new w]
             puts $channel $record
@@ -188,7 +258,9 @@ proc asaro::fit::measure {items {progress ""}} {
             file rename -force $cache.new $cache
 
             # The table is several MB, and the cache now holds all that the fit reads of it
-            file delete [file join $folder pairs.txt]
+            foreach folder $folders {
+                file delete [file join $folder pairs.txt]
+            }
         }
         lappend records $record
     }
@@ -210,6 +282,35 @@ proc asaro::fit::extract {item folder crc} {
         sigma_dbeta_pct [asaro::pairs::sigma [dict get $extracted dbeta_pct]] \
         vt_v [dict get $extracted vt_v] \
         dvt_mv [dict get $extracted dvt_mv] dbeta_pct [dict get $extracted dbeta_pct]]
+}
+
+# The record of one bipolar item from the tables of its decks: sigma(dIc/Ic) at
+# the device's fixed VBE, and the mean collector current and sigma at every
+# point of the sweep
+proc asaro::fit::extract_bipolar {item folders crc seeds} {
+    lassign $item kit name geometry temperature pairs seed
+    lassign $geometry what value
+    set k [expr {$what eq "k" ? $value : 1}]
+    set tables {}
+    foreach folder $folders size [asaro::bipolar::splits $k $pairs] {
+        set table [asaro::ngspice::read_table [file join $folder pairs.txt] [asaro::bipolar::rows]]
+        if {[dict size $table] != 2 * $size + 1} {
+            error "pair table in $folder holds [expr {[dict size $table] - 1}] collector currents,\
+                not [expr {2 * $size}]"
+        }
+        lappend tables $table
+    }
+    if {[catch {asaro::bipolar::extract $tables} extracted]} {
+        error "pairs in [lindex $folders 0]: $extracted"
+    }
+    lassign $extracted vbe currents differences
+    set fixed [dict get [asaro::kit::bipolar $kit $name] vbe]
+    set index [asaro::bipolar::point $vbe $fixed]
+    set sigmas [lmap row $differences {asaro::pairs::sigma $row}]
+    return [dict create crc $crc kit $kit polarity $name geometry $geometry \
+        temperature $temperature pairs $pairs seed $seed seeds $seeds vbe_v $fixed \
+        sigma_dic_pct [lindex $sigmas $index] dic_pct [lindex $differences $index] \
+        ic_a [lindex $currents $index] sweep_vbe_v $vbe sweep_ic_a $currents sweep_sigma_pct $sigmas]
 }
 
 # Fits one kit. Options: -temperatures, -pairs, -seed, -groups, -progress.
@@ -262,12 +363,47 @@ proc asaro::fit::kit {kit args} {
             }
         }
     }
+
+    # Bipolar pairs by multiplicity, and the Nx study where the device has Nx
+    variable multiplicities
+    variable nx_study
+    set entry [asaro::kit::get $kit]
+    set bipolar [dict get $entry bipolar]
+    set scanned {}
+    foreach name [concat [dict keys $bipolar] [dict get $entry bipolar_scanned]] {
+        dict set scanned $name [bipolar_scan $kit $name]
+    }
+    dict for {name device} $bipolar {
+        set geometries {}
+        foreach group $wanted {
+            if {$group eq "study"} {
+                if {[dict exists $device nxmax]} {
+                    lappend geometries {*}[lmap nx $nx_study {list $group [list nx $nx]}]
+                }
+                continue
+            }
+            lappend geometries {*}[lmap k [dict get $multiplicities $group] {list $group [list k $k]}]
+        }
+        foreach member $geometries {
+            lassign $member group geometry
+            foreach temperature $temperatures {
+                lappend items [list $kit $name $geometry $temperature $pairs $seed]
+                lappend memberships $group
+            }
+        }
+    }
+
     set records [measure $items [dict get $options -progress]]
 
     set sigmas {}
-    set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans]
+    set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans \
+        bipolar_scans $scanned]
     foreach record $records group $memberships {
-        lappend sigmas [dict replace $record group $group]
+        set record [dict replace $record group $group]
+        if {[dict get $record polarity] ni {nmos pmos}} {
+            set record [bipolar_record $kit $record]
+        }
+        lappend sigmas $record
     }
     dict set result sigmas $sigmas
 
@@ -287,7 +423,39 @@ proc asaro::fit::kit {kit args} {
             }
         }
     }
+
+    variable bipolar_coefficient
+    foreach name [dict keys $bipolar] {
+        foreach temperature $temperatures {
+            set rows {}
+            foreach record $sigmas {
+                if {[dict get $record polarity] eq $name && [dict get $record temperature] == $temperature} {
+                    lappend rows $record
+                }
+            }
+            set outcome [judge [dict get $scanned $name] bipolar $bipolar_coefficient $rows]
+            dict set result devices $name $temperature bipolar $outcome
+        }
+    }
     return $result
+}
+
+# A bipolar record with its emitter shape and its ideal region. The fixed VBE
+# must lie inside the region of every sweep, or the fit stops.
+proc asaro::fit::bipolar_record {kit record} {
+    set name [dict get $record polarity]
+    lassign [dict get $record geometry] what value
+    lassign [dict get [asaro::kit::bipolar $kit $name] emitter] width length
+    set temperature [dict get $record temperature]
+    set region [asaro::bipolar::region [dict get $record sweep_vbe_v] [dict get $record sweep_ic_a] \
+        [dict get $record sweep_sigma_pct] $temperature]
+    set what [expr {$what eq "k" ? "$value x $name" : "$name at Nx = $value"}]
+    asaro::bipolar::check_region "$what at $temperature C" [dict get $record vbe_v] $region
+    set index [asaro::bipolar::point [dict get $record sweep_vbe_v] [dict get $record vbe_v]]
+    return [dict replace $record shape [list $width [expr {$value * $length}]] \
+        region_low_v [dict get $region low] region_high_v [dict get $region high] \
+        ideality [lindex [dict get $region ideality] $index-1] least_ideality [dict get $region least] \
+        sweep_ideality [dict get $region ideality]]
 }
 
 # Coefficient of one class from the rows of one device and temperature
@@ -308,8 +476,7 @@ proc asaro::fit::judge {scan class coefficient rows} {
     set points {}
     foreach row $rows {
         if {[dict get $row group] eq "fit"} {
-            set geometry [dict get $row geometry]
-            lappend points [list [tcl::mathop::* {*}$geometry] [dict get $row $key]]
+            lappend points [list [tcl::mathop::* {*}[shape $row]] [dict get $row $key]]
         }
     }
     set value [regress $points]
@@ -320,17 +487,20 @@ proc asaro::fit::judge {scan class coefficient rows} {
         if {$group eq "fit"} {
             continue
         }
-        set geometry [dict get $row geometry]
-        set area [tcl::mathop::* {*}$geometry]
+        set area [tcl::mathop::* {*}[shape $row]]
         set how [expr {$group eq "heldout" ? "prediction_error" : "residual"}]
-        dict set outcome $group [label $geometry] [$how $value $area [dict get $row $key]]
+        dict set outcome $group [label [dict get $row geometry]] [$how $value $area [dict get $row $key]]
     }
 
-    set smallest {}
+    set shapes {}
+    set labels {}
     foreach row $rows {
-        lappend smallest [dict get $row geometry]
+        lappend shapes [shape $row]
+        if {![dict exists $labels [shape $row]]} {
+            dict set labels [shape $row] [label [dict get $row geometry]]
+        }
     }
-    dict set outcome smallest [label [smallest $smallest]]
+    dict set outcome smallest [dict get $labels [smallest $shapes]]
 
     # A plain area constant of the kit, for a pair the square root of 2 larger
     set constant [dict get $scan constant_$class]
@@ -411,6 +581,9 @@ proc asaro::fit::write {result folder command} {
     set lines [list "# made by: $command" \
         "kit,device,group,w_um,l_um,temperature_c,pairs,seed,sigma_dvt_mv,sigma_dbeta_pct,vt_v"]
     foreach record [dict get $result sigmas] {
+        if {[dict get $record polarity] ni {nmos pmos}} {
+            continue
+        }
         set name [dict get [asaro::kit::device $kit [dict get $record polarity]] name]
         lassign [dict get $record geometry] w l
         lappend lines [join [list $kit $name [dict get $record group] $w $l \
@@ -421,6 +594,116 @@ proc asaro::fit::write {result folder command} {
     set sigmas_path [file join $folder ${kit}_sigmas.csv]
     write_lines $sigmas_path $lines
     return [list $coefficients_path $sigmas_path]
+}
+
+# The bipolar tables of one kit's fit in folder: KIT_bipolar.csv with the
+# A-factor of each device and temperature, KIT_bipolar_sigmas.csv with the sigma
+# and ideal region of every deck, KIT_bipolar_sweeps.csv with the VBE sweeps at
+# one multiplicity, and KIT_bipolar_scan.csv with the scan of every bipolar device
+proc asaro::fit::write_bipolar {result folder command} {
+    variable multiplicities
+    variable nx_study
+    variable bipolar_coefficient
+    variable sweep_multiplicity
+    set kit [dict get $result kit]
+    set devices [dict get [asaro::kit::get $kit] bipolar]
+    file mkdir $folder
+    set written {}
+
+    set columns {kit device coefficient unit temperature_c value pairs seed vbe_v emitter_um2}
+    foreach k [dict get $multiplicities heldout] {
+        lappend columns heldout_k${k}_pct
+    }
+    lappend columns smallest smallest_residual_pct
+    foreach nx $nx_study {
+        lappend columns study_nx${nx}_pct
+    }
+    lappend columns kit_pair_constant ratio_to_kit unweighted_intercept unweighted_slope
+    set lines [list "# made by: $command" [join $columns ,]]
+    dict for {name device} $devices {
+        set emitter [tcl::mathop::* {*}[dict get $device emitter]]
+        foreach temperature [dict get $result temperatures] {
+            set outcome [dict get $result devices $name $temperature bipolar]
+            set row [list $kit $name [dict get $bipolar_coefficient name] \
+                [dict get $bipolar_coefficient unit] $temperature]
+            set value [dict get $outcome value]
+            if {$value eq "not modelled"} {
+                lappend row $value [dict get $result pairs] [dict get $result seed]
+                while {[llength $row] < [llength $columns]} {
+                    lappend row ""
+                }
+                lappend lines [join $row ,]
+                continue
+            }
+            lappend row [number $value] [dict get $result pairs] [dict get $result seed] \
+                [dict get $device vbe] [number $emitter]
+            foreach k [dict get $multiplicities heldout] {
+                lappend row [number [lookup $outcome heldout k$k] 3]
+            }
+            set smallest [dict get $outcome smallest]
+            lappend row $smallest [number [lookup $outcome reported $smallest] 3]
+            foreach nx $nx_study {
+                lappend row [number [lookup $outcome study nx$nx] 3]
+            }
+            lappend row [number [lookup $outcome kit_constant]] [number [lookup $outcome kit_ratio]]
+            lappend row {*}[lmap value [dict get $outcome diagnostic] {number $value}]
+            lappend lines [join $row ,]
+        }
+    }
+    lappend written [file join $folder ${kit}_bipolar.csv]
+    write_lines [lindex $written end] $lines
+
+    set lines [list "# made by: $command" [join {kit device group geometry emitter_um2 temperature_c
+        pairs seeds vbe_v ic_a sigma_dic_pct region_low_v region_high_v ideality least_ideality} ,]]
+    set sweeps [list "# made by: $command" \
+        "kit,device,k,temperature_c,vbe_v,ic_a,sigma_dic_pct,ideality"]
+    foreach record [dict get $result sigmas] {
+        set name [dict get $record polarity]
+        if {$name in {nmos pmos}} {
+            continue
+        }
+        set geometry [dict get $record geometry]
+        set temperature [dict get $record temperature]
+        lappend lines [join [list $kit $name [dict get $record group] [label $geometry] \
+            [number [tcl::mathop::* {*}[shape $record]]] $temperature [dict get $record pairs] \
+            [join [dict get $record seeds] " "] [dict get $record vbe_v] [number [dict get $record ic_a]] \
+            [number [dict get $record sigma_dic_pct] 5] [dict get $record region_low_v] \
+            [dict get $record region_high_v] [number [dict get $record ideality] 5] \
+            [number [dict get $record least_ideality] 5]] ,]
+        if {$geometry ne [list k $sweep_multiplicity]} {
+            continue
+        }
+        # The ends of the sweep have no ideality factor
+        set factors [concat [list ""] [dict get $record sweep_ideality] [list ""]]
+        foreach vbe [dict get $record sweep_vbe_v] current [dict get $record sweep_ic_a] \
+                sigma [dict get $record sweep_sigma_pct] factor $factors {
+            lappend sweeps [join [list $kit $name $sweep_multiplicity $temperature [format %.3f $vbe] \
+                [number $current] [number $sigma 5] [number $factor 5]] ,]
+        }
+    }
+    lappend written [file join $folder ${kit}_bipolar_sigmas.csv]
+    write_lines [lindex $written end] $lines
+    lappend written [file join $folder ${kit}_bipolar_sweeps.csv]
+    write_lines [lindex $written end] $sweeps
+
+    set lines [list "# made by: $command" "kit,device,fitted,bipolar,spread_pct,terms"]
+    dict for {name scan} [dict get $result bipolar_scans] {
+        set terms {}
+        foreach term [dict get $scan terms] {
+            if {[dict get $term class] eq "bipolar" && [dict get $term amplitude] != 0} {
+                lappend terms [join [concat [dict get $term parameter] [dict get $term via]] " < "]
+            }
+        }
+        set spread [dict get $scan relative_bipolar]
+        if {$spread ne ""} {
+            set spread [number [expr {100.0 * $spread}]]
+        }
+        lappend lines [join [list $kit $name [expr {[dict exists $devices $name] ? "yes" : "no"}] \
+            [dict get $scan bipolar] $spread [join $terms {; }]] ,]
+    }
+    lappend written [file join $folder ${kit}_bipolar_scan.csv]
+    write_lines [lindex $written end] $lines
+    return $written
 }
 
 proc asaro::fit::lookup {outcome args} {

@@ -4,7 +4,10 @@ namespace eval asaro::kit {
     variable table
 
     # scale is the suffix that an instance size in um needs on the kit's models;
-    # temperature is the range of the specification's corners, which the fit keeps to
+    # temperature is the range of the specification's corners, which the fit keeps to.
+    # A bipolar device is fitted at a fixed VBE in its ideal region; emitter is its
+    # drawn emitter (W L in um) and extra its pins after c, b and e, all grounded.
+    # The devices of bipolar_scanned are scanned for mismatch terms but not simulated.
 
     # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
@@ -23,6 +26,16 @@ namespace eval asaro::kit {
                         model nfet_01v8 wmin 0.42 lmin 0.15}
         pmos           {name sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym
                         model pfet_01v8 wmin 0.42 lmin 0.15}
+        bipolar_models sky130A/libs.tech/combined/sky130.lib.spice
+        bipolar_section tt_mm
+        bipolar {
+            sky130_fd_pr__npn_05v5_W1p00L1p00 {type npn emitter {1 1} extra 1 vbe 0.55}
+            sky130_fd_pr__npn_05v5_W1p00L2p00 {type npn emitter {1 2} extra 1 vbe 0.55}
+            sky130_fd_pr__npn_11v0_W1p00L1p00 {type npn emitter {1 1} extra 1 vbe 0.55}
+            sky130_fd_pr__pnp_05v5_W0p68L0p68 {type pnp emitter {0.68 0.68} extra 0 vbe 0.55}
+            sky130_fd_pr__pnp_05v5_W3p40L3p40 {type pnp emitter {3.4 3.4} extra 0 vbe 0.55}
+        }
+        bipolar_scanned {}
     }
 
     # ihp-sg13g2: the models need the kit's .spiceinit beside each deck for their OSDI files
@@ -44,6 +57,12 @@ namespace eval asaro::kit {
                         model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13}
         pmos           {name sg13_lv_pmos symbol sg13g2_pr/sg13_lv_pmos.sym
                         model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13}
+        bipolar_models ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib
+        bipolar_section hbt_typ_mismatch
+        bipolar {
+            npn13G2 {type npn emitter {0.07 0.9} extra 1 vbe 0.65 nxmax 10}
+        }
+        bipolar_scanned {npn13G2l npn13G2v pnpMPA}
     }
 }
 
@@ -73,7 +92,7 @@ proc asaro::kit::get {kit} {
     if {![file isdirectory $kitdir]} {
         error "kit '$kit' is not on this machine: missing $kitdir" {} [list ASARO KIT $kit]
     }
-    foreach key {models xschemrc symbols magic_tech magicrc spiceinit} {
+    foreach key {models xschemrc symbols magic_tech magicrc spiceinit bipolar_models} {
         if {![dict exists $entry $key]} {
             continue
         }
@@ -96,6 +115,16 @@ proc asaro::kit::device {kit polarity} {
         error "device polarity must be nmos or pmos, not '$polarity'"
     }
     return [dict get $entry $polarity]
+}
+
+# A bipolar device that the kit fits, by its name
+proc asaro::kit::bipolar {kit name} {
+    set devices [dict get [get $kit] bipolar]
+    if {![dict exists $devices $name]} {
+        set known [join [dict keys $devices] ", "]
+        error "$kit fits no bipolar device '$name': it fits $known"
+    }
+    return [dict get $devices $name]
 }
 
 # Test hook: add or replace an entry

@@ -362,6 +362,7 @@ proc asaro::models::unquote {text} {
 #   threshold, current_factor, geometry, bipolar  "modelled" or "not modelled"
 #   constant_threshold (V um), constant_current_factor (fraction um)  the
 #       amplitude times sqrt(W L) where that is one number, else ""
+#   relative_bipolar  the bipolar terms' spread of one device as a fraction, or ""
 #   locals, globals  the subckt's parameters and the section's global ones
 #       that the terms need, as name and expression
 proc asaro::models::scan {file section device {scale auto}} {
@@ -420,7 +421,30 @@ proc asaro::models::scan {file section device {scale auto}} {
     }
     dict set result constant_threshold [constant $result $terms $swings threshold]
     dict set result constant_current_factor [constant $result $terms $swings current_factor]
+    dict set result relative_bipolar [relative $result $terms $swings bipolar]
     return $result
+}
+
+# The one-sigma change of a class's parameters relative to their nominal values,
+# as a fraction, with several terms added as root sum of squares. A bipolar
+# term has no W and L to scale with, so this is the spread of one device. ""
+# when the class is not modelled or a nominal value is zero.
+proc asaro::models::relative {scan terms swings class} {
+    if {[dict get $scan $class] ne "modelled"} {
+        return ""
+    }
+    set sum 0.0
+    foreach term $terms values $swings {
+        if {[dict get $term class] ne $class} {
+            continue
+        }
+        lassign [lindex $values 0] amplitude nominal
+        if {$nominal == 0} {
+            return ""
+        }
+        set sum [expr {$sum + ($amplitude / abs($nominal)) ** 2}]
+    }
+    return [expr {sqrt($sum)}]
 }
 
 # The assignments of text, a line of entry, added to params as name and {expression source}
@@ -476,8 +500,10 @@ proc asaro::models::split_section {lines device} {
 
 # A subckt's parameters and element lines, as {locals instances}: locals maps a
 # name to {expression source}, header defaults first and then the .param lines
-# (mult=1, m=1, mm_ok=1, Nx=1 and the like); instances holds {file:line entry}
-# for every element line, in every .if branch.
+# (mult=1, m=1, mm_ok=1, Nx=1 and the like); instances holds {file:line entry
+# card} for every element line and every .model card, in every .if branch, card
+# being "instance" or "model". SKY130's bipolar devices put their mismatch into
+# the parameters of a .model card inside the subckt, not onto the instance line.
 proc asaro::models::read_subckt {header body} {
     set locals {}
     regsub -nocase {\mparams:} [lindex $header 0] { } text
@@ -495,8 +521,10 @@ proc asaro::models::read_subckt {header body} {
             continue
         } elseif {$word eq ".param"} {
             set locals [add_params $locals $entry $text]
+        } elseif {$word eq ".model"} {
+            lappend instances [list [where_text $entry 0] $entry model]
         } elseif {[string is alpha [string index $text 0]]} {
-            lappend instances [list [where_text $entry 0] $entry]
+            lappend instances [list [where_text $entry 0] $entry instance]
         }
     }
     return [list $locals $instances]
@@ -509,10 +537,10 @@ proc asaro::models::find_terms {context instances} {
     set terms {}
     set keys {}
     foreach instance $instances {
-        set entry [lindex $instance 1]
+        lassign $instance where entry card
         foreach assignment [assignments [lindex $entry 0]] {
             lassign $assignment parameter value offset
-            set found [follow $context local [list instance $parameter] $value \
+            set found [follow $context local [list $card $parameter] $value \
                 [where_text $entry $offset] {} {}]
             foreach {via call source owner} $found {
                 set index [lsearch -exact $keys [list $parameter $call]]
@@ -529,7 +557,7 @@ proc asaro::models::find_terms {context instances} {
                 lappend keys [list $parameter $call]
                 lappend terms [dict create parameter $parameter class $class via $via \
                     call $call source $source sources [list $source] \
-                    owner $owner expression $value amplitude ""]
+                    owner $owner card $card expression $value amplitude ""]
             }
         }
     }
@@ -672,7 +700,11 @@ proc asaro::models::swing {scan term w l} {
         locals [dict get $scan locals] globals [dict get $scan globals] \
         owner [dict get $term owner] call [dict get $term call] shift 0]
     set expression [dict get $term expression]
-    set owner [list instance [dict get $term parameter]]
+    set card instance
+    if {[dict exists $term card]} {
+        set card [dict get $term card]
+    }
+    set owner [list $card [dict get $term parameter]]
     set nominal [evaluate $environment local $owner $expression {}]
     dict set environment shift 1
     set shifted [evaluate $environment local $owner $expression {}]

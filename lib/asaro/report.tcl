@@ -2,7 +2,9 @@
 # tables that the fit and the speed benchmark leave in results/matching, so it can
 # be remade without simulating. gnuplot draws each plot as SVG.
 
-namespace eval asaro::report {}
+namespace eval asaro::report {
+    variable colours {#1f5fa8 #b8472a #2e8b3a #8a4fb0 #c08a12 #3a9aa8}
+}
 
 # Rows of a table that the fit wrote: the first line names the command, the
 # second the columns. Returns {command rows}, each row a dict.
@@ -82,7 +84,7 @@ proc asaro::report::percent {value} {
 
 # Plot of sigma against 1/sqrt(area) at 25 C for one kit and coefficient, with
 # the fitted line of each device through the origin
-proc asaro::report::plot {kit coefficients sigmas field label path} {
+proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqrt(W L) (1/um)} 0:2.1 {top left}}}} {
     set folder [file dirname $path]
     file mkdir $folder
     set data [file join $folder .plot_data.txt]
@@ -101,7 +103,11 @@ proc asaro::report::plot {kit coefficients sigmas field label path} {
                 continue
             }
             foreach sigma $points {
-                set area [expr {[dict get $sigma w_um] * [dict get $sigma l_um]}]
+                if {[dict exists $sigma emitter_um2]} {
+                    set area [dict get $sigma emitter_um2]
+                } else {
+                    set area [expr {[dict get $sigma w_um] * [dict get $sigma l_um]}]
+                }
                 puts $channel "[expr {1.0 / sqrt($area)}] [dict get $sigma $field]"
             }
             puts $channel "\n"
@@ -114,33 +120,38 @@ proc asaro::report::plot {kit coefficients sigmas field label path} {
         return 0
     }
 
-    set terminal [expr {[file extension $path] eq ".png" ? "pngcairo" : "svg"}]
     set script [list \
-        "set terminal $terminal size 640,420 font 'sans,11'" \
+        "set terminal [terminal $path] size 640,420 font 'sans,11'" \
         "set output '$path'" \
         "set termoption noenhanced" \
-        "set key top left" \
-        "set xlabel '1/sqrt(W L) (1/um)'" \
+        "set key [lindex $axis 2]" \
+        "set xlabel '[lindex $axis 0]'" \
         "set ylabel 'sigma of [lindex $label 1] ([lindex $label 2])'" \
-        "set xrange \[0:2.1\]" \
+        "set xrange \[[lindex $axis 1]\]" \
         "set yrange \[0:*\]" \
         "set grid"]
-    set colours {#1f5fa8 #b8472a}
+    variable colours
     set names {fit fit heldout held-out reported reported study study}
     set shapes {fit 7 heldout 6 reported 4 study 8}
     set plots {}
     set index 0
     foreach block $blocks {
         lassign $block device group line
-        set colour [lindex $colours [expr {($line - 1) % 2}]]
+        set colour [lindex $colours [expr {($line - 1) % [llength $colours]}]]
+
+        # With more than two devices the key names each device once, by its fit points
+        set title "title '$device, [dict get $names $group]'"
+        if {[llength $lines] > 2} {
+            set title [expr {$group eq "fit" ? "title '$device'" : "notitle"}]
+        }
         lappend plots "'$data' index $index using 1:2 with points pt [dict get $shapes $group]\
-            lc rgb '$colour' title '$device, [dict get $names $group]'"
+            lc rgb '$colour' $title"
         incr index
     }
     set index 0
     foreach line $lines {
         lassign $line device value
-        lappend plots "$value * x with lines lc rgb '[lindex $colours [expr {$index % 2}]]' notitle"
+        lappend plots "$value * x with lines lc rgb '[lindex $colours [expr {$index % [llength $colours]}]]' notitle"
         incr index
     }
     lappend script "plot [join $plots {, }]"
@@ -154,6 +165,10 @@ proc asaro::report::plot {kit coefficients sigmas field label path} {
         error "gnuplot wrote no plot $path"
     }
     return 1
+}
+
+proc asaro::report::terminal {path} {
+    return [expr {[file extension $path] eq ".png" ? "pngcairo" : "svg"}]
 }
 
 proc asaro::report::value {row} {
@@ -199,7 +214,8 @@ proc asaro::report::matching {root kits} {
             "the standard deviation of the pair difference is taken over the pairs,"
             "and the coefficient is the slope of that sigma against 1/sqrt(W L)."
             "Every coefficient is for the difference of a pair, so it is the square root of 2 larger than the"
-            "per-device constant that a kit's model file holds."
+            "per-device constant that a kit's model file holds. Bipolar devices are fitted the same way, by the"
+            "spread of their collector current against the emitter area of k devices in parallel (section 2.3.2)."
         }] \
         ""
 
@@ -281,6 +297,17 @@ proc asaro::report::matching {root kits} {
 
     lappend text "Reading the tables" "------------------" "" [join [findings $tables $kits] "\n\n"] ""
 
+    set bipolar {}
+    foreach kit $kits {
+        set tablesof {}
+        foreach part {bipolar bipolar_sigmas bipolar_sweeps bipolar_scan} {
+            lassign [read_csv [file join $results ${kit}_$part.csv]] command rows
+            lappend tablesof $rows
+        }
+        dict set bipolar $kit $tablesof
+    }
+    lappend text {*}[bipolar_section $bipolar $kits $doc]
+
     lappend text "Temperature" "-----------" "" \
         [join {
             "The whole fit repeats at 25, 50, 75 and 100 C on the same pairs. Each row gives the coefficient at each"
@@ -288,7 +315,7 @@ proc asaro::report::matching {root kits} {
         }] ""
     set rows {}
     foreach kit $kits {
-        lassign [dict get $tables $kit] coefficients sigmas
+        set coefficients [concat [lindex [dict get $tables $kit] 0] [lindex [dict get $bipolar $kit] 0]]
         set seen {}
         foreach row $coefficients {
             set key [list [dict get $row device] [dict get $row coefficient]]
@@ -310,9 +337,6 @@ proc asaro::report::matching {root kits} {
             if {[string is double -strict $first] && [string is double -strict $last]} {
                 set change [expr {100.0 * ($last - $first) / $first}]
                 lappend cells [percent $change]
-                if {![info exists largest] || abs($change) > abs([lindex $largest 0])} {
-                    set largest [list $change {*}$key]
-                }
             } else {
                 lappend cells ""
             }
@@ -320,13 +344,7 @@ proc asaro::report::matching {root kits} {
         }
     }
     lappend text [table {26 10 10 10 10 10 12} {Device Coefficient "25 C" "50 C" "75 C" "100 C" "Change (%)"} $rows] ""
-    if {[info exists largest]} {
-        lappend text [format [join {
-            "The largest change from 25 to 100 C is %s percent, for %s of %s. None of the statistical terms that"
-            "the scan found depends on temperature, so what moves with temperature here is only how a fixed draw"
-            "of the model's parameters shows in the extracted VT and beta."
-        }] [percent [lindex $largest 0]] [lindex $largest 2] [lindex $largest 1]] ""
-    }
+    lappend text {*}[temperature_section $tables $bipolar $kits $doc]
 
     set speed [file join $results speed.csv]
     lappend text "Speed" "-----" ""
@@ -409,4 +427,452 @@ proc asaro::report::findings {tables kits} {
         "(section 2.3.2), but its departure there is put down to gradient offsets between the test devices, which a" \
         "simulation of the kit's models does not have."]]
     return $paragraphs
+}
+
+proc asaro::report::multiplicities {sigmas group} {
+    set found {}
+    foreach row [select $sigmas group $group temperature_c 25] {
+        set label [dict get $row geometry]
+        if {$label ni $found} {
+            lappend found $label
+        }
+    }
+    return [join [lmap label $found {string map {k "k = " nx "Nx = "} $label}] ", "]
+}
+
+# The bipolar part of the report: method, scan, A-factor at 25 C, ideal region and Nx study
+proc asaro::report::bipolar_section {bipolar kits doc} {
+    set text [list "Bipolar A-factor" "----------------" ""]
+    set all_sigmas {}
+    foreach kit $kits {
+        lappend all_sigmas {*}[lindex [dict get $bipolar $kit] 1]
+    }
+    lappend text [join {
+        "Each side of a bipolar pair is k instances of one device in parallel, repeated in the netlist rather than"
+        "given a multiplier. The base and the collector are joined through a 0 V source, so VCB = 0 and the source"
+        "carries the collector current. One DC sweep of VBE from 0.4 to 1.0 V in 10 mV steps measures every pair,"
+        "and dIc/Ic = (Ic1 - Ic2)/Ic1 (the thesis, equation 13) is taken at a fixed VBE of each device, which must"
+        "lie in the ideal region of every sweep. The A-factor is the slope of sigma(dIc/Ic) against 1/sqrt(A),"
+        "A being the emitter area of the k devices of one side (equation 14), with the same weighted fit through"
+        "the origin as the MOS coefficients. A deck holds at most 6400 instances, so k = 16 and above run as"
+        "several decks, each with a seed of its own."
+    }] ""
+    lappend text [table {14 40 46} {Group Multiplicity Use} [list \
+        [list fit [multiplicities $all_sigmas fit] "the regression"] \
+        [list held-out [multiplicities $all_sigmas heldout] \
+            "prediction error, predicted less measured over measured; the acceptance is 15 percent"] \
+        [list reported [multiplicities $all_sigmas reported] "residual of the smallest pair"] \
+        [list study [multiplicities $all_sigmas study] "one npn13G2 a side at each Nx"]]] ""
+
+    # Scan
+    set rows {}
+    set missing {}
+    set unfitted {}
+    foreach kit $kits {
+        foreach row [lindex [dict get $bipolar $kit] 3] {
+            set spread [dict get $row spread_pct]
+            lappend rows [list [string toupper $kit] [dict get $row device] [dict get $row fitted] \
+                [dict get $row bipolar] [expr {$spread eq "" ? "" : [format %.3g $spread]}] \
+                [dict get $row terms]]
+            if {[dict get $row bipolar] eq "not modelled"} {
+                lappend missing [dict get $row device]
+            } elseif {[dict get $row fitted] eq "no"} {
+                lappend unfitted [dict get $row device]
+            }
+        }
+    }
+    lappend text [join {
+        "The model scan reads the bipolar mismatch section of each kit (SKY130's tt_mm, SG13G2's hbt_typ_mismatch)"
+        "and follows every statistical call to the parameter it feeds, on the instance line or in a .model card"
+        "inside the device's subckt. The spread is the one-sigma change of the fed parameter over its nominal value,"
+        "for one device."
+    }] "" [table {10 32 8 14 10 26} {Kit Device Fitted "Bipolar term" "Spread (%)" "Parameter < parameter chain"} $rows] ""
+    set sentences {}
+    if {[llength $missing] > 0} {
+        lappend sentences "[series $missing] [expr {[llength $missing] > 1 ? "have" : "has"}] no statistical\
+            term, so [expr {[llength $missing] > 1 ? "they read" : "it reads"}] \"not modelled\" and no deck is run."
+    }
+    if {[llength $unfitted] > 0} {
+        lappend sentences "[series $unfitted] carry the same kind of term as npn13G2 but are scanned only, not\
+            simulated."
+    }
+    if {[llength $sentences] > 0} {
+        lappend text [join $sentences] ""
+    }
+
+    # A-factor at 25 C
+    set rows {}
+    foreach kit $kits {
+        foreach row [select [lindex [dict get $bipolar $kit] 0] temperature_c 25] {
+            lappend rows [list [dict get $row device] [value $row] [dict get $row vbe_v] \
+                [optional $row kit_pair_constant %.3f] [optional $row ratio_to_kit %.3f] \
+                [percent [dict get $row heldout_k6_pct]] [percent [dict get $row heldout_k24_pct]] \
+                [percent [dict get $row smallest_residual_pct]]]
+        }
+    }
+    lappend text [join {
+        "The A-factor of every fitted device at 25 C, with the kit's spread of one device times the square root of"
+        "its emitter area and of 2 (Kit x sqrt(2)), the held-out errors and the residual of k = 1:"
+    }] "" [table {30 11 8 11 8 11 11 10} \
+        {Device "A_dIc (%um)" "VBE (V)" "Kit x sqrt(2)" Ratio "k = 6 (%)" "k = 24 (%)" "k = 1 (%)"} $rows] ""
+    foreach kit $kits {
+        lassign [dict get $bipolar $kit] coefficients sigmas
+        set name matching/${kit}_a_dic.svg
+        if {[plot $kit $coefficients $sigmas sigma_dic_pct {A_dIc dIc/Ic %} [file join $doc $name] \
+                {{1/sqrt(A) (1/um)} 0:* {bottom right}}]} {
+            lappend text ".. figure:: $name" "" [join [list \
+                "   Sigma of dIc/Ic against 1/sqrt(A) on [string toupper $kit] at 25 C, with the fitted lines." \
+                "Filled circles are the fit multiplicities, open circles the held-out ones, squares k = 1 and" \
+                "triangles the Nx study."]] ""
+        }
+    }
+
+    lappend text {*}[region_section $bipolar $kits $doc]
+    lappend text {*}[nx_section $bipolar $kits $doc]
+    return $text
+}
+
+proc asaro::report::region_section {bipolar kits doc} {
+    set text [list "Ideal region" "^^^^^^^^^^^^" ""]
+    lappend text [join {
+        "The thesis extracts dIc/Ic where it stays flat with VBE (figure 10), below the bias at which high-current"
+        "effects and series resistance set in. We call a sweep point ideal when the local ideality factor of the"
+        "mean collector current, n = dVBE/(kT/q d ln Ic), lies within 2 percent of its least value in the sweep, and"
+        "sigma(dIc/Ic) within 2 percent of its value at that least point. The ideal region is the run of ideal points"
+        "around the least one. Every deck of the fit has its region taken, and a fixed VBE outside any of them"
+        "stops the fit. The table gives the region of k = 4 at each temperature, and the plot the sweep itself."
+    }] ""
+    set rows {}
+    set temperatures {}
+    foreach kit $kits {
+        lassign [dict get $bipolar $kit] coefficients sigmas
+        foreach device [lsort -unique [lmap row $sigmas {dict get $row device}]] {
+            set cells [list $device]
+            foreach row [select $sigmas device $device geometry k4] {
+                set temperature [dict get $row temperature_c]
+                if {$temperature ni $temperatures} {
+                    lappend temperatures $temperature
+                }
+                lappend cells [format "%.2f to %.2f (n = %.3f)" [dict get $row region_low_v] \
+                    [dict get $row region_high_v] [dict get $row ideality]]
+            }
+            set vbe [dict get [lindex [select $sigmas device $device] 0] vbe_v]
+            lappend rows [linsert $cells 1 $vbe]
+        }
+    }
+    set header [list Device "VBE (V)" {*}[lmap temperature $temperatures {format "%s C (V)" $temperature}]]
+    set widths [list 30 8 {*}[lrepeat [llength $temperatures] [expr {62 / max(1, [llength $temperatures])}]]]
+    lappend text [table $widths $header $rows] ""
+
+    # Devices whose spread stays flat over the whole sweep, as figure 10 does not
+    set flat {}
+    set widest 0.0
+    foreach kit $kits {
+        set sweeps [lindex [dict get $bipolar $kit] 2]
+        foreach device [lsort -unique [lmap row $sweeps {dict get $row device}]] {
+            set rows [select $sweeps device $device]
+            set values [lmap row $rows {dict get $row sigma_dic_pct}]
+            set low [tcl::mathfunc::min {*}$values]
+            set high [tcl::mathfunc::max {*}$values]
+            set swing [expr {100.0 * ($high - $low) / $low}]
+            if {$swing < 2.0} {
+                lappend flat $device
+                set widest [expr {max($widest, $swing)}]
+            }
+        }
+    }
+    if {[llength $flat] > 0} {
+        lappend text [join [list \
+            "The spread of [series $flat] moves by [format %.1f $widest] percent at most over the whole sweep" \
+            "from 0.4 to 1.0 V at every temperature, with no rise at high current as in figure 10, because the" \
+            "kit draws only an area factor, which scales the series resistances with the currents. Its region is" \
+            "bounded by the ideality factor alone."]] ""
+    }
+
+    foreach kit $kits {
+        set sweeps [lindex [dict get $bipolar $kit] 2]
+        set name matching/${kit}_region.svg
+        if {[sweep_plot $sweeps [file join $doc $name]]} {
+            lappend text ".. figure:: $name" "" [join [list \
+                "   sigma(dIc/Ic) at k = 4 over its value at the fixed VBE, against VBE on [string toupper $kit]," \
+                "at the lowest (solid) and highest (dashed) temperature of the fit. Each curve reads 1 at the" \
+                "fixed VBE of its device."]] ""
+        }
+    }
+    return $text
+}
+
+# sigma(dIc/Ic) over its value at the fixed VBE against VBE, at the lowest and
+# highest temperature of each device
+proc asaro::report::sweep_plot {sweeps path} {
+    variable colours
+    if {[llength $sweeps] == 0} {
+        return 0
+    }
+    set temperatures [lsort -real -unique [lmap row $sweeps {dict get $row temperature_c}]]
+    set ends [lsort -real -unique [list [lindex $temperatures 0] [lindex $temperatures end]]]
+    set devices [lsort -unique [lmap row $sweeps {dict get $row device}]]
+    set folder [file dirname $path]
+    file mkdir $folder
+    set data [file join $folder .plot_data.txt]
+    set channel [open $data w]
+    set plots {}
+    set index 0
+    set colour 0
+    foreach device $devices {
+        foreach temperature $ends {
+            set rows [select $sweeps device $device temperature_c $temperature]
+            set reference ""
+            foreach row $rows {
+                if {[dict get $row vbe_v] == [fixed_vbe $device]} {
+                    set reference [dict get $row sigma_dic_pct]
+                }
+            }
+            if {$reference eq ""} {
+                error "the sweep of $device at $temperature C has no point at its fixed VBE"
+            }
+            foreach row $rows {
+                puts $channel "[dict get $row vbe_v] [expr {[dict get $row sigma_dic_pct] / $reference}]"
+            }
+            puts $channel "\n"
+            set dash [expr {$temperature == [lindex $ends 0] ? 1 : 2}]
+            lappend plots "'$data' index $index using 1:2 with lines dt $dash lw 1.5\
+                lc rgb '[lindex $colours [expr {$colour % [llength $colours]}]]' title '$device, $temperature C'"
+            incr index
+        }
+        incr colour
+    }
+    close $channel
+    set script [list \
+        "set terminal [terminal $path] size 760,600 font 'sans,11'" \
+        "set output '$path'" \
+        "set termoption noenhanced" \
+        "set key below" \
+        "set xlabel 'VBE (V)'" \
+        "set ylabel 'sigma(dIc/Ic) over its value at the fixed VBE'" \
+        "set yrange \[0.8:1.2\]" \
+        "set grid" \
+        "plot [join $plots {, }]"]
+    set channel [open |[list gnuplot 2>@1] w]
+    puts $channel [join $script \n]
+    if {[catch {close $channel} message]} {
+        error "gnuplot failed on $path: $message"
+    }
+    file delete $data
+    if {![file exists $path] || [file size $path] == 0} {
+        error "gnuplot wrote no plot $path"
+    }
+    return 1
+}
+
+# The fixed VBE of a bipolar device, from the kit table
+proc asaro::report::fixed_vbe {device} {
+    foreach kit [asaro::kit::names] {
+        set devices [dict get $asaro::kit::table $kit bipolar]
+        if {[dict exists $devices $device]} {
+            return [dict get $devices $device vbe]
+        }
+    }
+    error "no kit fits the bipolar device $device"
+}
+
+proc asaro::report::nx_section {bipolar kits doc} {
+    set text {}
+    foreach kit $kits {
+        lassign [dict get $bipolar $kit] coefficients sigmas
+        set study [select $sigmas group study]
+        if {[llength $study] == 0} {
+            continue
+        }
+        foreach device [lsort -unique [lmap row $study {dict get $row device}]] {
+            lappend text "Nx of $device" [string repeat ^ [string length "Nx of $device"]] ""
+            set temperatures [lsort -real -unique [lmap row $study {dict get $row temperature_c}]]
+            set fit [lindex [select $coefficients device $device temperature_c 25] 0]
+            set coefficient [dict get $fit value]
+            set rows {}
+            set first ""
+            set last ""
+            foreach row [select $study device $device temperature_c 25] {
+                set area [dict get $row emitter_um2]
+                set cells [list [string range [dict get $row geometry] 2 end] [format %.3f $area] \
+                    [format %.3f [expr {$coefficient / sqrt($area)}]]]
+                foreach temperature $temperatures {
+                    set found [select $study device $device temperature_c $temperature \
+                        geometry [dict get $row geometry]]
+                    lappend cells [format %.3f [dict get [lindex $found 0] sigma_dic_pct]]
+                }
+                lappend rows $cells
+                if {$first eq ""} {
+                    set first [list [lindex $cells 0] [lindex $cells 3]]
+                }
+                set last [list [lindex $cells 0] [lindex $cells 3]]
+            }
+            set unit [dict get [lindex [select $study device $device geometry nx1] 0] emitter_um2]
+            lappend text [format [join {
+                "One %s a side at each Nx, with k = 1, beside the multiplicity fit. The area law column is the"
+                "fitted A-factor at 25 C over the square root of the emitter area that Nx draws, Nx x %s um2."
+            }] $device $unit] ""
+            set header [list Nx "Area (um2)" "Area law (%)" {*}[lmap temperature $temperatures {
+                format "%s C (%%)" $temperature}]]
+            lappend text [table [list 8 12 14 {*}[lrepeat [llength $temperatures] 12]] $header $rows] ""
+            lassign $first nx1 sigma1
+            lassign $last nx2 sigma2
+            set change [expr {100.0 * ($sigma2 - $sigma1) / $sigma1}]
+            set law [expr {100.0 * (sqrt(double($nx1) / $nx2) - 1)}]
+            set verdict [expr {abs($change) < abs($law) / 4.0 ? "does not scale" : "scales"}]
+            set spread [dict get [lindex [select [lindex [dict get $bipolar $kit] 3] device $device] 0] spread_pct]
+            lappend text [format [join {
+                "From Nx = %s to Nx = %s the spread changes by %s percent at 25 C, where the area law"
+                "asks for %s percent. The kit's mismatch %s with Nx. Its one term draws the area factor of the"
+                "whole device with the same %s percent whatever Nx is, so a wider emitter matches no better in"
+                "simulation. Only repeated instances, as in the multiplicity fit, average the draws."
+            }] $nx1 $nx2 [percent $change] [percent $law] $verdict [format %g $spread]] ""
+        }
+    }
+    return $text
+}
+
+# Plots and sentences on the coefficients against temperature, beside the thesis
+proc asaro::report::temperature_section {tables bipolar kits doc} {
+    set text {}
+    set changes {}
+    set series {}
+    foreach kit $kits {
+        set coefficients [concat [lindex [dict get $tables $kit] 0] [lindex [dict get $bipolar $kit] 0]]
+        foreach row $coefficients {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            set key [list [dict get $row device] [dict get $row coefficient]]
+            dict lappend series $key [list [dict get $row temperature_c] [dict get $row value]]
+        }
+    }
+    dict for {key points} $series {
+        set points [lsort -real -index 0 $points]
+        lassign [lindex $points 0] low first
+        lassign [lindex $points end] high last
+        lappend changes [list [expr {100.0 * ($last - $first) / $first}] {*}$key]
+    }
+    if {[llength $changes] == 0} {
+        return {}
+    }
+
+    set steady {}
+    set moving {}
+    foreach change $changes {
+        lassign $change percent device coefficient
+        if {abs($percent) < 2.0} {
+            lappend steady $change
+        } else {
+            lappend moving [format "%s of %s (%s percent)" $coefficient $device [percent $percent]]
+        }
+    }
+    set largest 0.0
+    foreach change $steady {
+        set largest [expr {max($largest, abs([lindex $change 0]))}]
+    }
+    lappend text [format [join {
+        "%d of the %d fitted coefficients change by less than 2 percent from 25 to 100 C (at most %.1f percent)."
+    }] [llength $steady] [llength $changes] $largest]
+    if {[llength $moving] > 0} {
+        lappend text [format [join {
+            "%s %s. SKY130's pnp models multiply the temperature exponent xti of the saturation"
+            "current by the same draw (1 + mm_is) as the saturation current itself, so the drawn difference of two"
+            "devices grows as the temperature moves away from the model's reference of 30 C, most on the 3.4 x 3.4 um"
+            "device, whose xti is 5.0 against 1.1 on the 0.68 x 0.68 um one."
+        }] [expr {[llength $moving] > 1 ? "The others are" : "The other is"}] [series $moving]]
+    }
+    lappend text ""
+
+    lappend text [join {
+        "The thesis measures an A-factor of about 4 %um on its SiGe HBTs at room temperature (section 2.3.2,"
+        "figure 12), and in chapter 4 (section 4.3, figure 24) the standard deviation of the collector current"
+        "variation of its 0.4 x 10 um device falls as the temperature rises from 25 to 100 C, so that matching"
+        "improves when hot. We have no tabulated points of figure 24, so the comparison below is of direction and"
+        "of the room-temperature value only."
+    }] ""
+
+    set npn [select [lindex [dict get $bipolar sg13g2] 0] device npn13G2]
+    if {[llength $npn] > 0} {
+        set cold [lindex [select $npn temperature_c 25] 0]
+        set hot [lindex [lsort -real -index 1 [lmap row $npn {list $row [dict get $row temperature_c]}]] end 0]
+        set value [dict get $cold value]
+        set change [expr {100.0 * ([dict get $hot value] - $value) / $value}]
+        set change [expr {abs($change) < 0.05 ? "by less than 0.1 percent" : "by [percent $change] percent"}]
+        lappend text [format [join {
+            "The SG13G2 npn13G2 gives %.2f %%um at 25 C, %.0f percent of the thesis's figure, which agrees in size."
+            "Its A-factor changes %s up to %s C, so the model does not show the fall of figure 24."
+            "The kit draws only the area factor of the device, and area scales every current of the VBIC model"
+            "alike, so dIc/Ic is the drawn area ratio at every bias and temperature. The same holds for the MOS"
+            "coefficients of both kits, whose terms do not depend on temperature, and for the SKY130 npn devices."
+            "Where the thesis and the kit differ, a design that relies on matching improving when hot is not"
+            "checked by a Monte Carlo run on these models."
+        }] $value [expr {100.0 * $value / 4.0}] $change [dict get $hot temperature_c]] ""
+    }
+
+    set name matching/a_dic_temperature.svg
+    if {[temperature_plot $bipolar $kits [file join $doc $name]]} {
+        lappend text ".. figure:: $name" "" [join {
+            "   The A-factor of every fitted bipolar device against temperature, with the thesis's figure of about"
+            "4 %um at room temperature marked."
+        }] ""
+    }
+    return $text
+}
+
+proc asaro::report::temperature_plot {bipolar kits path} {
+    variable colours
+    set folder [file dirname $path]
+    file mkdir $folder
+    set data [file join $folder .plot_data.txt]
+    set channel [open $data w]
+    set plots {}
+    set index 0
+    foreach kit $kits {
+        set rows [lindex [dict get $bipolar $kit] 0]
+        foreach device [lsort -unique [lmap row $rows {dict get $row device}]] {
+            set points [select $rows device $device]
+            if {[dict get [lindex $points 0] value] eq "not modelled"} {
+                continue
+            }
+            foreach row [lsort -real -index 1 [lmap row $points {list $row [dict get $row temperature_c]}]] {
+                set row [lindex $row 0]
+                puts $channel "[dict get $row temperature_c] [dict get $row value]"
+            }
+            puts $channel "\n"
+            lappend plots "'$data' index $index using 1:2 with linespoints pt 7\
+                lc rgb '[lindex $colours [expr {$index % [llength $colours]}]]' title '$device'"
+            incr index
+        }
+    }
+    close $channel
+    if {$index == 0} {
+        file delete $data
+        return 0
+    }
+    lappend plots "'-' using 1:2 with points pt 6 ps 2 lc rgb 'black' title 'thesis, room temperature'"
+    set script [list \
+        "set terminal [terminal $path] size 640,420 font 'sans,11'" \
+        "set output '$path'" \
+        "set termoption noenhanced" \
+        "set key top left" \
+        "set xlabel 'Temperature (C)'" \
+        "set ylabel 'A-factor of dIc/Ic (%um)'" \
+        "set xrange \[15:110\]" \
+        "set yrange \[0.2:30\]" \
+        "set ytics (0.25, 0.5, 1, 2, 4, 8, 16)" \
+        "set logscale y" \
+        "set grid" \
+        "plot [join $plots {, }]" \
+        "25 4" "e"]
+    set channel [open |[list gnuplot 2>@1] w]
+    puts $channel [join $script \n]
+    if {[catch {close $channel} message]} {
+        error "gnuplot failed on $path: $message"
+    }
+    file delete $data
+    if {![file exists $path] || [file size $path] == 0} {
+        error "gnuplot wrote no plot $path"
+    }
+    return 1
 }

@@ -43,6 +43,22 @@ Mnokit_injected d g s b nokit_nmos_model w={w} l={l}
 Mnokit_unbalanced d g s b nokit_nmos_model w={w} l={l}
 + delvto={(agauss(0, 1e-3, 1)/sqrt(w*l)}
 .ends nokit_unbalanced
+
+* A bipolar device without any statistical call
+.subckt nokit_npn c b e s
+Qnokit_npn c b e s nokit_npn_model area=1
+.model nokit_npn_model npn level=1 is=1e-17 bf=100
+.ends nokit_npn
+
+* A bipolar device whose saturation current varies in its own .model card, and
+* whose current gain varies too, which is not a bipolar class term
+.subckt nokit_npn_mm c b e s mult=1
+.param var_is = {1 + nokit_switch*agauss(0, 0.02, 1)/sqrt(mult)}
+Qnokit_npn_mm c b e s nokit_npn_mm_model
+.model nokit_npn_mm_model npn level = 1
++ is = '1e-17*var_is'
++ bf = '100*(1 + agauss(0, 0.05, 1))'
+.ends nokit_npn_mm
 .ENDL nokit_tt_mm
 
 .lib nokit_switch

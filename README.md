@@ -2,7 +2,7 @@
 
 asaro-match is a Tcl tool for analog designers who want their own figures for a kit's mismatch. It learns the area-scaling matching coefficients of a PDK from the kit's own statistical models, sizes a micropower threshold comparator from them, and draws, signs off and hands over that comparator on SKY130 and SG13G2.
 
-The first block is the threshold comparator on SKY130, drawn from the hand sizes of the feasibility run. The MOS matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, in `results/matching/` and in the report "Matching coefficients". The bipolar fit, the sizing tool and the SG13G2 block follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+The first block is the threshold comparator on SKY130, drawn from the hand sizes of the feasibility run. The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". The sizing tool and the SG13G2 block follow. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,10 +10,10 @@ The first block is the threshold comparator on SKY130, drawn from the hand sizes
 |---|---|
 | `make` | builds the views and the layout from `sizes.tcl` and signs off the comparator |
 | `make test` | builds every netlist and layout from source, runs `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
-| `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry, and writes `results/matching/` and the matching report |
+| `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry or multiplicity, and writes `results/matching/` and the matching report |
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 
-The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per device, coefficient and temperature) and `KIT_sigmas.csv` (one row per geometry). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
+The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
 
 Smaller targets serve while working: `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/sky130/`, `make netlist` has xschem write `build/sky130/threshold_comparator.spice`, and `make layout` has Magic draw `build/sky130/threshold_comparator.gds`.
 

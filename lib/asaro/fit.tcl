@@ -550,11 +550,7 @@ proc asaro::fit::write {result folder command} {
                     $temperature]
                 set value [dict get $outcome value]
                 if {$value eq "not modelled"} {
-                    lappend row $value [dict get $result pairs] [dict get $result seed]
-                    while {[llength $row] < [llength $columns]} {
-                        lappend row ""
-                    }
-                    lappend lines [join $row ,]
+                    lappend lines [unmodelled $row $result $columns]
                     continue
                 }
                 lappend row [number $value] [dict get $result pairs] [dict get $result seed]
@@ -628,11 +624,7 @@ proc asaro::fit::write_bipolar {result folder command} {
                 [dict get $bipolar_coefficient unit] $temperature]
             set value [dict get $outcome value]
             if {$value eq "not modelled"} {
-                lappend row $value [dict get $result pairs] [dict get $result seed]
-                while {[llength $row] < [llength $columns]} {
-                    lappend row ""
-                }
-                lappend lines [join $row ,]
+                lappend lines [unmodelled $row $result $columns]
                 continue
             }
             lappend row [number $value] [dict get $result pairs] [dict get $result seed] \
@@ -704,6 +696,16 @@ proc asaro::fit::write_bipolar {result folder command} {
     lappend written [file join $folder ${kit}_bipolar_scan.csv]
     write_lines [lindex $written end] $lines
     return $written
+}
+
+# A table line of a coefficient without a term: the row so far, "not modelled",
+# the pairs and the seed, and empty fields to the end
+proc asaro::fit::unmodelled {row result columns} {
+    lappend row "not modelled" [dict get $result pairs] [dict get $result seed]
+    while {[llength $row] < [llength $columns]} {
+        lappend row ""
+    }
+    return [join $row ,]
 }
 
 proc asaro::fit::lookup {outcome args} {

@@ -155,6 +155,12 @@ proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqr
         incr index
     }
     lappend script "plot [join $plots {, }]"
+    gnuplot $script $path $data
+    return 1
+}
+
+# Runs gnuplot on a script that draws path from the data file, which it then deletes
+proc asaro::report::gnuplot {script path data} {
     set channel [open |[list gnuplot 2>@1] w]
     puts $channel [join $script \n]
     if {[catch {close $channel} message]} {
@@ -164,7 +170,6 @@ proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqr
     if {![file exists $path] || [file size $path] == 0} {
         error "gnuplot wrote no plot $path"
     }
-    return 1
 }
 
 proc asaro::report::terminal {path} {
@@ -653,15 +658,7 @@ proc asaro::report::sweep_plot {sweeps path} {
         "set yrange \[0.8:1.2\]" \
         "set grid" \
         "plot [join $plots {, }]"]
-    set channel [open |[list gnuplot 2>@1] w]
-    puts $channel [join $script \n]
-    if {[catch {close $channel} message]} {
-        error "gnuplot failed on $path: $message"
-    }
-    file delete $data
-    if {![file exists $path] || [file size $path] == 0} {
-        error "gnuplot wrote no plot $path"
-    }
+    gnuplot $script $path $data
     return 1
 }
 
@@ -865,14 +862,6 @@ proc asaro::report::temperature_plot {bipolar kits path} {
         "set grid" \
         "plot [join $plots {, }]" \
         "25 4" "e"]
-    set channel [open |[list gnuplot 2>@1] w]
-    puts $channel [join $script \n]
-    if {[catch {close $channel} message]} {
-        error "gnuplot failed on $path: $message"
-    }
-    file delete $data
-    if {![file exists $path] || [file size $path] == 0} {
-        error "gnuplot wrote no plot $path"
-    }
+    gnuplot $script $path $data
     return 1
 }

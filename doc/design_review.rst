@@ -80,8 +80,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
      - margin
-     - The pool takes ``ASARO_JOBS``, then ``OMP_NUM_THREADS``, then the core count. The 1/area fault sits in the SKY130 configuration only and reruns from the cached sigmas.
-     - ``tests/ngspice.test`` (the pool size and a failed run among good ones), and the measured CI time in the README.
+     - The pool takes ``ASARO_JOBS``, then ``OMP_NUM_THREADS``, then the core count. The 1/area fault sits in the SKY130 configuration only and reruns from the cached sigmas. A bipolar deck holds at most 6400 instances, so the pairs at k = 16, 24 and 32 run as two to four decks, each with its own seed.
+     - ``tests/ngspice.test`` (the pool size and a failed run among good ones), ``tests/matching.test`` (the split of k = 24 and 32 into four decks of 100 pairs with four seeds), and the measured CI time in the README.
    * - DR-15
      - Seeds set in ``.control`` leave the kits' draws unfixed, and one seed for all decks repeats the draws.
      - serious

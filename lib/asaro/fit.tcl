@@ -284,9 +284,9 @@ proc asaro::fit::extract {item folder crc} {
         dvt_mv [dict get $extracted dvt_mv] dbeta_pct [dict get $extracted dbeta_pct]]
 }
 
-# The record of one bipolar item from the tables of its decks: sigma(dIc/Ic) at
-# the device's fixed VBE, and the mean collector current and sigma at every
-# point of the sweep
+# The record of one bipolar item from the tables of its decks: the mean
+# collector current and sigma(dIc/Ic) at every point of the sweep. The fixed VBE
+# is picked later, so that a change of it needs no new run.
 proc asaro::fit::extract_bipolar {item folders crc seeds} {
     lassign $item kit name geometry temperature pairs seed
     lassign $geometry what value
@@ -304,13 +304,10 @@ proc asaro::fit::extract_bipolar {item folders crc seeds} {
         error "pairs in [lindex $folders 0]: $extracted"
     }
     lassign $extracted vbe currents differences
-    set fixed [dict get [asaro::kit::bipolar $kit $name] vbe]
-    set index [asaro::bipolar::point $vbe $fixed]
     set sigmas [lmap row $differences {asaro::pairs::sigma $row}]
     return [dict create crc $crc kit $kit polarity $name geometry $geometry \
-        temperature $temperature pairs $pairs seed $seed seeds $seeds vbe_v $fixed \
-        sigma_dic_pct [lindex $sigmas $index] dic_pct [lindex $differences $index] \
-        ic_a [lindex $currents $index] sweep_vbe_v $vbe sweep_ic_a $currents sweep_sigma_pct $sigmas]
+        temperature $temperature pairs $pairs seed $seed seeds $seeds \
+        sweep_vbe_v $vbe sweep_ic_a $currents sweep_sigma_pct $sigmas]
 }
 
 # Fits one kit. Options: -temperatures, -pairs, -seed, -groups, -progress.
@@ -440,19 +437,26 @@ proc asaro::fit::kit {kit args} {
     return $result
 }
 
-# A bipolar record with its emitter shape and its ideal region. The fixed VBE
-# must lie inside the region of every sweep, or the fit stops.
+# A bipolar record with its emitter shape, its ideal region and its figures at
+# the device's fixed VBE, which must lie inside the region of every sweep, or
+# the fit stops
 proc asaro::fit::bipolar_record {kit record} {
     set name [dict get $record polarity]
     lassign [dict get $record geometry] what value
-    lassign [dict get [asaro::kit::bipolar $kit $name] emitter] width length
+    set device [asaro::kit::bipolar $kit $name]
+    lassign [dict get $device emitter] width length
+    set fixed [dict get $device vbe]
     set temperature [dict get $record temperature]
     set region [asaro::bipolar::region [dict get $record sweep_vbe_v] [dict get $record sweep_ic_a] \
         [dict get $record sweep_sigma_pct] $temperature]
     set what [expr {$what eq "k" ? "$value x $name" : "$name at Nx = $value"}]
-    asaro::bipolar::check_region "$what at $temperature C" [dict get $record vbe_v] $region
-    set index [asaro::bipolar::point [dict get $record sweep_vbe_v] [dict get $record vbe_v]]
-    return [dict replace $record shape [list $width [expr {$value * $length}]] \
+    asaro::bipolar::check_region "$what at $temperature C" $fixed $region
+
+    # The ends of the sweep lie outside every region, so index - 1 is an inner point
+    set index [asaro::bipolar::point [dict get $record sweep_vbe_v] $fixed]
+    return [dict replace $record shape [list $width [expr {$value * $length}]] vbe_v $fixed \
+        sigma_dic_pct [lindex [dict get $record sweep_sigma_pct] $index] \
+        ic_a [lindex [dict get $record sweep_ic_a] $index] \
         region_low_v [dict get $region low] region_high_v [dict get $region high] \
         ideality [lindex [dict get $region ideality] $index-1] least_ideality [dict get $region least] \
         sweep_ideality [dict get $region ideality]]

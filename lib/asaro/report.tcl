@@ -597,7 +597,11 @@ proc asaro::report::region_section {bipolar kits doc} {
     foreach kit $kits {
         set sweeps [lindex [dict get $bipolar $kit] 2]
         set name matching/${kit}_region.svg
-        if {[sweep_plot $sweeps [file join $doc $name]]} {
+        set fixed {}
+        foreach row [lindex [dict get $bipolar $kit] 1] {
+            dict set fixed [dict get $row device] [dict get $row vbe_v]
+        }
+        if {[sweep_plot $sweeps $fixed [file join $doc $name]]} {
             lappend text ".. figure:: $name" "" [join [list \
                 "   sigma(dIc/Ic) at k = 4 over its value at the fixed VBE, against VBE on [string toupper $kit]," \
                 "at the lowest (solid) and highest (dashed) temperature of the fit. Each curve reads 1 at the" \
@@ -609,7 +613,7 @@ proc asaro::report::region_section {bipolar kits doc} {
 
 # sigma(dIc/Ic) over its value at the fixed VBE against VBE, at the lowest and
 # highest temperature of each device
-proc asaro::report::sweep_plot {sweeps path} {
+proc asaro::report::sweep_plot {sweeps fixed path} {
     variable colours
     if {[llength $sweeps] == 0} {
         return 0
@@ -629,7 +633,7 @@ proc asaro::report::sweep_plot {sweeps path} {
             set rows [select $sweeps device $device temperature_c $temperature]
             set reference ""
             foreach row $rows {
-                if {[dict get $row vbe_v] == [fixed_vbe $device]} {
+                if {[dict get $row vbe_v] == [dict get $fixed $device]} {
                     set reference [dict get $row sigma_dic_pct]
                 }
             }
@@ -660,17 +664,6 @@ proc asaro::report::sweep_plot {sweeps path} {
         "plot [join $plots {, }]"]
     gnuplot $script $path $data
     return 1
-}
-
-# The fixed VBE of a bipolar device, from the kit table
-proc asaro::report::fixed_vbe {device} {
-    foreach kit [asaro::kit::names] {
-        set devices [dict get $asaro::kit::table $kit bipolar]
-        if {[dict exists $devices $device]} {
-            return [dict get $devices $device vbe]
-        }
-    }
-    error "no kit fits the bipolar device $device"
 }
 
 proc asaro::report::nx_section {bipolar kits doc} {

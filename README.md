@@ -45,7 +45,7 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 | Path | Contents |
 |---|---|
 | `bin/asaro-match` | command line |
-| `lib/asaro/` | the Tcl package: kit table, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, pair decks, fit and matching report |
+| `lib/asaro/` | the Tcl package: kit table, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, fit and matching report |
 | `layout/` | Magic Tcl layout generator and its footprint procedure |
 | `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
 | `results/matching/` | coefficient and sigma tables from `make fit`, and the speed figures from `make bench-fit` |

@@ -21,7 +21,7 @@ Smaller targets serve while working: `make views` writes the schematic, symbol a
 
 The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. On a clean clone on an 8-core machine, with a one-core benchmark running beside it, CI took 368 s, of which the fit cache took 64 s and sign-off's specification rows 254 s (the `CI time` line of that run). No 2-core machine was measured; the simulations would take about four times as long there.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. On a clean clone on an 8-core machine CI took 609 s, of which the fit cache took 259 s (209 s on SKY130 and 50 s on SG13G2, most of it the bipolar decks) and sign-off's specification rows 281 s (the `CI time` line of the run on the commit that added the bipolar fit). No 2-core machine was measured; the simulations would take about four times as long there.
 
 The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
 

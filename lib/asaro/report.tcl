@@ -749,12 +749,14 @@ proc asaro::report::temperature_section {tables bipolar kits doc} {
 
     set steady {}
     set moving {}
+    set pnp 1
     foreach change $changes {
         lassign $change percent device coefficient
         if {abs($percent) < 2.0} {
             lappend steady $change
         } else {
             lappend moving [format "%s of %s (%s percent)" $coefficient $device [percent $percent]]
+            set pnp [expr {$pnp && [string match sky130_fd_pr__pnp_* $device]}]
         }
     }
     set largest 0.0
@@ -762,15 +764,18 @@ proc asaro::report::temperature_section {tables bipolar kits doc} {
         set largest [expr {max($largest, abs([lindex $change 0]))}]
     }
     lappend text [format [join {
-        "%d of the %d fitted coefficients change by less than 2 percent from 25 to 100 C (at most %.1f percent)."
-    }] [llength $steady] [llength $changes] $largest]
+        "%d of the %d fitted coefficients change by less than 2 percent from %s to %s C (at most %.1f percent)."
+    }] [llength $steady] [llength $changes] $low $high $largest]
     if {[llength $moving] > 0} {
-        lappend text [format [join {
-            "%s %s. SKY130's pnp models multiply the temperature exponent xti of the saturation"
+        lappend text "[expr {[llength $moving] > 1 ? "The others are" : "The other is"}] [series $moving]."
+    }
+    if {[llength $moving] > 0 && $pnp} {
+        lappend text [join {
+            "SKY130's pnp models multiply the temperature exponent xti of the saturation"
             "current by the same draw (1 + mm_is) as the saturation current itself, so the drawn difference of two"
-            "devices grows as the temperature moves away from the model's reference of 30 C, most on the 3.4 x 3.4 um"
+            "devices grows as the temperature rises above the model's reference of 30 C, most on the 3.4 x 3.4 um"
             "device, whose xti is 5.0 against 1.1 on the 0.68 x 0.68 um one."
-        }] [expr {[llength $moving] > 1 ? "The others are" : "The other is"}] [series $moving]]
+        }]
     }
     lappend text ""
 
@@ -782,7 +787,10 @@ proc asaro::report::temperature_section {tables bipolar kits doc} {
         "of the room-temperature value only."
     }] ""
 
-    set npn [select [lindex [dict get $bipolar sg13g2] 0] device npn13G2]
+    set npn {}
+    if {[dict exists $bipolar sg13g2]} {
+        set npn [select [lindex [dict get $bipolar sg13g2] 0] device npn13G2]
+    }
     if {[llength $npn] > 0} {
         set cold [lindex [select $npn temperature_c 25] 0]
         set hot [lindex [lsort -real -index 1 [lmap row $npn {list $row [dict get $row temperature_c]}]] end 0]

@@ -27,11 +27,8 @@ proc asaro::bipolar::rows {} {
 # Seed of one device, multiplicity, Nx and split deck. It stays the same across
 # temperatures, as the pairs of the MOS fit do.
 proc asaro::bipolar::seed {base kit name k nx split} {
-    set names [dict keys [dict get [asaro::kit::get $kit] bipolar]]
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        asaro::kit::bipolar $kit $name
-    }
+    asaro::kit::bipolar $kit $name
+    set index [lsearch -exact [dict keys [dict get [asaro::kit::get $kit] bipolar]] $name]
     set offset [expr {30000 + 1000 * $index + $split}]
     if {$nx eq ""} {
         incr offset [expr {10 * $k}]
@@ -69,10 +66,7 @@ proc asaro::bipolar::check {kit name k nx temperature count} {
     if {![string is integer -strict $count] || $count < 2} {
         error "a bipolar fit needs at least 2 pairs, not '$count'"
     }
-    lassign [dict get [asaro::kit::get $kit] temperature] low high
-    if {![string is double -strict $temperature] || $temperature < $low || $temperature > $high} {
-        error "$temperature C is outside the range of the $kit models ($low to $high C)"
-    }
+    asaro::kit::check_temperatures $kit [list $temperature]
     return $device
 }
 

@@ -144,18 +144,6 @@ proc asaro::fit::device_name {kit device} {
     return $device
 }
 
-proc asaro::fit::check_temperatures {kit temperatures} {
-    lassign [dict get [asaro::kit::get $kit] temperature] low high
-    foreach temperature $temperatures {
-        if {![string is double -strict $temperature]} {
-            error "temperature must be a number of degrees C, not '$temperature'"
-        }
-        if {$temperature < $low || $temperature > $high} {
-            error "$temperature C is outside the range of the $kit models ($low to $high C)"
-        }
-    }
-}
-
 # Scan of the kit's mismatch section for one device
 proc asaro::fit::scan {kit polarity} {
     set entry [asaro::kit::get $kit]
@@ -327,7 +315,7 @@ proc asaro::fit::kit {kit args} {
     set pairs [dict get $options -pairs]
     set seed [dict get $options -seed]
     set wanted [dict get $options -groups]
-    check_temperatures $kit $temperatures
+    asaro::kit::check_temperatures $kit $temperatures
     if {![string is integer -strict $pairs] || $pairs < 2} {
         error "pairs must be a whole number of at least 2, not '$pairs'"
     }

@@ -117,6 +117,19 @@ proc asaro::kit::device {kit polarity} {
     return [dict get $entry $polarity]
 }
 
+# Refuses a temperature that is no number or lies outside the kit's range
+proc asaro::kit::check_temperatures {kit temperatures} {
+    lassign [dict get [get $kit] temperature] low high
+    foreach temperature $temperatures {
+        if {![string is double -strict $temperature]} {
+            error "temperature must be a number of degrees C, not '$temperature'"
+        }
+        if {$temperature < $low || $temperature > $high} {
+            error "$temperature C is outside the range of the $kit models ($low to $high C)"
+        }
+    }
+}
+
 # A bipolar device that the kit fits, by its name
 proc asaro::kit::bipolar {kit name} {
     set devices [dict get [get $kit] bipolar]

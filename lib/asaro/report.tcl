@@ -36,6 +36,22 @@ proc asaro::report::read_csv {path} {
     return [list $command $rows]
 }
 
+# The distinct values of a column, numbers in numeric order and names in name order
+proc asaro::report::values {rows column} {
+    set found [lsort -unique [lmap row $rows {dict get $row $column}]]
+    if {[llength $found] > 0 && [string is double -strict [lindex $found 0]]} {
+        return [lsort -real $found]
+    }
+    return $found
+}
+
+# The data file beside a plot, in a folder that is made if missing
+proc asaro::report::data_file {path} {
+    set folder [file dirname $path]
+    file mkdir $folder
+    return [file join $folder .plot_data.txt]
+}
+
 proc asaro::report::select {rows args} {
     set selected {}
     foreach row $rows {
@@ -85,9 +101,7 @@ proc asaro::report::percent {value} {
 # Plot of sigma against 1/sqrt(area) at 25 C for one kit and coefficient, with
 # the fitted line of each device through the origin
 proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqrt(W L) (1/um)} 0:2.1 {top left}}}} {
-    set folder [file dirname $path]
-    file mkdir $folder
-    set data [file join $folder .plot_data.txt]
+    set data [data_file $path]
     set channel [open $data w]
     set blocks {}
     set lines {}
@@ -551,7 +565,7 @@ proc asaro::report::region_section {bipolar kits doc} {
     set temperatures {}
     foreach kit $kits {
         lassign [dict get $bipolar $kit] coefficients sigmas
-        foreach device [lsort -unique [lmap row $sigmas {dict get $row device}]] {
+        foreach device [values $sigmas device] {
             set cells [list $device]
             foreach row [select $sigmas device $device geometry k4] {
                 set temperature [dict get $row temperature_c]
@@ -574,7 +588,7 @@ proc asaro::report::region_section {bipolar kits doc} {
     set widest 0.0
     foreach kit $kits {
         set sweeps [lindex [dict get $bipolar $kit] 2]
-        foreach device [lsort -unique [lmap row $sweeps {dict get $row device}]] {
+        foreach device [values $sweeps device] {
             set rows [select $sweeps device $device]
             set values [lmap row $rows {dict get $row sigma_dic_pct}]
             set low [tcl::mathfunc::min {*}$values]
@@ -618,12 +632,10 @@ proc asaro::report::sweep_plot {sweeps fixed path} {
     if {[llength $sweeps] == 0} {
         return 0
     }
-    set temperatures [lsort -real -unique [lmap row $sweeps {dict get $row temperature_c}]]
+    set temperatures [values $sweeps temperature_c]
     set ends [lsort -real -unique [list [lindex $temperatures 0] [lindex $temperatures end]]]
-    set devices [lsort -unique [lmap row $sweeps {dict get $row device}]]
-    set folder [file dirname $path]
-    file mkdir $folder
-    set data [file join $folder .plot_data.txt]
+    set devices [values $sweeps device]
+    set data [data_file $path]
     set channel [open $data w]
     set plots {}
     set index 0
@@ -674,9 +686,9 @@ proc asaro::report::nx_section {bipolar kits doc} {
         if {[llength $study] == 0} {
             continue
         }
-        foreach device [lsort -unique [lmap row $study {dict get $row device}]] {
+        foreach device [values $study device] {
             lappend text "Nx of $device" [string repeat ^ [string length "Nx of $device"]] ""
-            set temperatures [lsort -real -unique [lmap row $study {dict get $row temperature_c}]]
+            set temperatures [values $study temperature_c]
             set fit [lindex [select $coefficients device $device temperature_c 25] 0]
             set coefficient [dict get $fit value]
             set rows {}
@@ -821,15 +833,13 @@ proc asaro::report::temperature_section {tables bipolar kits doc} {
 
 proc asaro::report::temperature_plot {bipolar kits path} {
     variable colours
-    set folder [file dirname $path]
-    file mkdir $folder
-    set data [file join $folder .plot_data.txt]
+    set data [data_file $path]
     set channel [open $data w]
     set plots {}
     set index 0
     foreach kit $kits {
         set rows [lindex [dict get $bipolar $kit] 0]
-        foreach device [lsort -unique [lmap row $rows {dict get $row device}]] {
+        foreach device [values $rows device] {
             set points [select $rows device $device]
             if {[dict get [lindex $points 0] value] eq "not modelled"} {
                 continue

@@ -8,6 +8,8 @@ namespace eval asaro::kit {
     # A bipolar device is fitted at a fixed VBE in its ideal region; emitter is its
     # drawn emitter (W L in um) and extra its pins after c, b and e, all grounded.
     # The devices of bipolar_scanned are scanned for mismatch terms but not simulated.
+    # widths are the finger widths that the layout generator draws and the gm/ID
+    # tables hold, and lengths the lengths of those tables.
 
     # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
@@ -23,9 +25,13 @@ namespace eval asaro::kit {
         magic_tech     sky130A/libs.tech/magic/sky130A.tech
         magicrc        sky130A/libs.tech/magic/sky130A.magicrc
         nmos           {name sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym
-                        model nfet_01v8 wmin 0.42 lmin 0.15}
+                        model nfet_01v8 wmin 0.42 lmin 0.15
+                        widths {0.5 1 2 3 5 7.5 10}
+                        lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8}}
         pmos           {name sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym
-                        model pfet_01v8 wmin 0.42 lmin 0.15}
+                        model pfet_01v8 wmin 0.42 lmin 0.15
+                        widths {1 2 4 6 8 10.5 12 16}
+                        lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8}}
         bipolar_models sky130A/libs.tech/combined/sky130.lib.spice
         bipolar_section tt_mm
         bipolar {
@@ -54,9 +60,13 @@ namespace eval asaro::kit {
         magic_tech     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
         magicrc        ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
         nmos           {name sg13_lv_nmos symbol sg13g2_pr/sg13_lv_nmos.sym
-                        model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13}
+                        model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13
+                        widths {0.3 0.5 1 2 3 5 7.5 10}
+                        lengths {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8 10}}
         pmos           {name sg13_lv_pmos symbol sg13g2_pr/sg13_lv_pmos.sym
-                        model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13}
+                        model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13
+                        widths {0.6 1 2 3 5 7.5 10}
+                        lengths {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8 10}}
         bipolar_models ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib
         bipolar_section hbt_typ_mismatch
         bipolar {

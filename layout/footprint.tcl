@@ -1,8 +1,4 @@
-# Floor plan of the threshold comparator, shared by the Magic generator and
-# asaro::layout::footprint. The rows are lists of strips (shared source or drain
-# diffusion), gates and gaps between diffusion islands. The plan places them in
-# five bands from the bottom: the NMOS row on the vss rail, a routing channel,
-# the input pair in its rings, a second channel and the PMOS row under the vdd rail.
+# Floor plan of the threshold comparator, shared by the Magic generator and the footprint.
 
 source [file join [file dirname [info script]] sky130.tcl]
 
@@ -59,8 +55,8 @@ proc asaro::layout::finger_width {record} {
 
 # Chain the fingers of one instance onto a row, sharing a strip with the
 # previous finger where the nets allow and opening a new island where not
-proc asaro::layout::chain {elementsName record side head} {
-    upvar 1 $elementsName elements
+proc asaro::layout::chain {elements_name record side head} {
+    upvar 1 $elements_name elements
     set width [finger_width $record]
     set length [dict get $record l]
     set source [dict get $record s]
@@ -121,25 +117,25 @@ proc asaro::layout::bias_row {list} {
 }
 
 # Two-finger units in common-centroid order, ABBA for A and B
-proc asaro::layout::centroid_order {countA countB shift} {
+proc asaro::layout::centroid_order {count_a count_b shift} {
     set order {}
     set position $shift
-    while {$countA > 0 || $countB > 0} {
-        set wantA [expr {($position % 4) in {0 3}}]
-        if {($wantA && $countA > 0) || $countB == 0} {
+    while {$count_a > 0 || $count_b > 0} {
+        set want_a [expr {($position % 4) in {0 3}}]
+        if {($want_a && $count_a > 0) || $count_b == 0} {
             lappend order A
-            incr countA -1
+            incr count_a -1
         } else {
             lappend order B
-            incr countB -1
+            incr count_b -1
         }
         incr position
     }
     return $order
 }
 
-proc asaro::layout::unit {elementsName record side head} {
-    upvar 1 $elementsName elements
+proc asaro::layout::unit {elements_name record side head} {
+    upvar 1 $elements_name elements
     set width [finger_width $record]
     set length [dict get $record l]
     lappend elements [gate [dict get $record g] $width $length $side $head]
@@ -150,21 +146,21 @@ proc asaro::layout::unit {elementsName record side head} {
 
 # NMOS row: interdigitated mirror, second stage, then the inverter pull-down
 proc asaro::layout::nmos_row {list} {
-    set mirrorA [by_name $list MN1]
-    set mirrorB [by_name $list MN2]
+    set mirror_a [by_name $list MN1]
+    set mirror_b [by_name $list MN2]
     set stage [by_name $list MN3]
-    set ground [dict get $mirrorA s]
-    foreach record [list $mirrorA $mirrorB] {
+    set ground [dict get $mirror_a s]
+    foreach record [list $mirror_a $mirror_b] {
         if {[dict get $record nf] % 2 != 0} {
             fail "[dict get $record name] needs an even number of fingers for the interdigitated mirror"
         }
     }
-    set length [expr {max([dict get $mirrorA l], [dict get $mirrorB l], [dict get $stage l])}]
-    set height [expr {max([finger_width $mirrorA], [finger_width $mirrorB])}]
+    set length [expr {max([dict get $mirror_a l], [dict get $mirror_b l], [dict get $stage l])}]
+    set height [expr {max([finger_width $mirror_a], [finger_width $mirror_b])}]
 
     set elements [list [strip $ground] [gate $ground $height $length top tie] [strip $ground]]
-    foreach which [centroid_order [expr {[dict get $mirrorA nf] / 2}] [expr {[dict get $mirrorB nf] / 2}] 0] {
-        unit elements [expr {$which eq "A" ? $mirrorA : $mirrorB}] top bus
+    foreach which [centroid_order [expr {[dict get $mirror_a nf] / 2}] [expr {[dict get $mirror_b nf] / 2}] 0] {
+        unit elements [expr {$which eq "A" ? $mirror_a : $mirror_b}] top bus
     }
     lappend elements [gate $ground [expr {max($height, [finger_width $stage])}] $length top tie]
     lappend elements [strip $ground]
@@ -197,14 +193,14 @@ proc asaro::layout::pair_rows {list} {
     set length [expr {max([dict get $first l], [dict get $second l])}]
 
     set result {}
-    set countA 0
+    set count_a 0
     for {set row 0} {$row < $rows} {incr row} {
         set order [centroid_order [expr {$fingers / 2}] [expr {$fingers / 2}] [expr {2 * ($row % 2)}]]
         set elements [list [strip $common] [gate $common $height $length top tie] [strip $common]]
         foreach which $order {
             if {$which eq "A"} {
                 unit elements $first top bus
-                incr countA 2
+                incr count_a 2
             } else {
                 unit elements $second bottom bus
             }
@@ -212,7 +208,7 @@ proc asaro::layout::pair_rows {list} {
         lappend elements [gate $common $height $length top tie] [strip $common]
         lappend result $elements
     }
-    if {$countA != [dict get $first nf]} {
+    if {$count_a != [dict get $first nf]} {
         fail "the pair array of $rows rows does not split [dict get $first nf] fingers evenly between MP1 and MP2"
     }
     return $result
@@ -260,43 +256,43 @@ proc asaro::layout::plan {sizes} {
         set height [expr {max($height, [row_height $row])}]
         set ulength [expr {max($ulength, [row_length $row])}]
     }
-    set gapRow [rule row_gap]
+    set row_gap [rule row_gap]
     set dummy [rule dummy_width]
     set columns {}
-    set v [expr {$outer + $dummy + $gapRow}]
+    set v [expr {$outer + $dummy + $row_gap}]
     dict set plan dummy_low_v [expr {$outer}]
     foreach row $pair {
         lappend columns [snap $v]
-        set v [expr {$v + $height + $gapRow}]
+        set v [expr {$v + $height + $row_gap}]
     }
     dict set plan pair_columns $columns
     dict set plan pair_height $height
     dict set plan pair_length $ulength
     dict set plan dummy_high_v [snap $v]
-    set pairRight [snap [expr {$v + $dummy + $outer}]]
-    dict set plan pair_right $pairRight
+    set pair_right [snap [expr {$v + $dummy + $outer}]]
+    dict set plan pair_right $pair_right
 
     # Bands from the bottom
-    set nmosHeight [row_height $nmos]
-    set biasHeight [row_height $bias]
-    set gapChannel [rule channel_gap]
+    set nmos_height [row_height $nmos]
+    set bias_height [row_height $bias]
+    set channel_gap [rule channel_gap]
     set collector [rule collector]
     set y [expr {$tap + [rule rail_gap]}]
     dict set plan nmos_v0 [snap $y]
-    set y [expr {$y + $nmosHeight + [rule head_depth] + $gapChannel}]
+    set y [expr {$y + $nmos_height + [rule head_depth] + $channel_gap}]
     dict set plan band_na [snap $y]
-    set y [expr {$y + $collector + $gapChannel}]
+    set y [expr {$y + $collector + $channel_gap}]
     dict set plan band_n1 [snap $y]
-    set y [expr {$y + $collector + $gapChannel}]
+    set y [expr {$y + $collector + $channel_gap}]
     dict set plan pair_bottom [snap $y]
     dict set plan pair_u0 [snap [expr {$y + $uring}]]
     set y [expr {$y + 2 * $uring + $ulength}]
     dict set plan pair_top [snap $y]
-    set y [expr {$y + $gapChannel}]
+    set y [expr {$y + $channel_gap}]
     dict set plan band_tail [snap $y]
-    set y [expr {$y + $collector + $gapChannel + [rule head_depth] + [rule stack_clear]}]
+    set y [expr {$y + $collector + $channel_gap + [rule head_depth] + [rule stack_clear]}]
     dict set plan bias_v0 [snap $y]
-    set y [expr {$y + $biasHeight + [rule rail_gap]}]
+    set y [expr {$y + $bias_height + [rule rail_gap]}]
     dict set plan vdd_tap [snap $y]
     set y [expr {$y + $tap + [rule well_tap]}]
     dict set plan top [snap $y]
@@ -305,13 +301,13 @@ proc asaro::layout::plan {sizes} {
     set start [expr {$tap + [rule left_margin]}]
     dict set plan nmos_u0 [snap $start]
     dict set plan bias_u0 [snap $start]
-    set nmosRight [expr {$start + [row_length $nmos]}]
-    set biasRight [expr {$start + [row_length $bias] + [rule well_diff]}]
-    set right [expr {max($pairRight, $nmosRight, $biasRight)}]
-    set linkN2 [snap [expr {$right + [rule side_gap] + [rule m3_width] / 2.0}]]
-    dict set plan link_n2 $linkN2
-    dict set plan link_out [snap [expr {$linkN2 + [rule m3_pitch]}]]
-    dict set plan right [snap [expr {$linkN2 + [rule m3_pitch] + [rule m3_width] / 2.0}]]
+    set nmos_right [expr {$start + [row_length $nmos]}]
+    set bias_right [expr {$start + [row_length $bias] + [rule well_diff]}]
+    set right [expr {max($pair_right, $nmos_right, $bias_right)}]
+    set link_n2 [snap [expr {$right + [rule side_gap] + [rule m3_width] / 2.0}]]
+    dict set plan link_n2 $link_n2
+    dict set plan link_out [snap [expr {$link_n2 + [rule m3_pitch]}]]
+    dict set plan right [snap [expr {$link_n2 + [rule m3_pitch] + [rule m3_width] / 2.0}]]
     return $plan
 }
 

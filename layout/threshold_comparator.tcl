@@ -1,11 +1,6 @@
-# Magic generator of the threshold comparator layout on SKY130.
-#
-# Every device is painted from the kit's Magic layers: gates are poly over
-# diffusion, strips of shared diffusion carry contacts and a metal1 strap, and
-# each row gets metal2 tracks for the nets that leave it. The rows and bands
-# come from the plan in footprint.tcl, so the drawn box matches the footprint.
-# Run inside Magic with the sky130A rc file; the sizes file and the GDS path
-# come from ASARO_SIZES and ASARO_GDS.
+# Magic generator of the threshold comparator on SKY130. It paints the rows and bands
+# that footprint.tcl plans, so the drawn box matches the footprint. Run it inside Magic
+# with the sky130A rc file, the sizes file in ASARO_SIZES and the GDS path in ASARO_GDS.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout footprint.tcl]
@@ -95,7 +90,7 @@ proc asaro::layout::draw::row {elements options} {
     set contact [layer $kind contact]
     set strip [rule strip]
     set half [expr {[rule contact] / 2.0}]
-    set strapHalf [expr {[rule strap] / 2.0}]
+    set strap_half [expr {[rule strap] / 2.0}]
     set height [asaro::layout::row_height $elements]
     if {[dict exists $options height]} {
         set height [dict get $options height]
@@ -142,15 +137,15 @@ proc asaro::layout::draw::row {elements options} {
     set index 0
     foreach record $strips {
         set widths {}
-        set leftWidth 0.0
-        set rightWidth 0.0
+        set left_width 0.0
+        set right_width 0.0
         if {[dict get $record left] ne ""} {
-            set leftWidth [dict get [lindex $gates [dict get $record left]] w]
-            lappend widths $leftWidth
+            set left_width [dict get [lindex $gates [dict get $record left]] w]
+            lappend widths $left_width
         }
         if {[dict get $record right] ne ""} {
-            set rightWidth [dict get [lindex $gates [dict get $record right]] w]
-            lappend widths $rightWidth
+            set right_width [dict get [lindex $gates [dict get $record right]] w]
+            lappend widths $right_width
         }
         set low [tcl::mathfunc::min {*}$widths]
         set high [tcl::mathfunc::max {*}$widths]
@@ -158,7 +153,7 @@ proc asaro::layout::draw::row {elements options} {
         set c [dict get $record c]
         rect $diff $u 0 [expr {$u + $strip}] $low
         if {$high > $low} {
-            if {$leftWidth > $rightWidth} {
+            if {$left_width > $right_width} {
                 rect $diff $u $low [expr {$u + $strip - [rule poly_diff]}] $high
             } else {
                 rect $diff [expr {$u + [rule poly_diff]}] $low [expr {$u + $strip}] $high
@@ -168,7 +163,7 @@ proc asaro::layout::draw::row {elements options} {
         rect [layer li] [expr {$c - $half}] [expr {-[rule li_over]}] [expr {$c + $half}] [expr {$low + [rule li_over]}]
         rect $contact [expr {$c - $half}] $end [expr {$c + $half}] [expr {$low - $end}]
         rect [layer mcon] [expr {$c - $half}] $end [expr {$c + $half}] [expr {$low - $end}]
-        rect [layer m1] [expr {$c - $strapHalf}] 0 [expr {$c + $strapHalf}] $low
+        rect [layer m1] [expr {$c - $strap_half}] 0 [expr {$c + $strap_half}] $low
         dict set record low $low
         lset strips $index $record
         incr index
@@ -214,21 +209,21 @@ proc asaro::layout::draw::row {elements options} {
         set net [dict get $first net]
         set head [dict get $first head]
         if {$side eq "bottom"} {
-            set barLow [expr {-$depth}]
-            set barHigh [expr {-[rule head_gap]}]
-            set padLow [expr {-[rule head_contact] - [rule contact]}]
-            set padHigh [expr {-[rule head_contact]}]
-            set busLow [expr {-[rule bus_outer]}]
-            set busHigh [expr {-[rule bus_inner]}]
+            set bar_low [expr {-$depth}]
+            set bar_high [expr {-[rule head_gap]}]
+            set pad_low [expr {-[rule head_contact] - [rule contact]}]
+            set pad_high [expr {-[rule head_contact]}]
+            set bus_low [expr {-[rule bus_outer]}]
+            set bus_high [expr {-[rule bus_inner]}]
         } else {
-            set barLow [expr {$height + [rule head_gap]}]
-            set barHigh [expr {$height + $depth}]
-            set padLow [expr {$height + [rule head_contact]}]
-            set padHigh [expr {$height + [rule head_contact] + [rule contact]}]
-            set busLow [expr {$height + [rule bus_inner]}]
-            set busHigh [expr {$height + [rule bus_outer]}]
+            set bar_low [expr {$height + [rule head_gap]}]
+            set bar_high [expr {$height + $depth}]
+            set pad_low [expr {$height + [rule head_contact]}]
+            set pad_high [expr {$height + [rule head_contact] + [rule contact]}]
+            set bus_low [expr {$height + [rule bus_inner]}]
+            set bus_high [expr {$height + [rule bus_outer]}]
         }
-        rect [layer poly] [dict get $first u] $barLow [expr {[dict get $last u] + [dict get $last l]}] $barHigh
+        rect [layer poly] [dict get $first u] $bar_low [expr {[dict get $last u] + [dict get $last l]}] $bar_high
 
         # Contact places: on each wide gate, between pairs of narrow ones
         set places {}
@@ -247,14 +242,14 @@ proc asaro::layout::draw::row {elements options} {
             lappend places [dict get $pending c]
         }
 
-        set barHalf [expr {[rule narrow_bar] / 2.0}]
-        set padHalf [rule pad_half]
+        set bar_half [expr {[rule narrow_bar] / 2.0}]
+        set pad_half [rule pad_half]
         foreach place $places {
-            rect [layer poly] [expr {$place - $barHalf}] $barLow [expr {$place + $barHalf}] $barHigh
-            rect [layer li] [expr {$place - $padHalf}] $padLow [expr {$place + $padHalf}] $padHigh
-            rect [layer polycontact] [expr {$place - $half}] $padLow [expr {$place + $half}] $padHigh
+            rect [layer poly] [expr {$place - $bar_half}] $bar_low [expr {$place + $bar_half}] $bar_high
+            rect [layer li] [expr {$place - $pad_half}] $pad_low [expr {$place + $pad_half}] $pad_high
+            rect [layer polycontact] [expr {$place - $half}] $pad_low [expr {$place + $half}] $pad_high
             if {$head eq "bus"} {
-                rect [layer mcon] [expr {$place - $half}] $padLow [expr {$place + $half}] $padHigh
+                rect [layer mcon] [expr {$place - $half}] $pad_low [expr {$place + $half}] $pad_high
             }
         }
 
@@ -262,11 +257,11 @@ proc asaro::layout::draw::row {elements options} {
             set from [expr {[tcl::mathfunc::min {*}$places] - $half - [rule m1_end]}]
             set to [expr {[tcl::mathfunc::max {*}$places] + $half + [rule m1_end]}]
             if {[dict exists $buses "$side $net"]} {
-                lassign [dict get $buses "$side $net"] oldFrom oldTo
-                set from [expr {min($from, $oldFrom)}]
-                set to [expr {max($to, $oldTo)}]
+                lassign [dict get $buses "$side $net"] old_from old_to
+                set from [expr {min($from, $old_from)}]
+                set to [expr {max($to, $old_to)}]
             }
-            dict set buses "$side $net" [list $from $to $busLow $busHigh]
+            dict set buses "$side $net" [list $from $to $bus_low $bus_high]
         } elseif {$head eq "tie"} {
             # Tie a dummy gate to its neighbouring strip, the outer one first
             set choices {}
@@ -284,12 +279,12 @@ proc asaro::layout::draw::row {elements options} {
             set strip [lindex $strips $neighbour]
             set c [dict get $strip c]
             set place [lindex $places 0]
-            rect [layer li] [expr {min($c - $half, $place - $padHalf)}] $padLow \
-                [expr {max($c + $half, $place + $padHalf)}] $padHigh
+            rect [layer li] [expr {min($c - $half, $place - $pad_half)}] $pad_low \
+                [expr {max($c + $half, $place + $pad_half)}] $pad_high
             if {$side eq "bottom"} {
-                rect [layer li] [expr {$c - $half}] $padLow [expr {$c + $half}] 0
+                rect [layer li] [expr {$c - $half}] $pad_low [expr {$c + $half}] 0
             } else {
-                rect [layer li] [expr {$c - $half}] [dict get $strip low] [expr {$c + $half}] $padHigh
+                rect [layer li] [expr {$c - $half}] [dict get $strip low] [expr {$c + $half}] $pad_high
             }
         }
     }
@@ -304,25 +299,25 @@ proc asaro::layout::draw::row {elements options} {
         set c [dict get $record c]
         set low [dict get $record low]
         if {[dict exists $options rail] && [dict get $options rail net] eq $net} {
-            set railV [dict get $options rail v]
-            if {$railV > 0} {
-                rect [layer m1] [expr {$c - $strapHalf}] $low [expr {$c + $strapHalf}] $railV
+            set rail_v [dict get $options rail v]
+            if {$rail_v > 0} {
+                rect [layer m1] [expr {$c - $strap_half}] $low [expr {$c + $strap_half}] $rail_v
             } else {
-                rect [layer m1] [expr {$c - $strapHalf}] $railV [expr {$c + $strapHalf}] 0
+                rect [layer m1] [expr {$c - $strap_half}] $rail_v [expr {$c + $strap_half}] 0
             }
         }
         foreach side {top bottom} {
             if {![dict exists $buses "$side $net"]} {
                 continue
             }
-            lassign [dict get $buses "$side $net"] from to busLow busHigh
+            lassign [dict get $buses "$side $net"] from to bus_low bus_high
             if {$c < $from || $c > $to} {
                 continue
             }
             if {$side eq "top"} {
-                rect [layer m1] [expr {$c - $strapHalf}] $low [expr {$c + $strapHalf}] $busHigh
+                rect [layer m1] [expr {$c - $strap_half}] $low [expr {$c + $strap_half}] $bus_high
             } else {
-                rect [layer m1] [expr {$c - $strapHalf}] $busLow [expr {$c + $strapHalf}] 0
+                rect [layer m1] [expr {$c - $strap_half}] $bus_low [expr {$c + $strap_half}] 0
             }
         }
     }
@@ -455,55 +450,55 @@ proc asaro::layout::draw::comparator {plan} {
     set supply [dict get [asaro::layout::by_name $list MB] s]
     set ground [dict get [asaro::layout::by_name $list MN1] s]
     set common [dict get [asaro::layout::by_name $list MP1] s]
-    set inputA [dict get [asaro::layout::by_name $list MP1] g]
-    set inputB [dict get [asaro::layout::by_name $list MP2] g]
-    set drainA [dict get [asaro::layout::by_name $list MP1] d]
-    set drainB [dict get [asaro::layout::by_name $list MP2] d]
+    set input_a [dict get [asaro::layout::by_name $list MP1] g]
+    set input_b [dict get [asaro::layout::by_name $list MP2] g]
+    set drain_a [dict get [asaro::layout::by_name $list MP1] d]
+    set drain_b [dict get [asaro::layout::by_name $list MP2] d]
     set stage [asaro::layout::by_name $list MN3]
     set second [dict get $stage d]
     set bias [dict get [asaro::layout::by_name $list MB] g]
     set output [dict get [asaro::layout::by_name $list MN4] d]
-    set pullUp [dict get [asaro::layout::by_name $list MP4] s]
+    set pull_up [dict get [asaro::layout::by_name $list MP4] s]
 
     # NMOS row on the ground rail
     tap_strip nmos 0 0 $right $tap
-    set nmosV0 [dict get $plan nmos_v0]
-    set frame [list [dict get $plan nmos_u0] $nmosV0 0]
+    set nmos_v0 [dict get $plan nmos_v0]
+    set frame [list [dict get $plan nmos_u0] $nmos_v0 0]
     set nmos [row [dict get $plan nmos] [dict create kind nmos \
-        rail [dict create net $ground v [expr {$tap - $nmosV0}]] \
-        tracks [list $output $drainB $second]]]
+        rail [dict create net $ground v [expr {$tap - $nmos_v0}]] \
+        tracks [list $output $drain_b $second]]]
 
     # PMOS row under the supply rail, in its own well
-    set biasV0 [dict get $plan bias_v0]
-    set biasU0 [dict get $plan bias_u0]
-    set vddTap [dict get $plan vdd_tap]
-    set frame [list $biasU0 $biasV0 0]
-    set biasTracks [list $output $common $second]
-    set pullUpStrips 0
+    set bias_v0 [dict get $plan bias_v0]
+    set bias_u0 [dict get $plan bias_u0]
+    set vdd_tap [dict get $plan vdd_tap]
+    set frame [list $bias_u0 $bias_v0 0]
+    set bias_tracks [list $output $common $second]
+    set pull_up_strips 0
     foreach element [dict get $plan bias] {
-        if {[dict get $element kind] eq "strip" && [dict get $element net] eq $pullUp} {
-            incr pullUpStrips
+        if {[dict get $element kind] eq "strip" && [dict get $element net] eq $pull_up} {
+            incr pull_up_strips
         }
     }
-    if {$pullUpStrips > 1} {
-        lappend biasTracks $pullUp
+    if {$pull_up_strips > 1} {
+        lappend bias_tracks $pull_up
     }
     set pmos [row [dict get $plan bias] [dict create kind pmos \
-        rail [dict create net $supply v [expr {$vddTap + $tap - $biasV0}]] tracks $biasTracks]]
-    set biasRight [expr {$biasU0 + [dict get $pmos length]}]
-    tap_strip pmos $biasU0 $vddTap $biasRight [expr {$vddTap + $tap}]
-    box_paint [layer nwell] [expr {$biasU0 - [rule well_diff]}] [expr {$biasV0 - [rule well_diff]}] \
-        [expr {$biasRight + [rule well_diff]}] [dict get $plan top]
+        rail [dict create net $supply v [expr {$vdd_tap + $tap - $bias_v0}]] tracks $bias_tracks]]
+    set bias_right [expr {$bias_u0 + [dict get $pmos length]}]
+    tap_strip pmos $bias_u0 $vdd_tap $bias_right [expr {$vdd_tap + $tap}]
+    box_paint [layer nwell] [expr {$bias_u0 - [rule well_diff]}] [expr {$bias_v0 - [rule well_diff]}] \
+        [expr {$bias_right + [rule well_diff]}] [dict get $plan top]
 
     # Input pair: rows stacked along x, fingers along y
     set u0 [dict get $plan pair_u0]
     set height [dict get $plan pair_height]
     set length [dict get $plan pair_length]
-    set pairRows {}
+    set pair_rows {}
     foreach row [dict get $plan pair] column [dict get $plan pair_columns] {
         set frame [list $column $u0 1]
-        lappend pairRows [row $row [dict create kind pmos height $height \
-            tracks [list $common $drainA $drainB] track_width [rule pair_track]]]
+        lappend pair_rows [row $row [dict create kind pmos height $height \
+            tracks [list $common $drain_a $drain_b] track_width [rule pair_track]]]
     }
     set frame [list [dict get $plan dummy_low_v] $u0 1]
     row [dict get $plan dummy_low] [dict create kind pmos tracks {}]
@@ -512,28 +507,28 @@ proc asaro::layout::draw::comparator {plan} {
     set frame {0 0 0}
 
     # Rings: n-tap on the pair's own well, p-tap outside
-    set pairRight [dict get $plan pair_right]
+    set pair_right [dict get $plan pair_right]
     set bottom [dict get $plan pair_bottom]
     set top [dict get $plan pair_top]
-    tap_ring nmos 0 $bottom $pairRight $top
+    tap_ring nmos 0 $bottom $pair_right $top
     set inset [expr {$tap + [rule ptap_well]}]
-    box_paint [layer nwell] $inset [expr {$bottom + $inset}] [expr {$pairRight - $inset}] [expr {$top - $inset}]
+    box_paint [layer nwell] $inset [expr {$bottom + $inset}] [expr {$pair_right - $inset}] [expr {$top - $inset}]
     set inset [expr {$inset + [rule well_tap]}]
-    set ringX1 $inset
-    set ringY1 [expr {$bottom + $inset}]
-    set ringX2 [expr {$pairRight - $inset}]
-    set ringY2 [expr {$top - $inset}]
-    tap_ring pmos $ringX1 $ringY1 $ringX2 $ringY2
+    set ring_x1 $inset
+    set ring_y1 [expr {$bottom + $inset}]
+    set ring_x2 [expr {$pair_right - $inset}]
+    set ring_y2 [expr {$top - $inset}]
+    tap_ring pmos $ring_x1 $ring_y1 $ring_x2 $ring_y2
 
     # Local interconnect from the n-tap ring over the dummies and row ends
     set half [expr {[rule contact] / 2.0}]
     set edge [expr {[rule strip] / 2.0 + $half}]
-    set inner [expr {$ringX1 + $tap - [rule tap_contact]}]
-    box_paint [layer li] $inner [expr {$ringY1 + $tap}] [expr {$ringX2 - $tap}] [expr {$u0 + $edge}]
-    box_paint [layer li] $inner [expr {$u0 + $length - $edge}] [expr {$ringX2 - $tap}] [expr {$ringY2 - $tap}]
-    box_paint [layer li] [expr {$ringX1 + $tap}] $ringY1 \
-        [expr {[dict get $plan dummy_low_v] + [rule dummy_width] + [rule li_over]}] $ringY2
-    box_paint [layer li] [expr {[dict get $plan dummy_high_v] - [rule li_over]}] $ringY1 [expr {$ringX2 - $tap}] $ringY2
+    set inner [expr {$ring_x1 + $tap - [rule tap_contact]}]
+    box_paint [layer li] $inner [expr {$ring_y1 + $tap}] [expr {$ring_x2 - $tap}] [expr {$u0 + $edge}]
+    box_paint [layer li] $inner [expr {$u0 + $length - $edge}] [expr {$ring_x2 - $tap}] [expr {$ring_y2 - $tap}]
+    box_paint [layer li] [expr {$ring_x1 + $tap}] $ring_y1 \
+        [expr {[dict get $plan dummy_low_v] + [rule dummy_width] + [rule li_over]}] $ring_y2
+    box_paint [layer li] [expr {[dict get $plan dummy_high_v] - [rule li_over]}] $ring_y1 [expr {$ring_x2 - $tap}] $ring_y2
 
     # Ground link from the p-tap ring down to the rail
     box_paint [layer mcon] [rule tap_contact] [expr {$bottom + $tap + [rule contact]}] \
@@ -541,33 +536,33 @@ proc asaro::layout::draw::comparator {plan} {
     box_paint [layer m1] 0 0 $tap $top
 
     # Pair tracks and gate buses out to the collectors
-    set bandNa [dict get $plan band_na]
-    set bandN1 [dict get $plan band_n1]
-    set bandTail [dict get $plan band_tail]
+    set band_na [dict get $plan band_na]
+    set band_n1 [dict get $plan band_n1]
+    set band_tail [dict get $plan band_tail]
     set collector [rule collector]
-    set ringMiddle [expr {$ringY2 - $tap / 2.0}]
+    set ring_middle [expr {$ring_y2 - $tap / 2.0}]
     set spans [dict create]
-    foreach info $pairRows {
+    foreach info $pair_rows {
         lassign [dict get $info frame] column
-        foreach {net target} [list $drainA $bandNa $drainB $bandN1 $common [expr {$bandTail + $collector}]] {
+        foreach {net target} [list $drain_a $band_na $drain_b $band_n1 $common [expr {$band_tail + $collector}]] {
             lassign [dict get $info tracks $net] from to low high center
             set x1 [expr {$column + $low}]
             set x2 [expr {$column + $high}]
             set xc [expr {$column + $center}]
             if {$net eq $common} {
                 box_paint [layer m2] $x1 [expr {$u0 + $from}] $x2 $target
-                box_paint [layer mcon] [expr {$xc - $half}] [expr {$ringMiddle - $half}] [expr {$xc + $half}] [expr {$ringMiddle + $half}]
-                m1_pad $xc $ringMiddle
-                via1_at $xc $ringMiddle
+                box_paint [layer mcon] [expr {$xc - $half}] [expr {$ring_middle - $half}] [expr {$xc + $half}] [expr {$ring_middle + $half}]
+                m1_pad $xc $ring_middle
+                via1_at $xc $ring_middle
             } else {
                 box_paint [layer m2] $x1 $target $x2 [expr {$u0 + $to}]
             }
-            if {$net eq $drainB} {
-                via2_at $xc [expr {$bandN1 + $collector / 2.0}]
+            if {$net eq $drain_b} {
+                via2_at $xc [expr {$band_n1 + $collector / 2.0}]
             }
             dict lappend spans $net $x1 $x2
         }
-        foreach {key target} [list "top $inputA" [expr {$bandTail + $collector}] "bottom $inputB" $bandN1] {
+        foreach {key target} [list "top $input_a" [expr {$band_tail + $collector}] "bottom $input_b" $band_n1] {
             lassign [dict get $info buses $key] from to low high
             set x1 [expr {$column + $low}]
             set x2 [expr {$column + $high}]
@@ -582,111 +577,111 @@ proc asaro::layout::draw::comparator {plan} {
     set frame {0 0 0}
 
     # Links between the bands
-    set linkNa [expr {[lindex [dict get $nmos frame] 0] + [bus_middle $nmos "top $drainA"]}]
-    set linkN1 [expr {[lindex [dict get $nmos frame] 0] + [bus_middle $nmos "top $drainB"]}]
-    set tailPlaces {}
+    set link_na [expr {[lindex [dict get $nmos frame] 0] + [bus_middle $nmos "top $drain_a"]}]
+    set link_n1 [expr {[lindex [dict get $nmos frame] 0] + [bus_middle $nmos "top $drain_b"]}]
+    set tail_places {}
     foreach record [dict get $pmos strips] {
         if {[dict get $record net] eq $common} {
-            lappend tailPlaces [dict get $record c]
+            lappend tail_places [dict get $record c]
         }
     }
-    set linkTail [expr {$biasU0 + [lindex $tailPlaces [expr {[llength $tailPlaces] / 2}]]}]
-    set linkN2 [dict get $plan link_n2]
-    set linkOut [dict get $plan link_out]
-    set m3Half [expr {[rule m3_width] / 2.0}]
+    set link_tail [expr {$bias_u0 + [lindex $tail_places [expr {[llength $tail_places] / 2}]]}]
+    set link_n2 [dict get $plan link_n2]
+    set link_out [dict get $plan link_out]
+    set m3_half [expr {[rule m3_width] / 2.0}]
     set landing [rule landing]
 
     # Collectors
-    set linkHalf [rule link]
-    set xs [concat [dict get $spans $drainA] [expr {$linkNa - $linkHalf}] [expr {$linkNa + $linkHalf}]]
-    box_paint [layer m2] [tcl::mathfunc::min {*}$xs] $bandNa [tcl::mathfunc::max {*}$xs] [expr {$bandNa + $collector}]
-    set xs [concat [dict get $spans $drainB] [expr {$linkN1 - $m3Half}] [expr {$linkN1 + $m3Half}]]
-    box_paint [layer m3] [tcl::mathfunc::min {*}$xs] $bandN1 [tcl::mathfunc::max {*}$xs] [expr {$bandN1 + $collector}]
-    set xs [dict get $spans "bottom $inputB"]
-    set innBox [list [tcl::mathfunc::min {*}$xs] $bandN1 [tcl::mathfunc::max {*}$xs] [expr {$bandN1 + $collector}]]
-    box_paint [layer m1] {*}$innBox
-    set xs [concat [dict get $spans $common] [expr {$linkTail - $linkHalf}] [expr {$linkTail + $linkHalf}]]
-    box_paint [layer m2] [tcl::mathfunc::min {*}$xs] $bandTail [tcl::mathfunc::max {*}$xs] [expr {$bandTail + $collector}]
-    set xs [dict get $spans "top $inputA"]
-    set inpBox [list [tcl::mathfunc::min {*}$xs] $bandTail [tcl::mathfunc::max {*}$xs] [expr {$bandTail + $collector}]]
-    box_paint [layer m1] {*}$inpBox
+    set link_half [rule link]
+    set xs [concat [dict get $spans $drain_a] [expr {$link_na - $link_half}] [expr {$link_na + $link_half}]]
+    box_paint [layer m2] [tcl::mathfunc::min {*}$xs] $band_na [tcl::mathfunc::max {*}$xs] [expr {$band_na + $collector}]
+    set xs [concat [dict get $spans $drain_b] [expr {$link_n1 - $m3_half}] [expr {$link_n1 + $m3_half}]]
+    box_paint [layer m3] [tcl::mathfunc::min {*}$xs] $band_n1 [tcl::mathfunc::max {*}$xs] [expr {$band_n1 + $collector}]
+    set xs [dict get $spans "bottom $input_b"]
+    set inn_box [list [tcl::mathfunc::min {*}$xs] $band_n1 [tcl::mathfunc::max {*}$xs] [expr {$band_n1 + $collector}]]
+    box_paint [layer m1] {*}$inn_box
+    set xs [concat [dict get $spans $common] [expr {$link_tail - $link_half}] [expr {$link_tail + $link_half}]]
+    box_paint [layer m2] [tcl::mathfunc::min {*}$xs] $band_tail [tcl::mathfunc::max {*}$xs] [expr {$band_tail + $collector}]
+    set xs [dict get $spans "top $input_a"]
+    set inp_box [list [tcl::mathfunc::min {*}$xs] $band_tail [tcl::mathfunc::max {*}$xs] [expr {$band_tail + $collector}]]
+    box_paint [layer m1] {*}$inp_box
 
     # na: metal2 from its collector down onto the mirror gate bus
-    set nmosU0 [dict get $plan nmos_u0]
-    lassign [dict get $nmos buses "top $drainA"] from to low high
-    set busMiddle [expr {$nmosV0 + ($low + $high) / 2.0}]
-    box_paint [layer m2] [expr {$linkNa - $linkHalf}] [expr {$busMiddle - $landing}] [expr {$linkNa + $linkHalf}] [expr {$bandNa + $collector}]
-    via1_at $linkNa $busMiddle
-    m1_pad $linkNa $busMiddle
+    set nmos_u0 [dict get $plan nmos_u0]
+    lassign [dict get $nmos buses "top $drain_a"] from to low high
+    set bus_center [expr {$nmos_v0 + ($low + $high) / 2.0}]
+    box_paint [layer m2] [expr {$link_na - $link_half}] [expr {$bus_center - $landing}] [expr {$link_na + $link_half}] [expr {$band_na + $collector}]
+    via1_at $link_na $bus_center
+    m1_pad $link_na $bus_center
 
     # n1: metal3 from its collector to the second-stage gates and the MN2 drains
-    lassign [dict get $nmos tracks $drainB] from to low high center
-    track_to $nmos $drainB [expr {$linkN1 - $nmosU0}]
-    set trackN1 [expr {$nmosV0 + $center}]
-    box_paint [layer m3] [expr {$linkN1 - $m3Half}] [expr {$trackN1 - $landing}] [expr {$linkN1 + $m3Half}] [expr {$bandN1 + $collector}]
-    via2_at $linkN1 $trackN1
-    lassign [dict get $nmos buses "top $drainB"] from to low high
-    set busMiddle [expr {$nmosV0 + ($low + $high) / 2.0}]
-    stack_m1_m3 $linkN1 $busMiddle
+    lassign [dict get $nmos tracks $drain_b] from to low high center
+    track_to $nmos $drain_b [expr {$link_n1 - $nmos_u0}]
+    set track_n1 [expr {$nmos_v0 + $center}]
+    box_paint [layer m3] [expr {$link_n1 - $m3_half}] [expr {$track_n1 - $landing}] [expr {$link_n1 + $m3_half}] [expr {$band_n1 + $collector}]
+    via2_at $link_n1 $track_n1
+    lassign [dict get $nmos buses "top $drain_b"] from to low high
+    set bus_center [expr {$nmos_v0 + ($low + $high) / 2.0}]
+    stack_m1_m3 $link_n1 $bus_center
 
     # tail: metal3 from the tail units down to the pair's collector
     lassign [dict get $pmos tracks $common] from to low high center
-    set trackTail [expr {$biasV0 + $center}]
-    box_paint [layer m3] [expr {$linkTail - $m3Half}] [expr {$bandTail + $collector / 2.0 - $landing}] \
-        [expr {$linkTail + $m3Half}] [expr {$trackTail + $landing}]
-    via2_at $linkTail $trackTail
-    via2_at $linkTail [expr {$bandTail + $collector / 2.0}]
+    set track_tail [expr {$bias_v0 + $center}]
+    box_paint [layer m3] [expr {$link_tail - $m3_half}] [expr {$band_tail + $collector / 2.0 - $landing}] \
+        [expr {$link_tail + $m3_half}] [expr {$track_tail + $landing}]
+    via2_at $link_tail $track_tail
+    via2_at $link_tail [expr {$band_tail + $collector / 2.0}]
 
     # n2 and out: metal3 down the right side
     set ends {}
-    foreach {info v0} [list $nmos $nmosV0 $pmos $biasV0] {
-        set u0Row [lindex [dict get $info frame] 0]
-        foreach {net link} [list $second $linkN2 $output $linkOut] {
-            track_to $info $net [expr {$link - $u0Row}]
+    foreach {info v0} [list $nmos $nmos_v0 $pmos $bias_v0] {
+        set row_u0 [lindex [dict get $info frame] 0]
+        foreach {net link} [list $second $link_n2 $output $link_out] {
+            track_to $info $net [expr {$link - $row_u0}]
             set center [lindex [dict get $info tracks $net] 4]
             m2_pad $link [expr {$v0 + $center}]
             via2_at $link [expr {$v0 + $center}]
             dict lappend ends $net [expr {$v0 + $center}]
         }
         set side [expr {$info eq $nmos ? "top" : "bottom"}]
-        bus_to $info "$side $second" [expr {$linkN2 - $u0Row}]
+        bus_to $info "$side $second" [expr {$link_n2 - $row_u0}]
         lassign [dict get $info buses "$side $second"] from to low high
-        set busMiddle [expr {$v0 + ($low + $high) / 2.0}]
-        stack_m1_m3 $linkN2 $busMiddle
-        dict lappend ends $second $busMiddle
+        set bus_center [expr {$v0 + ($low + $high) / 2.0}]
+        stack_m1_m3 $link_n2 $bus_center
+        dict lappend ends $second $bus_center
     }
-    foreach {net link} [list $second $linkN2 $output $linkOut] {
+    foreach {net link} [list $second $link_n2 $output $link_out] {
         set ys [dict get $ends $net]
-        box_paint [layer m3] [expr {$link - $m3Half}] [expr {[tcl::mathfunc::min {*}$ys] - $landing}] \
-            [expr {$link + $m3Half}] [expr {[tcl::mathfunc::max {*}$ys] + $landing}]
+        box_paint [layer m3] [expr {$link - $m3_half}] [expr {[tcl::mathfunc::min {*}$ys] - $landing}] \
+            [expr {$link + $m3_half}] [expr {[tcl::mathfunc::max {*}$ys] + $landing}]
     }
 
     # Ports
-    set ibiasBus [dict get $pmos buses "bottom $bias"]
-    lassign $ibiasBus from to low high
-    pin $supply metal1 $biasU0 $vddTap $biasRight [expr {$vddTap + $tap}] 1
+    set ibias_bus [dict get $pmos buses "bottom $bias"]
+    lassign $ibias_bus from to low high
+    pin $supply metal1 $bias_u0 $vdd_tap $bias_right [expr {$vdd_tap + $tap}] 1
     pin $ground metal1 0 0 $right $tap 2
-    pin $inputA metal1 {*}$inpBox 3
-    pin $inputB metal1 {*}$innBox 4
-    pin $bias metal1 [expr {$biasU0 + $from}] [expr {$biasV0 + $low}] [expr {$biasU0 + $to}] [expr {$biasV0 + $high}] 5
+    pin $input_a metal1 {*}$inp_box 3
+    pin $input_b metal1 {*}$inn_box 4
+    pin $bias metal1 [expr {$bias_u0 + $from}] [expr {$bias_v0 + $low}] [expr {$bias_u0 + $to}] [expr {$bias_v0 + $high}] 5
     set ys [dict get $ends $output]
-    pin $output metal3 [expr {$linkOut - $m3Half}] [tcl::mathfunc::min {*}$ys] [expr {$linkOut + $m3Half}] [tcl::mathfunc::max {*}$ys] 6
+    pin $output metal3 [expr {$link_out - $m3_half}] [tcl::mathfunc::min {*}$ys] [expr {$link_out + $m3_half}] [tcl::mathfunc::max {*}$ys] 6
 }
 
 # Inputs and outputs
-set sizesPath [file join $root designs threshold_comparator sky130 sizes.tcl]
-set gdsPath [file join $root build sky130 threshold_comparator.gds]
+set sizes_path [file join $root designs threshold_comparator sky130 sizes.tcl]
+set gds_path [file join $root build sky130 threshold_comparator.gds]
 if {[info exists ::env(ASARO_SIZES)] && $::env(ASARO_SIZES) ne ""} {
-    set sizesPath $::env(ASARO_SIZES)
+    set sizes_path $::env(ASARO_SIZES)
 }
 if {[info exists ::env(ASARO_GDS)] && $::env(ASARO_GDS) ne ""} {
-    set gdsPath $::env(ASARO_GDS)
+    set gds_path $::env(ASARO_GDS)
 }
 
 set status [catch {
-    set sizes [asaro::sizes::read $sizesPath sky130]
+    set sizes [asaro::sizes::read $sizes_path sky130]
     set plan [asaro::layout::plan $sizes]
-    file mkdir [file dirname $gdsPath]
+    file mkdir [file dirname $gds_path]
 
     drc off
     load threshold_comparator -silent
@@ -694,10 +689,10 @@ set status [catch {
     erase *
     erase labels
     asaro::layout::draw::comparator $plan
-    cd [file dirname $gdsPath]
+    cd [file dirname $gds_path]
     save threshold_comparator
-    gds write [file tail $gdsPath]
-    puts "threshold_comparator: wrote $gdsPath, footprint [join [asaro::layout::footprint $sizes] { x }] um"
+    gds write [file tail $gds_path]
+    puts "threshold_comparator: wrote $gds_path, footprint [join [asaro::layout::footprint $sizes] { x }] um"
 } message]
 if {$status} {
     puts stderr "threshold_comparator: $message"

@@ -61,6 +61,12 @@ test schematic-1.3 {the committed schematic and symbol are what the writer gives
     removeDirectory schematic_again
 } -result {1 1}
 
+test schematic-1.4 {views refuses an unknown kit by name before it reads any sizes} -body {
+    catch {exec [info nameofexecutable] [file join $root bin asaro-match] views --kit nokit} message options
+    list [lindex [dict get $options -errorcode] end] [string match "*unknown kit 'nokit'*" $message] \
+        [string match "*sizes*" $message]
+} -result {1 1 0}
+
 test schematic-2.1 {the netlist is a subcircuit with the ports in the order of the port table} -body {
     regexp -line {^\.subckt threshold_comparator (.*)$} [read_text $netlist] -> ports
     string trim $ports

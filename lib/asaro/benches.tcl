@@ -1,6 +1,4 @@
-# SPICE testbenches of the threshold comparator, as signoff runs them at every corner.
-# The decks find the trip point with a coarse DC sweep of inp around inn and finer
-# ones around the crossing, and print their figures as "name = number".
+# SPICE testbenches of the threshold comparator, which sign-off runs at every corner.
 
 namespace eval asaro::benches {
     variable figures {

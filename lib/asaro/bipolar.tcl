@@ -1,8 +1,4 @@
-# Matched bipolar pairs for the A-factor of the collector current. Each side of
-# a pair is k repeated instances in parallel, diode-connected through a 0 V
-# source so that VCB = 0 and the source carries the collector current. One DC
-# sweep of VBE measures every pair, dIc/Ic = (Ic1 - Ic2)/Ic1 is taken at the
-# device's fixed VBE, and the sweep shows where that VBE lies in the ideal region.
+# Matched bipolar pairs for the A-factor of the collector current.
 
 namespace eval asaro::bipolar {
     # VBE sweep in V
@@ -91,6 +87,7 @@ proc asaro::bipolar::decks {kit name k nx temperature count base} {
         set vectors {}
         for {set pair 1} {$pair <= $size} {incr pair} {
             foreach side {a b} {
+                # Diode-connected through a 0 V source, which carries the collector current at VCB = 0
                 set node c$pair$side
                 lappend netlist "vc$pair$side b $node 0"
                 for {set i 1} {$i <= $k} {incr i} {

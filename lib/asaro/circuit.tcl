@@ -1,6 +1,4 @@
-# The threshold comparator as a list of device instances. The schematic writer and
-# the layout generator both draw from this one list, so a change here (such as a
-# planted circuit fault) reaches the schematic and the layout alike.
+# Device instances of the threshold comparator, shared by the schematic and the layout.
 
 namespace eval asaro::circuit {
     variable ports {vdd vss inp inn ibias out}

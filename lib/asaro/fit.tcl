@@ -1,9 +1,7 @@
-# Area-scaling fit of the MOS matching coefficients. The sigmas of dVT and
-# dbeta/beta over many pairs at each geometry are regressed against the area law
-# sigma = A / sqrt(W L), weighted by 1/sigma^2 and through the origin, over the
-# fit geometries only. The smallest geometries are reported as residuals and two
-# held-out geometries measure how well the coefficient predicts. Per-geometry
-# sigmas are cached under build/fit, so a change to the regression reruns in seconds.
+# Area-scaling fit of the MOS and bipolar matching coefficients. The sigmas at each
+# fit size are regressed on sigma = A / sqrt(area), weighted by 1/sigma^2 and through
+# the origin, and the held-out sizes measure the prediction. Sigmas are cached under
+# build/fit, so a change to the regression reruns in seconds.
 
 package require math::statistics
 

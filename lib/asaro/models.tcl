@@ -1,12 +1,4 @@
 # Model scan: the statistical terms of one device in a kit's own model text.
-#
-# load reads one section of a model library as ngspice would, with its .include
-# and .lib references, and gives its logical lines. scan finds the device's
-# subckt there and follows every instance parameter, and every parameter of a
-# .model card inside the subckt, through its .param chain to the agauss and
-# gauss calls it reaches, ignoring comments. amplitude evaluates a term's
-# one-sigma swing at a geometry: names become numbers first, and expr only ever
-# sees numbers, operators, parentheses and known functions.
 
 namespace eval asaro::models {
     # Instance parameter and the class of the term that feeds it

@@ -1,9 +1,7 @@
-# ngspice runs for asaro-match. Each run gets a folder of its own with the deck
-# as run.sp, the kit's start-up file where it needs one, and the log as run.out.
-# A pool starts as many runs at a time as there are jobs, each ngspice on one
-# thread. The readers take the figures a run prints as "name = number" and the
-# tables it writes with wrdata, and fail with the run folder's name on anything
-# missing or unreadable.
+# ngspice runs for asaro-match, each in a folder of its own with the deck as run.sp and
+# the log as run.out. A pool runs as many at a time as there are jobs, each ngspice on
+# one thread. The readers fail with the run folder's name on any figure or table that
+# is missing or unreadable.
 
 namespace eval asaro::ngspice {}
 

@@ -1,8 +1,4 @@
-# Matched MOS pairs for the matching fit. One deck holds every pair of one
-# device, geometry and temperature with the kit's mismatch section loaded, so
-# each instance draws its own mismatch and one DC sweep measures all of them.
-# The pairs sit in the linear region, and each device gives VT by linear
-# extrapolation at its maximum transconductance and beta from that maximum.
+# Matched MOS pairs for the matching fit.
 
 namespace eval asaro::pairs {
     variable drain 0.05

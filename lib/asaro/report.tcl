@@ -1,6 +1,4 @@
-# The matching report, doc/matching.rst, with its plots. It is written from the
-# tables that the fit and the speed benchmark leave in results/matching, so it can
-# be remade without simulating. gnuplot draws each plot as SVG.
+# The matching report, doc/matching.rst, with its plots, from the tables in results/matching.
 
 namespace eval asaro::report {
     variable colours {#1f5fa8 #b8472a #2e8b3a #8a4fb0 #c08a12 #3a9aa8}

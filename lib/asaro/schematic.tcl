@@ -1,5 +1,4 @@
 # xschem schematic and symbol of the threshold comparator, from the instance list.
-# Every device pin meets a net label, so the schematic needs no wires.
 
 namespace eval asaro::schematic {
     variable header "v {xschem version=3.4.5 file_version=1.2}"

@@ -14,7 +14,7 @@ FIT_KITS := sky130 sg13g2
 FIT_TEMPS := 25,50,75,100
 
 .PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias \
-	fit fit-cache matching-test bench-fit
+	fit fit-cache matching-test bench-fit mc400 gmid
 
 all: signoff
 
@@ -94,7 +94,20 @@ fit:
 	done
 	$(TCLSH) bin/asaro-match report
 
+# gm/ID tables of both kits at every corner of their limits files, into build/gmid
+gmid:
+	for kit in $(FIT_KITS); do \
+	  $(TCLSH) bin/asaro-match gmid --kit $$kit || exit 1; \
+	done
+
 # One deck of many pairs against one ngspice run a sample, timed on one geometry
 bench-fit:
 	$(TCLSH) bin/asaro-match bench-fit --kit sky130
 	$(TCLSH) bin/asaro-match report
+
+# Offset at 400 samples on the extracted layout at the five Monte Carlo corners
+# and on the schematic at tt, into results/mc400. It takes about an hour on three
+# cores, so CI leaves it out. JOBS sets signoff's cores (default: all it may use).
+MC400_SAMPLES ?= 400
+mc400: netlist layout rebuilt-views
+	$(TCLSH) bin/asaro-match mc400 --kit $(KIT) --samples $(MC400_SAMPLES) $(if $(JOBS),--jobs $(JOBS))

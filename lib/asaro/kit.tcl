@@ -10,6 +10,22 @@ namespace eval asaro::kit {
     # The devices of bipolar_scanned are scanned for mismatch terms but not simulated.
     # widths are the finger widths that the layout generator draws and the gm/ID
     # tables hold, and lengths the lengths of those tables.
+    # corner_models gives the model lines of one corner of a limits file: .param
+    # lines, .include files and .lib sections. {process} stands for the corner's
+    # process, and every other {word} for the file word that words gives for the value
+    # of the corner's key ("" where the corner has no such key).
+    # gmid sets the gm/ID sweeps: the op values of the device (instance, inside the
+    # kit's subcircuit) whose sums give its whole gate and drain capacitance and its
+    # drain current (a leading minus subtracts one), where the junction areas come
+    # from (the schematic's formulas or the model's own), and the deck options.
+    # With no current terms the drain source's own current is read. SKY130 sums op
+    # values instead, because its drain source current is the small difference of
+    # large currents through the drain resistance and resolves only about 1e-18 A.
+    # BSIM4 puts gmin across each junction and counts its current in the junction's
+    # op value, so SKY130 takes gmin and abstol far below the smallest leakage. The
+    # PSP sweeps of SG13G2 keep the defaults, because a tighter abstol made the pmos
+    # sweeps fail to converge, and with the default the drain source agrees with the
+    # model's own drain current to 0.1 percent above 1 pA.
 
     # sky130A at transistor level; the combined library loads fastest
     dict set table sky130 {
@@ -24,12 +40,39 @@ namespace eval asaro::kit {
         symbols        sky130A/libs.tech/xschem
         magic_tech     sky130A/libs.tech/magic/sky130A.tech
         magicrc        sky130A/libs.tech/magic/sky130A.magicrc
+        corner_models  {
+            params   {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1}
+            includes {
+                sky130A/libs.tech/combined/continuous/parameters_fet_{process}.spice
+                sky130A/libs.tech/combined/continuous/parameters_res_{res}.spice
+                sky130A/libs.tech/combined/continuous/parameters_cap_{cap}.spice
+                sky130A/libs.tech/combined/continuous/models_global.spice
+                sky130A/libs.tech/combined/continuous/models_fet.spice
+                sky130A/libs.tech/combined/continuous/models_bjt.spice
+                sky130A/libs.tech/combined/continuous/models_diodes.spice
+                sky130A/libs.tech/combined/continuous/models_resistors.spice
+                sky130A/libs.tech/combined/continuous/models_capacitors.spice
+                sky130A/libs.tech/combined/corners/{process}.spice
+                sky130A/libs.tech/combined/corners/{process}/specialized_cells.spice
+                sky130A/libs.tech/combined/rescap/res_{rescap_res}__cap_{rescap_cap}.spice
+                sky130A/libs.tech/combined/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice
+            }
+            libs     {}
+            words    {
+                res        {key res values {high high low low {} nom}}
+                cap        {key cap values {high high low low {} nom}}
+                rescap_res {key res values {high high low low {} typical}}
+                rescap_cap {key cap values {high high low low {} typical}}
+            }
+        }
+        gmid           {gate {cgg cgso cgdo cgbo} drain {cdd cgdo capbd} current {id igidl -ibd}
+                        junctions schematic options {gmin=1e-20 abstol=1e-20}}
         nmos           {name sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym
-                        model nfet_01v8 wmin 0.42 lmin 0.15
+                        model nfet_01v8 wmin 0.42 lmin 0.15 instance msky130_fd_pr__nfet_01v8
                         widths {0.5 1 2 3 5 7.5 10}
                         lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8}}
         pmos           {name sky130_fd_pr__pfet_01v8 symbol sky130_fd_pr/pfet_01v8.sym
-                        model pfet_01v8 wmin 0.42 lmin 0.15
+                        model pfet_01v8 wmin 0.42 lmin 0.15 instance msky130_fd_pr__pfet_01v8
                         widths {1 2 4 6 8 10.5 12 16}
                         lengths {0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8}}
         bipolar_models sky130A/libs.tech/combined/sky130.lib.spice
@@ -59,12 +102,27 @@ namespace eval asaro::kit {
         symbols        ihp-sg13g2/libs.tech/xschem
         magic_tech     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
         magicrc        ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+        corner_models  {
+            params   {}
+            includes {}
+            libs     {
+                ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}
+                ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_{res}
+                ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_{cap}
+            }
+            words    {
+                res {key res values {wcs wcs bcs bcs {} typ}}
+                cap {key cap values {wcs wcs bcs bcs {} typ}}
+            }
+        }
+        gmid           {gate {cgg cgsol cgdol} drain {cdd cgdol cjd} current {}
+                        junctions model options {}}
         nmos           {name sg13_lv_nmos symbol sg13g2_pr/sg13_lv_nmos.sym
-                        model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13
+                        model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13 instance nsg13_lv_nmos
                         widths {0.3 0.5 1 2 3 5 7.5 10}
                         lengths {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8 10}}
         pmos           {name sg13_lv_pmos symbol sg13g2_pr/sg13_lv_pmos.sym
-                        model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13
+                        model sg13_lv_pmos wmin 0.15 wmax 10 lmin 0.13 instance nsg13_lv_pmos
                         widths {0.6 1 2 3 5 7.5 10}
                         lengths {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4 6 8 10}}
         bipolar_models ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib
@@ -125,6 +183,62 @@ proc asaro::kit::device {kit polarity} {
         error "device polarity must be nmos or pmos, not '$polarity'"
     }
     return [dict get $entry $polarity]
+}
+
+# Model lines of one corner of a limits file (a dict with name, process and, where
+# given, res and cap), with every file and section checked on this machine
+proc asaro::kit::corner_models {kit corner} {
+    set models [dict get [get $kit] corner_models]
+    foreach key {name process} {
+        if {![dict exists $corner $key]} {
+            error "a corner on $kit needs a $key, not '$corner'"
+        }
+    }
+    set name [dict get $corner name]
+    set process [dict get $corner process]
+    if {![regexp {^\w+$} $process]} {
+        error "corner $name on $kit: '$process' is no process name"
+    }
+
+    set map [list "{process}" $process]
+    dict for {word rule} [dict get $models words] {
+        set key [dict get $rule key]
+        set value [expr {[dict exists $corner $key] ? [dict get $corner $key] : ""}]
+        set values [dict get $rule values]
+        if {![dict exists $values $value]} {
+            set known [join [lsearch -all -inline -not -exact [dict keys $values] ""] ", "]
+            error "corner $name on $kit: $key '$value' is not one of $known"
+        }
+        lappend map "{$word}" [dict get $values $value]
+    }
+
+    set lines {}
+    foreach param [dict get $models params] {
+        lappend lines ".param $param"
+    }
+    foreach path [dict get $models includes] {
+        lappend lines ".include [model_file $kit [string map $map $path]]"
+    }
+    foreach {path section} [dict get $models libs] {
+        set path [model_file $kit [string map $map $path]]
+        set section [string map $map $section]
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -nocase -line "^\\s*\\.lib\\s+[string map {. \\.} $section]\\s*\$" $text]} {
+            error "kit '$kit' is incomplete: no section $section in $path" {} [list ASARO KIT $kit]
+        }
+        lappend lines ".lib $path $section"
+    }
+    return $lines
+}
+
+proc asaro::kit::model_file {kit path} {
+    set path [file join [pdk_root] $path]
+    if {![file isfile $path]} {
+        error "kit '$kit' is incomplete: missing $path" {} [list ASARO KIT $kit]
+    }
+    return $path
 }
 
 # Refuses a temperature that is no number or lies outside the kit's range

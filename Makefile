@@ -14,7 +14,7 @@ FIT_KITS := sky130 sg13g2
 FIT_TEMPS := 25,50,75,100
 
 .PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias \
-	fit fit-cache matching-test bench-fit mc400 gmid
+	fit fit-cache matching-test bench-fit mc400 gmid size
 
 all: signoff
 
@@ -22,9 +22,14 @@ all: signoff
 views:
 	$(TCLSH) bin/asaro-match views --kit $(KIT)
 
-# The same views written into build/, which sign-off compares with the committed ones
-rebuilt-views:
+# Sizes from the coefficient table and the gm/ID tables, and the sizing report
+size: gmid-$(KIT)
+	$(TCLSH) bin/asaro-match size --kit $(KIT)
+
+# The same views and sizes written into build/, which sign-off compares with the committed ones
+rebuilt-views: gmid-$(KIT)
 	$(TCLSH) bin/asaro-match views --kit $(KIT) --out $(BUILD)/views
+	$(TCLSH) bin/asaro-match size --kit $(KIT) --out $(BUILD)/views
 
 # xschem needs a writable home with a .xschem folder, so it gets one of its own
 netlist:
@@ -94,7 +99,10 @@ fit:
 	done
 	$(TCLSH) bin/asaro-match report
 
-# gm/ID tables of both kits at every corner of their limits files, into build/gmid
+# gm/ID tables of one kit, and of both kits, at every corner of their limits files, into build/gmid
+gmid-%:
+	$(TCLSH) bin/asaro-match gmid --kit $*
+
 gmid:
 	for kit in $(FIT_KITS); do \
 	  $(TCLSH) bin/asaro-match gmid --kit $$kit || exit 1; \

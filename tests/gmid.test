@@ -104,7 +104,7 @@ test gmid-1.4 {a corner word the kit does not know is refused} -body {
 test gmid-2.1 {an operating point is interpolated in log(id)} -body {
     set table [asaro::gmid::load sky130 [case_tables written sky130 gmid_sky130_nmos.csv gmid_sky130_pmos.csv]]
     rounded [asaro::gmid::point $table nmos tt 2 0.5 2e-9]
-} -result {vgs 0.3 gm_id 22.5 gds_id 0.65 cgg_w 1.6e-15 cdd_w 6.5e-16 id_w 1e-09}
+} -result {vgs 0.3 gm_id 22.5 gds_id 0.65 cgg_w 1.6e-15 cdd_w 6.5e-16 cj_w 5.2e-16 id_w 1e-09}
 
 test gmid-2.2 {current and off-state current follow the sweep} -body {
     set table [asaro::gmid::load sky130 [case_tables written sky130 gmid_sky130_nmos.csv gmid_sky130_pmos.csv]]
@@ -136,7 +136,7 @@ test gmid-2.6 {an operating point is looked up above the minimum current only} -
     list [rounded [asaro::gmid::point $table pmos tt 2 0.5 2e-11]] \
         [format %.4g [asaro::gmid::off $table pmos tt 2 0.5]] \
         [catch {asaro::gmid::point $table pmos tt 2 0.5 1e-12} message] $message
-} -result {{vgs 0.3 gm_id 25 gds_id 0.8 cgg_w 1.6e-15 cdd_w 6.5e-16 id_w 1e-11} 4e-12 1\
+} -result {{vgs 0.3 gm_id 25 gds_id 0.8 cgg_w 1.6e-15 cdd_w 6.5e-16 cj_w 5.2e-16 id_w 1e-11} 4e-12 1\
     {1e-12 A is outside the swept current of pmos 2 x 0.5 um at corner tt (2e-12 to 2e-08 A)}}
 
 test gmid-2.7 {a corner not in the tables fails} -body {

@@ -11,7 +11,7 @@ namespace eval asaro::gmid {
     variable build [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build]
     variable step 0.005
     variable seed 1
-    variable columns {corner process temp w l vgs id_w gm_id gds_id cgg_w cdd_w}
+    variable columns {corner process temp w l vgs id_w gm_id gds_id cgg_w cdd_w cj_w}
 
     # Where the current comes from op values, they must agree with the drain source
     # to this fraction wherever the source carries more than the floor (A)
@@ -79,7 +79,7 @@ proc asaro::gmid::op_vectors {kit device number} {
     set inner [dict get $device instance]
     set path "@[string index $inner 0].x$number.$inner"
     set vectors [dict create source [list [list 1 i(vd$number)]]]
-    foreach figure {gm gds gate drain current} {
+    foreach figure {gm gds gate drain junction current} {
         set names [expr {$figure in {gm gds} ? $figure : [dict get $settings $figure]}]
         set terms {}
         foreach name $names {
@@ -207,7 +207,8 @@ proc asaro::gmid::extract {kit polarity corner folder} {
         set currents [expr {[dict exists $values current] ? [dict get $values current] : $source}]
 
         foreach vgs $sweep id $currents measured $source gm [dict get $values gm] \
-                gds [dict get $values gds] gate [dict get $values gate] drain [dict get $values drain] {
+                gds [dict get $values gds] gate [dict get $values gate] drain [dict get $values drain] \
+                junction [dict get $values junction] {
             if {$id <= 0} {
                 error [format "%s draws no drain current at VGS %.3f V: %s A" $what $vgs $id] {} \
                     [list ASARO NGSPICE $folder]
@@ -219,7 +220,8 @@ proc asaro::gmid::extract {kit polarity corner folder} {
             lappend rows [list [dict get $corner name] [dict get $corner process] [dict get $corner temp] \
                 $w $l [format %.6g $vgs] [format %.6g [expr {$id / $w}]] \
                 [format %.6g [expr {$gm / $id}]] [format %.6g [expr {$gds / $id}]] \
-                [format %.6g [expr {$gate / $w}]] [format %.6g [expr {$drain / $w}]]]
+                [format %.6g [expr {$gate / $w}]] [format %.6g [expr {$drain / $w}]] \
+                [format %.6g [expr {$junction / $w}]]]
         }
     }
     return $rows
@@ -387,7 +389,7 @@ proc asaro::gmid::read_table {kit polarity path corners} {
     return $index
 }
 
-# One sweep as lists of vgs, log(id_w), gm_id, gds_id, cgg_w and cdd_w, and the
+# One sweep as lists of vgs, log(id_w), gm_id, gds_id, cgg_w, cdd_w and cj_w, and the
 # index of its smallest current. It must start at VGS = 0 and rise in VGS. The
 # current may fall at first, where gate leakage or GIDL leads, but must rise from
 # its minimum on, so that point can bisect that part.
@@ -397,11 +399,11 @@ proc asaro::gmid::sweep {path place rows} {
     if {[llength $rows] < 2} {
         fail $path "$where has [llength $rows] rows, not a sweep"
     }
-    set lists [lrepeat 6 {}]
+    set lists [lrepeat 7 {}]
     set last_vgs ""
     set numbers {}
     foreach row $rows {
-        lassign $row number vgs id_w gm_id gds_id cgg_w cdd_w
+        lassign $row number vgs id_w gm_id gds_id cgg_w cdd_w cj_w
         if {$id_w <= 0} {
             fail $path "line $number holds a current of $id_w A/um"
         }
@@ -413,7 +415,7 @@ proc asaro::gmid::sweep {path place rows} {
         }
         set last_vgs $vgs
         lappend numbers $number
-        foreach position {0 1 2 3 4 5} value [list $vgs [expr {log($id_w)}] $gm_id $gds_id $cgg_w $cdd_w] {
+        foreach position {0 1 2 3 4 5 6} value [list $vgs [expr {log($id_w)}] $gm_id $gds_id $cgg_w $cdd_w $cj_w] {
             lset lists $position end+1 $value
         }
     }
@@ -489,7 +491,7 @@ proc asaro::gmid::along {list index fraction} {
 # Operating point of one finger carrying |ID| = id amperes, on the part of the
 # sweep where the current rises
 proc asaro::gmid::point {table polarity corner w l id} {
-    lassign [find $table $polarity $corner $w $l] vgs logid gm_id gds_id cgg_w cdd_w rise
+    lassign [find $table $polarity $corner $w $l] vgs logid gm_id gds_id cgg_w cdd_w cj_w rise
     if {![string is double -strict $id] || $id <= 0} {
         error "gm/ID current must be a positive number of amperes, not '$id'"
     }
@@ -503,7 +505,7 @@ proc asaro::gmid::point {table polarity corner w l id} {
     lassign [bisect $logid $target $rise] index fraction
     return [dict create vgs [along $vgs $index $fraction] gm_id [along $gm_id $index $fraction] \
         gds_id [along $gds_id $index $fraction] cgg_w [along $cgg_w $index $fraction] \
-        cdd_w [along $cdd_w $index $fraction] id_w $id_w]
+        cdd_w [along $cdd_w $index $fraction] cj_w [along $cj_w $index $fraction] id_w $id_w]
 }
 
 # |ID| of one finger at |VGS| = vgs volts
@@ -520,4 +522,19 @@ proc asaro::gmid::current {table polarity corner w l vgs} {
 proc asaro::gmid::off {table polarity corner w l} {
     lassign [find $table $polarity $corner $w $l] sweep logid
     return [expr {exp([lindex $logid 0]) * $w}]
+}
+
+# Gate charge of one finger from VGS = 0 up to each swept VGS, from its table's
+# gate capacitance, for a node that swings through the device's threshold.
+# Returns the list of VGS and the list of charges (C).
+proc asaro::gmid::gate_charge {table polarity corner w l} {
+    lassign [find $table $polarity $corner $w $l] sweep logid gm_id gds_id cgg_w
+    set charges [list 0.0]
+    set charge 0.0
+    for {set i 1} {$i < [llength $sweep]} {incr i} {
+        set step [expr {[lindex $sweep $i] - [lindex $sweep $i-1]}]
+        set charge [expr {$charge + $step * $w * ([lindex $cgg_w $i] + [lindex $cgg_w $i-1]) / 2.0}]
+        lappend charges $charge
+    }
+    return [list $sweep $charges]
 }

@@ -15,9 +15,10 @@ namespace eval asaro::kit {
     # process, and every other {word} for the file word that words gives for the value
     # of the corner's key ("" where the corner has no such key).
     # gmid sets the gm/ID sweeps: the op values of the device (instance, inside the
-    # kit's subcircuit) whose sums give its whole gate and drain capacitance and its
-    # drain current (a leading minus subtracts one), where the junction areas come
-    # from (the schematic's formulas or the model's own), and the deck options.
+    # kit's subcircuit) whose sums give its whole gate and drain capacitance, the drain
+    # junction alone and its drain current (a leading minus subtracts one), where the
+    # junction areas come from (the schematic's formulas or the model's own), and the
+    # deck options.
     # With no current terms the drain source's own current is read. SKY130 sums op
     # values instead, because its drain source current is the small difference of
     # large currents through the drain resistance and resolves only about 1e-18 A.
@@ -65,7 +66,7 @@ namespace eval asaro::kit {
                 rescap_cap {key cap values {high high low low {} typical}}
             }
         }
-        gmid           {gate {cgg cgso cgdo cgbo} drain {cdd cgdo capbd} current {id igidl -ibd}
+        gmid           {gate {cgg cgso cgdo cgbo} drain {cdd cgdo capbd} junction {capbd} current {id igidl -ibd}
                         junctions schematic options {gmin=1e-20 abstol=1e-20}}
         nmos           {name sky130_fd_pr__nfet_01v8 symbol sky130_fd_pr/nfet_01v8.sym
                         model nfet_01v8 wmin 0.42 lmin 0.15 instance msky130_fd_pr__nfet_01v8
@@ -115,7 +116,7 @@ namespace eval asaro::kit {
                 cap {key cap values {wcs wcs bcs bcs {} typ}}
             }
         }
-        gmid           {gate {cgg cgsol cgdol} drain {cdd cgdol cjd} current {}
+        gmid           {gate {cgg cgsol cgdol} drain {cdd cgdol cjd} junction {cjd} current {}
                         junctions model options {}}
         nmos           {name sg13_lv_nmos symbol sg13g2_pr/sg13_lv_nmos.sym
                         model sg13_lv_nmos wmin 0.15 wmax 10 lmin 0.13 instance nsg13_lv_nmos

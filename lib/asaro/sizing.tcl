@@ -1,0 +1,1047 @@
+# Sizing of the threshold comparator from the fitted coefficients and the gm/ID tables.
+#
+# We walk a grid of pair, mirror and bias-unit sizes built from the finger widths
+# and lengths of the tables, predict every modelled specification row at every
+# corner of the kit's limits file, and keep the smallest footprint whose margins
+# hold. Currents are fixed by the unit count, so the grid only moves W, L and fingers.
+
+namespace eval asaro::sizing {
+    variable settings {
+        margin_binding 0.10
+        margin_wanted 0.20
+        unit_current 100e-9
+        overdrive 0.020
+        load 50e-15
+        pair_lengths {0.15 0.18 0.25 0.35}
+        pair_widths {4 6 8 10.5 12 16}
+        pair_fingers {16 24 32 48 64}
+        pair_rows {2 4 6 8}
+        mirror_lengths {0.5 1 1.5 2 3 4 6 8}
+        mirror_widths {1 2 3 5 7.5 10}
+        mirror_fingers {2 4 8 16}
+        unit_sizes {{4 4} {4 6} {6 4} {8 4} {8 6}}
+        inverter {MN4 {0.5 1} MP4 {1 1}}
+        units {MT 4 MP3 2 ML 1}
+    }
+
+    # Extracted worst delay of the feasibility sizes in sign-off (4.06 us at ss,
+    # -40 C and 0.9 V, make test) over this model's worst schematic delay for the
+    # same sizes (3.65 us at sf, -40 C). The model already lies 7 to 25 percent
+    # above the schematic bench at the slow corners, so scaling it by the plan's
+    # 4.06/3.15 wiring slowdown as well would count the wiring twice.
+    variable slowdown [expr {4.0629 / 3.6482}]
+
+    # Binding rows that the model predicts, in the order in which the 20 percent
+    # margin is sought once every row holds 10 percent
+    variable rows {offset_sigma delay common_mode_low common_mode_high area supply_current}
+}
+
+package require csv
+
+set asaro::sizing::root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+proc asaro::sizing::fail {message} {
+    error "size: $message" {} [list ASARO SIZING]
+}
+
+proc asaro::sizing::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+# Coefficient table of the fit: pair-difference A_VT (mV um) and A_beta (%um)
+# of the kit's nmos and pmos, by temperature. "not modelled" leaves the term out.
+proc asaro::sizing::coefficients {path kit} {
+    set entry [asaro::kit::get $kit]
+    if {![file readable $path]} {
+        fail "coefficient table $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header ""
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line ,]
+        if {$header eq ""} {
+            set header $fields
+            foreach column {kit device coefficient temperature_c value} {
+                if {$column ni $header} {
+                    fail "coefficient table $path has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail "line $number of coefficient table $path has [llength $fields] fields, not [llength $header]"
+        }
+        set row {}
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        if {[dict get $row kit] ne $kit} {
+            fail "coefficient table $path holds kit '[dict get $row kit]', not $kit"
+        }
+        set polarity ""
+        foreach candidate {nmos pmos} {
+            if {[dict get $row device] eq [dict get $entry $candidate name]} {
+                set polarity $candidate
+            }
+        }
+        if {$polarity eq ""} {
+            continue
+        }
+        set coefficient [dict get $row coefficient]
+        if {$coefficient ni {A_VT A_beta}} {
+            fail "line $number of coefficient table $path names coefficient '$coefficient'"
+        }
+        set temperature [dict get $row temperature_c]
+        set value [dict get $row value]
+        if {![string is double -strict $temperature]} {
+            fail "line $number of coefficient table $path has temperature '$temperature'"
+        }
+        if {$value ne "not modelled" && (![string is double -strict $value] || $value < 0)} {
+            fail "line $number of coefficient table $path has value '$value'"
+        }
+        dict set result $polarity $coefficient $temperature $value
+    }
+    foreach polarity {nmos pmos} {
+        if {![dict exists $result $polarity A_VT]} {
+            fail "coefficient table $path has no A_VT of [dict get $entry $polarity name]"
+        }
+        if {![dict exists $result $polarity A_beta]} {
+            fail "coefficient table $path has no A_beta row of [dict get $entry $polarity name]"
+        }
+    }
+    return $result
+}
+
+# The value fitted nearest to a corner's temperature, or "" where not modelled
+proc asaro::sizing::coefficient {coefficients polarity name temperature} {
+    set best ""
+    set distance ""
+    dict for {fitted value} [dict get $coefficients $polarity $name] {
+        set gap [expr {abs($fitted - $temperature)}]
+        if {$distance eq "" || $gap < $distance} {
+            set distance $gap
+            set best $value
+        }
+    }
+    return [expr {$best eq "not modelled" ? "" : $best}]
+}
+
+# Input-referred offset sigma in mV from pair and mirror areas (um2), the two
+# gm/ID values at the branch current, and the pair-difference coefficients
+proc asaro::sizing::offset_sigma {pair_area mirror_area pair_gm_id mirror_gm_id avt_p avt_n abeta_p abeta_n} {
+    set ratio [expr {double($mirror_gm_id) / $pair_gm_id}]
+    set variance [expr {$avt_p**2 / $pair_area + $ratio**2 * $avt_n**2 / $mirror_area}]
+    set beta 0.0
+    if {$abeta_p ne ""} {
+        set beta [expr {$beta + $abeta_p**2 / $pair_area}]
+    }
+    if {$abeta_n ne ""} {
+        set beta [expr {$beta + $abeta_n**2 / $mirror_area}]
+    }
+    # percent of current over gm/ID gives volts; times 1000 for mV
+    set variance [expr {$variance + $beta * (10.0 / double($pair_gm_id))**2}]
+    return [expr {sqrt($variance)}]
+}
+
+proc asaro::sizing::thermal {temperature} {
+    return [expr {8.617333e-5 * ($temperature + 273.15)}]
+}
+
+# Source-drain voltage at which a device keeps 90 percent of its saturated
+# current: ln(10) UT in weak inversion, 0.68 of 2/(gm/ID) in strong inversion
+proc asaro::sizing::saturation {gm_id temperature} {
+    return [expr {max(log(10.0) * [thermal $temperature], 0.68 * 2.0 / $gm_id)}]
+}
+
+# Time for a node that ramps through an exponential device to move a charge:
+# current I0 exp(t/tau) growing (sense 1) or I0 (1 - exp(-t/tau)) building up
+# (sense -1), less the steady I0 for the growing case
+proc asaro::sizing::ramp_time {current tau charge sense} {
+    if {$charge <= 0} {
+        return 0.0
+    }
+    set low 0.0
+    set high [expr {$charge / $current + 50.0 * $tau}]
+    for {set i 0} {$i < 80} {incr i} {
+        set t [expr {($low + $high) / 2.0}]
+        if {$sense > 0} {
+            set moved [expr {$current * ($tau * (exp(min($t / $tau, 600.0)) - 1.0) - $t)}]
+        } else {
+            set moved [expr {$current * ($t - $tau * (1.0 - exp(-$t / $tau)))}]
+        }
+        if {$moved > $charge} {
+            set high $t
+        } else {
+            set low $t
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Operating points, cached for one sizing run
+proc asaro::sizing::operating {context polarity corner w l current} {
+    variable cache
+    set key [list $polarity $corner $w $l $current]
+    if {![info exists cache($key)]} {
+        set cache($key) [asaro::gmid::point [dict get $context table] $polarity $corner $w $l $current]
+    }
+    return $cache($key)
+}
+
+# Junction share of one finger's drain: fingers share their drain diffusion in
+# pairs, as the schematic's area formula int((nf+1)/2) W/nf says
+proc asaro::sizing::drain {point width nf} {
+    set share [expr {int(($nf + 1) / 2) / double($nf)}]
+    return [expr {$width * ([dict get $point cdd_w] - (1.0 - $share) * [dict get $point cj_w])}]
+}
+
+# Per-corner figures of one pair option {w l nf}
+proc asaro::sizing::pair_figures {context option corner} {
+    lassign $option w l nf
+    set branch [expr {2 * [setting unit_current]}]
+    set balanced [operating $context pmos $corner $w $l [expr {$branch / $nf}]]
+    set steered [operating $context pmos $corner $w $l [expr {2 * $branch / $nf}]]
+    return [dict create vsg [dict get $balanced vgs] gm_id [dict get $balanced gm_id] \
+        vsg_steered [dict get $steered vgs] drain [drain $balanced [expr {$w * $nf}] $nf]]
+}
+
+# Per-corner figures of one mirror option {w l nf}; MN3 has the same sizes, and
+# its gate charge is kept against VGS for the swing of n1
+proc asaro::sizing::mirror_figures {context option corner} {
+    lassign $option w l nf
+    set branch [expr {2 * [setting unit_current]}]
+    set point [operating $context nmos $corner $w $l [expr {$branch / $nf}]]
+    set width [expr {$w * $nf}]
+    lassign [asaro::gmid::gate_charge [dict get $context table] nmos $corner $w $l] voltages charges
+    return [dict create vgs [dict get $point vgs] gm_id [dict get $point gm_id] gds_id [dict get $point gds_id] \
+        drain [drain $point $width $nf] gate [expr {$width * [dict get $point cgg_w]}] \
+        voltages $voltages charges [lmap charge $charges {expr {$charge * $nf}}]]
+}
+
+proc asaro::sizing::unit_figures {context option corner} {
+    lassign $option w l
+    set point [operating $context pmos $corner $w $l [setting unit_current]]
+    return [dict create gm_id [dict get $point gm_id] drain [expr {$w * [dict get $point cdd_w]}]]
+}
+
+# The output inverter at the pull-up current of ML
+proc asaro::sizing::inverter_figures {context corner} {
+    set inverter [setting inverter]
+    set current [expr {[dict get [setting units] ML] * [setting unit_current]}]
+    lassign [dict get $inverter MN4] wn ln
+    lassign [dict get $inverter MP4] wp lp
+    set down [operating $context nmos $corner $wn $ln $current]
+    set up [operating $context pmos $corner $wp $lp $current]
+    return [dict create threshold [dict get $down vgs] gm_id [dict get $down gm_id] \
+        gate [expr {$wn * [dict get $down cgg_w] + $wp * [dict get $up cgg_w]}] \
+        drain [expr {$wn * [dict get $down cdd_w] + $wp * [dict get $up cdd_w]}]]
+}
+
+# Common-mode range ends at one corner and supply. The common-mode bench accepts
+# the comparator while the trip point holds and the supply current stays within
+# 10 percent, so the top is where the tail unit keeps 90 percent of its current.
+# A pair in weak inversion still steers in triode, because both sides share the
+# same triode factor, and its VSG rises by (1/(gm/ID)) ln(1/(1 - exp(-VSD/UT))) as
+# the tail node follows. The bottom takes VSD = UT/4, which puts the hand sizes
+# of the feasibility run within 0.05 V of sign-off's figures at every corner.
+proc asaro::sizing::range_low {pair mirror temperature} {
+    set thermal [thermal $temperature]
+    set drop [expr {0.25 * $thermal}]
+    set rise [expr {log(1.0 / (1.0 - exp(-0.25))) / [dict get $pair gm_id]}]
+    return [expr {[dict get $mirror vgs] + $drop - [dict get $pair vsg] - $rise}]
+}
+
+proc asaro::sizing::range_high {pair unit supply temperature} {
+    return [expr {$supply - [saturation [dict get $unit gm_id] $temperature] - [dict get $pair vsg]}]
+}
+
+# Gate charge of MN3 at a voltage of n1, from the mirror's table
+proc asaro::sizing::gate_charge {mirror voltage} {
+    set voltages [dict get $mirror voltages]
+    set voltage [expr {min(max($voltage, [lindex $voltages 0]), [lindex $voltages end])}]
+    lassign [asaro::gmid::bisect $voltages $voltage] index fraction
+    return [asaro::gmid::along [dict get $mirror charges] $index $fraction]
+}
+
+# Net current into n1 at voltage: the pair's drain current through MP2, whose
+# source-drain voltage to the tail may be only a few thermal voltages, less the
+# current of MN2, which leaves saturation near ground and rises with its drain
+proc asaro::sizing::n1_current {voltage tail source sink mirror thermal} {
+    set up [expr {$source * (1.0 - exp(-($tail - $voltage) / $thermal))}]
+    set down [expr {$sink * (1.0 - exp(-max($voltage, 0.0) / $thermal))
+        * (1.0 + [dict get $mirror gds_id] * ($voltage - [dict get $mirror vgs]))}]
+    return [expr {$up - $down}]
+}
+
+# Time for n1 to slew from one voltage to another on the net current, in steps,
+# with the fixed capacitance and MN3's gate charge; "" where the current fails
+proc asaro::sizing::slew {from to tail source sink mirror fixed thermal} {
+    set steps 8
+    set time 0.0
+    set sense [expr {$to > $from ? 1.0 : -1.0}]
+    for {set i 0} {$i < $steps} {incr i} {
+        set v0 [expr {$from + ($to - $from) * $i / double($steps)}]
+        set v1 [expr {$from + ($to - $from) * ($i + 1) / double($steps)}]
+        set current [expr {$sense * [n1_current [expr {($v0 + $v1) / 2.0}] $tail $source $sink $mirror $thermal]}]
+        if {$current <= 0} {
+            return ""
+        }
+        set charge [expr {abs($fixed * ($v1 - $v0) + [gate_charge $mirror $v1] - [gate_charge $mirror $v0])}]
+        set time [expr {$time + $charge / $current}]
+    }
+    return $time
+}
+
+# Delay in seconds of both output edges at one corner and common mode, on the
+# schematic. The pair steers I_tail tanh(Vod gm/ID / 2) between the branches,
+# and n1 slews from its resting level to the VGS at which MN3 carries the MP3
+# current. n2 then moves on the growing (or fading) current of MN3 while n1 keeps
+# ramping, and out follows through the ML-limited pull-up or through MN4. An edge
+# that n1 cannot reach counts as 1 s.
+proc asaro::sizing::delay {pair mirror unit inverter supply temperature common_mode} {
+    set units [setting units]
+    set unit_current [setting unit_current]
+    set thermal [thermal $temperature]
+    set tail_current [expr {[dict get $units MT] * $unit_current}]
+    set stage [expr {[dict get $units MP3] * $unit_current}]
+    set pullup [expr {[dict get $units ML] * $unit_current}]
+    set steering [expr {tanh([setting overdrive] * [dict get $pair gm_id] / 2.0)}]
+    set more [expr {$tail_current * (1.0 + $steering) / 2.0}]
+    set less [expr {$tail_current * (1.0 - $steering) / 2.0}]
+
+    set fixed [expr {[dict get $pair drain] + [dict get $mirror drain]}]
+    set n2 [expr {[dict get $mirror drain] + [dict get $units MP3] * [dict get $unit drain] + [dict get $inverter gate]}]
+    set out [expr {[setting load] + [dict get $inverter drain]}]
+    set trip [dict get $mirror vgs]
+    set threshold [dict get $inverter threshold]
+
+    # The tail node rises with the drains when the pair runs short of headroom
+    set tail [expr {max($common_mode + [dict get $pair vsg], $trip + 4.0 * $thermal)}]
+    set resting [expr {min(max($common_mode + [dict get $pair vsg_steered], $trip + 4.0 * $thermal) - $thermal, $supply)}]
+    set node [expr {$fixed + [dict get $mirror gate]}]
+
+    # out rising: n1 from ground, n2 falls from the supply
+    set rise [slew 0.0 $trip $tail $more $less $mirror $fixed $thermal]
+    if {$rise eq ""} {
+        set rise 1.0
+    } else {
+        set tau [expr {$node / ([n1_current $trip $tail $more $less $mirror $thermal] * [dict get $mirror gm_id])}]
+        set rise [expr {$rise + [ramp_time $stage $tau [expr {$n2 * ($supply - $threshold)}] 1]}]
+        set rise [expr {$rise + $out * $supply / 2.0 / $pullup}]
+    }
+
+    # out falling: n1 from just below the tail node, n2 rises from ground
+    set fall [slew $resting $trip $tail $less $more $mirror $fixed $thermal]
+    if {$fall eq ""} {
+        set fall 1.0
+    } else {
+        set tau [expr {$node / (-[n1_current $trip $tail $less $more $mirror $thermal] * [dict get $mirror gm_id])}]
+        set fall [expr {$fall + [ramp_time $stage $tau [expr {$n2 * $threshold}] -1]}]
+        set tau_out [expr {$n2 / ($stage * [dict get $inverter gm_id])}]
+        set fall [expr {$fall + [ramp_time $pullup $tau_out [expr {$out * $supply / 2.0}] 1]}]
+    }
+    return [list $rise $fall]
+}
+
+# Sizes dictionary in the form that asaro::sizes::read returns
+proc asaro::sizing::sizes {candidate} {
+    lassign [dict get $candidate pair] pw pl pnf
+    lassign [dict get $candidate mirror] mw ml mnf
+    lassign [dict get $candidate unit] uw ul
+    set inverter [setting inverter]
+    set result [dict create device [dict create \
+        MB [dict create nf 1 rows 1 w $uw l $ul] \
+        MP [dict create nf $pnf rows [dict get $candidate rows] w [expr {$pw * $pnf}] l $pl] \
+        MN [dict create nf $mnf rows 1 w [expr {$mw * $mnf}] l $ml] \
+        MN4 [dict create nf 1 rows 1 w [lindex [dict get $inverter MN4] 0] l [lindex [dict get $inverter MN4] 1]] \
+        MP4 [dict create nf 1 rows 1 w [lindex [dict get $inverter MP4] 0] l [lindex [dict get $inverter MP4] 1]]]]
+    dict set result units [setting units]
+    return $result
+}
+
+proc asaro::sizing::footprint {candidate} {
+    lassign [asaro::layout::footprint [sizes $candidate]] width height
+    return [expr {$width * $height}]
+}
+
+# Context of one run: tables, limits and the rows' limits
+proc asaro::sizing::context {kit coefficient_path gmid_folder} {
+    variable cache
+    array unset cache
+    set limits [asaro::limits::for_kit $kit]
+    set context [dict create kit $kit limits $limits \
+        coefficient_path $coefficient_path \
+        coefficients [coefficients $coefficient_path $kit] \
+        table [asaro::gmid::load $kit $gmid_folder] \
+        supply [dict get [asaro::kit::get $kit] supply]]
+    dict set context corners [dict get $limits corners]
+    set offset [asaro::limits::spec $limits offset_sigma]
+    dict set context monte_carlo [dict get $offset corners]
+    dict set context common_modes [dict get [asaro::limits::spec $limits delay] at vcm]
+    foreach {row key} {offset_sigma max delay max common_mode_low max common_mode_high min
+                       area max supply_current max} {
+        dict set context limit $row [dict get [asaro::limits::spec $limits $row] $key]
+    }
+    dict set context limit offset_stretch [dict get [asaro::limits::spec $limits offset_sigma_stretch] max]
+    return $context
+}
+
+# Margin of a predicted figure against a row's limit, as a fraction of the limit
+proc asaro::sizing::margin {context row value} {
+    set limit [dict get $context limit $row]
+    if {$row eq "common_mode_high"} {
+        return [expr {($value - $limit) / $limit}]
+    }
+    return [expr {($limit - $value) / $limit}]
+}
+
+# The worst corner of a figure: the greatest value, or the least with sense "min"
+proc asaro::sizing::worst {values sense} {
+    set worst ""
+    set where ""
+    dict for {corner value} $values {
+        if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+            set worst $value
+            set where $corner
+        }
+    }
+    if {$worst eq ""} {
+        fail "no corner to pick a worst from"
+    }
+    return [list $where $worst]
+}
+
+# Every predicted figure of a candidate at every corner
+proc asaro::sizing::predict {context candidate} {
+    set coefficients [dict get $context coefficients]
+    lassign [dict get $candidate pair] pw pl pnf
+    lassign [dict get $candidate mirror] mw ml mnf
+    set pair_area [expr {$pw * $pnf * $pl}]
+    set mirror_area [expr {$mw * $mnf * $ml}]
+    set supply [dict get $context supply]
+    set result {}
+    foreach corner [dict get $context corners] {
+        set name [dict get $corner name]
+        set temperature [dict get $corner temp]
+        set vdd [dict get $corner vdd]
+        set pair [pair_figures $context [dict get $candidate pair] $name]
+        set mirror [mirror_figures $context [dict get $candidate mirror] $name]
+        set unit [unit_figures $context [dict get $candidate unit] $name]
+        set inverter [inverter_figures $context $name]
+
+        if {$name in [dict get $context monte_carlo]} {
+            dict set result offset $name [offset_sigma $pair_area $mirror_area \
+                [dict get $pair gm_id] [dict get $mirror gm_id] \
+                [coefficient $coefficients pmos A_VT $temperature] \
+                [coefficient $coefficients nmos A_VT $temperature] \
+                [coefficient $coefficients pmos A_beta $temperature] \
+                [coefficient $coefficients nmos A_beta $temperature]]
+            dict set result gm_ratio $name [expr {[dict get $mirror gm_id] / [dict get $pair gm_id]}]
+        }
+        dict set result low $name [range_low $pair $mirror $temperature]
+        dict set result high $name [range_high $pair $unit $vdd $temperature]
+        dict set result high_low_supply $name [range_high $pair $unit [expr {0.9 * $vdd}] $temperature]
+        set slowest 0.0
+        foreach common_mode [dict get $context common_modes] {
+            foreach edge [delay $pair $mirror $unit $inverter $vdd $temperature $common_mode] {
+                set slowest [expr {max($slowest, $edge)}]
+            }
+        }
+        dict set result delay $name [expr {$slowest * 1e6}]
+        dict set result pair $name $pair
+        dict set result mirror $name $mirror
+        dict set result unit $name $unit
+    }
+    set units [setting units]
+    dict set result supply_current [expr {(1 + [dict get $units MT] + [dict get $units MP3] + [dict get $units ML]) * [setting unit_current] * 1e6}]
+    dict set result doubled_tail [expr {(1 + 2 * [dict get $units MT] + [dict get $units MP3]) * [setting unit_current] * 1e6}]
+    return $result
+}
+
+# Least margin over the required one; the top of the range at VDD - 10 percent
+# must hold, the binding rows must keep margin_binding
+proc asaro::sizing::slack {margins} {
+    set least ""
+    dict for {row value} $margins {
+        set required [expr {$row eq "common_mode_high_low_supply" ? 0.0 : [setting margin_binding]}]
+        set value [expr {$value - $required}]
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
+# The constraint with the least slack
+proc asaro::sizing::tightest {margins} {
+    set least ""
+    set found ""
+    dict for {row value} $margins {
+        set required [expr {$row eq "common_mode_high_low_supply" ? 0.0 : [setting margin_binding]}]
+        set value [expr {$value - $required}]
+        if {$least eq "" || $value < $least} {
+            set least $value
+            set found $row
+        }
+    }
+    return $found
+}
+
+# The slower edge at one corner: the rising edge barely depends on the common
+# mode, so it is taken at both ends of the delay row's levels, and the falling
+# edge, which starts from below the tail node, at the highest level
+proc asaro::sizing::worst_delay {context pair mirror unit inverter corner} {
+    set levels [lsort -real [dict get $context common_modes]]
+    set vdd [dict get $corner vdd]
+    set temperature [dict get $corner temp]
+    lassign [delay $pair $mirror $unit $inverter $vdd $temperature [lindex $levels 0]] rise
+    lassign [delay $pair $mirror $unit $inverter $vdd $temperature [lindex $levels end]] rise_high fall
+    return [expr {max($rise, $rise_high, $fall)}]
+}
+
+# Grid options that lie in the kit's tables
+proc asaro::sizing::options {context} {
+    set kit [dict get $context kit]
+    set pmos [asaro::kit::device $kit pmos]
+    set nmos [asaro::kit::device $kit nmos]
+    set pairs {}
+    foreach l [setting pair_lengths] {
+        foreach w [setting pair_widths] {
+            if {$w ni [dict get $pmos widths] || $l ni [dict get $pmos lengths]} {
+                continue
+            }
+            foreach nf [setting pair_fingers] {
+                lappend pairs [list $w $l $nf]
+            }
+        }
+    }
+    set mirrors {}
+    foreach l [setting mirror_lengths] {
+        foreach w [setting mirror_widths] {
+            if {$w ni [dict get $nmos widths] || $l ni [dict get $nmos lengths]} {
+                continue
+            }
+            foreach nf [setting mirror_fingers] {
+                lappend mirrors [list $w $l $nf]
+            }
+        }
+    }
+    set units {}
+    foreach option [setting unit_sizes] {
+        lassign $option w l
+        if {$w in [dict get $pmos widths] && $l in [dict get $pmos lengths]} {
+            lappend units $option
+        }
+    }
+    if {[llength $pairs] == 0 || [llength $mirrors] == 0 || [llength $units] == 0} {
+        fail "the sizing grid holds no option that the $kit tables cover"
+    }
+    return [list $pairs $mirrors $units]
+}
+
+# Smallest footprint over the row counts that split the pair's fingers
+proc asaro::sizing::best_rows {candidate} {
+    set best ""
+    set nf [lindex [dict get $candidate pair] 2]
+    foreach rows [setting pair_rows] {
+        if {$nf % (2 * $rows) != 0} {
+            continue
+        }
+        dict set candidate rows $rows
+        set area [footprint $candidate]
+        if {$best eq "" || $area < [lindex $best 1]} {
+            set best [list $rows $area]
+        }
+    }
+    return $best
+}
+
+# Walks the grid and returns the chosen candidate with its predictions, or an
+# infeasible verdict that names the constraint on which the nearest candidate fails
+proc asaro::sizing::search {context target} {
+    lassign [options $context] pairs mirrors units
+    set binding [setting margin_binding]
+    set corners [dict get $context corners]
+    set monte_carlo [dict get $context monte_carlo]
+    set coefficients [dict get $context coefficients]
+    set considered 0
+    set passed {}
+    set nearest ""
+
+    # Per-corner figures of every option. An option whose current per finger lies
+    # below the table's swept current (under the leakage at a hot corner) is dropped.
+    set dropped 0
+    foreach {kind figures} {pairs pair_figures mirrors mirror_figures units unit_figures} {
+        set kept {}
+        foreach option [set $kind] {
+            if {[catch {
+                foreach corner $corners {
+                    set name [dict get $corner name]
+                    set at($kind,$option,$name) [$figures $context $option $name]
+                }
+            }]} {
+                incr dropped
+            } else {
+                lappend kept $option
+            }
+        }
+        set $kind $kept
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach option $pairs {
+            set pair_at($option,$name) $at(pairs,$option,$name)
+        }
+        foreach option $mirrors {
+            set mirror_at($option,$name) $at(mirrors,$option,$name)
+        }
+        foreach option $units {
+            set unit_at($option,$name) $at(units,$option,$name)
+        }
+        set inverter_at($name) [inverter_figures $context $name]
+        set largest_unit($name) ""
+        foreach option $units {
+            if {$largest_unit($name) eq "" || [dict get $unit_at($option,$name) drain] > [dict get $largest_unit($name) drain]} {
+                set largest_unit($name) $unit_at($option,$name)
+            }
+        }
+        foreach polarity {pmos nmos} {
+            foreach coefficient {A_VT A_beta} {
+                set coefficient_at($polarity,$coefficient,$name) \
+                    [coefficient $coefficients $polarity $coefficient [dict get $corner temp]]
+            }
+        }
+    }
+
+    foreach pair $pairs {
+        lassign $pair pw pl pnf
+        set pair_area [expr {$pw * $pnf * $pl}]
+        foreach mirror $mirrors {
+            lassign $mirror mw ml mnf
+            set mirror_area [expr {$mw * $mnf * $ml}]
+            incr considered
+
+            # Offset at the Monte Carlo corners
+            set offset 0.0
+            foreach name $monte_carlo {
+                set sigma [offset_sigma $pair_area $mirror_area \
+                    [dict get $pair_at($pair,$name) gm_id] [dict get $mirror_at($mirror,$name) gm_id] \
+                    $coefficient_at(pmos,A_VT,$name) $coefficient_at(nmos,A_VT,$name) \
+                    $coefficient_at(pmos,A_beta,$name) $coefficient_at(nmos,A_beta,$name)]
+                set offset [expr {max($offset, $sigma)}]
+            }
+            if {$offset > $target} {
+                continue
+            }
+
+            # Bottom of the range at every corner
+            set low -1e9
+            foreach corner $corners {
+                set name [dict get $corner name]
+                set low [expr {max($low, [range_low $pair_at($pair,$name) $mirror_at($mirror,$name) [dict get $corner temp]])}]
+            }
+            set low_margin [margin $context common_mode_low $low]
+
+            # Delay once per pair and mirror, with the largest MP3 drain of the unit
+            # options. The search stops at the first corner past the limit.
+            set slowest ""
+            if {$low_margin >= $binding} {
+                set slowest 0.0
+                set ceiling [expr {[dict get $context limit delay] * 1e-6 / $asaro::sizing::slowdown}]
+                foreach corner $corners {
+                    set name [dict get $corner name]
+                    set slowest [expr {max($slowest, [worst_delay $context $pair_at($pair,$name) $mirror_at($mirror,$name) \
+                        $largest_unit($name) $inverter_at($name) $corner])}]
+                    if {$slowest > $ceiling} {
+                        break
+                    }
+                }
+            }
+
+            foreach unit $units {
+                set high 1e9
+                set high_supply 1e9
+                foreach corner $corners {
+                    set name [dict get $corner name]
+                    set temperature [dict get $corner temp]
+                    set vdd [dict get $corner vdd]
+                    set high [expr {min($high, [range_high $pair_at($pair,$name) $unit_at($unit,$name) $vdd $temperature])}]
+                    set high_supply [expr {min($high_supply, [range_high $pair_at($pair,$name) $unit_at($unit,$name) [expr {0.9 * $vdd}] $temperature])}]
+                }
+                set margins [dict create common_mode_low $low_margin \
+                    common_mode_high [margin $context common_mode_high $high] \
+                    common_mode_high_low_supply [margin $context common_mode_high $high_supply]]
+                if {$slowest ne "" && [slack $margins] >= 0} {
+                    dict set margins delay [margin $context delay [expr {$slowest * 1e6 * $asaro::sizing::slowdown}]]
+                }
+                set candidate [dict create pair $pair mirror $mirror unit $unit offset $offset margins $margins]
+                if {[dict exists $margins delay] && [dict get $margins delay] >= $binding} {
+                    lassign [best_rows $candidate] rows area
+                    dict set candidate rows $rows
+                    dict set candidate area $area
+                    dict set candidate margins area [margin $context area $area]
+                }
+                set margins [dict get $candidate margins]
+                if {[dict size $margins] == 5 && [slack $margins] >= 0} {
+                    lappend passed $candidate
+                } elseif {$nearest eq "" || [dict size $margins] > [dict size [dict get $nearest margins]]
+                          || ([dict size $margins] == [dict size [dict get $nearest margins]]
+                              && [slack $margins] > [slack [dict get $nearest margins]])} {
+                    set nearest $candidate
+                }
+            }
+        }
+    }
+    return [dict create considered $considered dropped $dropped passed $passed nearest $nearest]
+}
+
+# Among the candidates that keep every binding margin, keep those with the
+# wanted margin row by row where any still has it, then take the smallest area
+proc asaro::sizing::choose {candidates} {
+    set wanted [setting margin_wanted]
+    set missed {}
+    foreach row {delay common_mode_low common_mode_high area} {
+        set kept {}
+        foreach candidate $candidates {
+            if {[dict get $candidate margins $row] >= $wanted} {
+                lappend kept $candidate
+            }
+        }
+        if {[llength $kept] > 0} {
+            set candidates $kept
+        } else {
+            lappend missed $row
+        }
+    }
+    set best ""
+    foreach candidate $candidates {
+        if {$best eq "" || [dict get $candidate area] < [dict get $best area]
+            || ([dict get $candidate area] == [dict get $best area] && [dict get $candidate offset] < [dict get $best offset])} {
+            set best $candidate
+        }
+    }
+    return [list $best $missed]
+}
+
+# Sizes the comparator of a kit for an offset target in mV, by default the
+# offset row's limit less the wanted margin
+proc asaro::sizing::size {kit args} {
+    set options [dict create -offset-target "" -coefficients "" -gmid ""]
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            fail "unknown option $option"
+        }
+        dict set options $option $value
+    }
+    set target [dict get $options -offset-target]
+    if {$target ne "" && (![string is double -strict $target] || $target <= 0)} {
+        fail "the offset target must be a positive number of mV, not '$target'"
+    }
+    set context [context $kit [dict get $options -coefficients] [dict get $options -gmid]]
+    if {$target eq ""} {
+        set target [expr {[dict get $context limit offset_sigma] * (1.0 - [setting margin_wanted])}]
+    }
+    set search [search $context $target]
+    set result [dict create kit $kit target $target considered [dict get $search considered] \
+        passed [llength [dict get $search passed]] coefficient_path [dict get $context coefficient_path]]
+
+    if {[llength [dict get $search passed]] == 0} {
+        set nearest [dict get $search nearest]
+        dict set result feasible 0
+        if {$nearest eq ""} {
+            dict set result binding offset_sigma
+            dict set result reason "no sizing of the grid predicts $target mV or less at every Monte Carlo corner"
+        } else {
+            set row [tightest [dict get $nearest margins]]
+            dict set result binding $row
+            dict set result nearest $nearest
+            dict set result reason [format "the nearest sizing that predicts %.3g mV misses %s (margin %.1f percent)" \
+                [dict get $nearest offset] $row [expr {100.0 * [dict get $nearest margins $row]}]]
+        }
+        return $result
+    }
+
+    lassign [choose [dict get $search passed]] chosen missed
+    dict set result feasible 1
+    dict set result chosen $chosen
+    dict set result short_of_wanted $missed
+    dict set result sizes [sizes $chosen]
+    dict set result predicted [predict $context $chosen]
+    set margins [dict get $chosen margins]
+    lassign [worst [dict get $result predicted delay] max] corner slowest
+    dict set margins delay [margin $context delay [expr {$slowest * $asaro::sizing::slowdown}]]
+    dict set result margins $margins
+    dict set result binding [tightest $margins]
+    dict set result offset_slack [expr {($target - [dict get $chosen offset]) / $target}]
+    dict set result context [dict remove $context table]
+    return $result
+}
+
+proc asaro::sizing::number {value} {
+    return [format %g [expr {round($value * 1000.0) / 1000.0}]]
+}
+
+# Text of sizes.tcl; its first line names the command and the coefficient table
+proc asaro::sizing::sizes_text {result command} {
+    set sizes [dict get $result sizes]
+    set lines [list "# Generated by $command from [dict get $result coefficient_path_shown] and the gm/ID tables of make gmid" ""]
+    foreach name {MB MP MN MN4 MP4} {
+        set device [dict get $sizes device $name]
+        set line [format "device %-3s -w %-5s -l %-4s" $name [number [dict get $device w]] [number [dict get $device l]]]
+        if {[dict get $device nf] > 1} {
+            append line " -nf [dict get $device nf]"
+        }
+        if {[dict get $device rows] > 1} {
+            append line " -rows [dict get $device rows]"
+        }
+        lappend lines [string trimright $line]
+    }
+    lappend lines ""
+    dict for {name count} [dict get $sizes units] {
+        lappend lines [format "units %-3s %d" $name $count]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Sizing report in reStructuredText
+proc asaro::sizing::fixed {value digits} {
+    return [format %.${digits}f $value]
+}
+
+proc asaro::sizing::table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc asaro::sizing::report_text {result command attempts} {
+    set kit [dict get $result kit]
+    set context [dict get $result context]
+    set predicted [dict get $result predicted]
+    set sizes [dict get $result sizes]
+    set chosen [dict get $result chosen]
+    set margins [dict get $result margins]
+    set title "Sizing of the threshold comparator on [string toupper $kit]"
+    set out [list $title [string repeat = [string length $title]] ""]
+
+    lappend out "These sizes were chosen by ``$command`` from the coefficient table\
+        ``[dict get $result coefficient_path_shown]`` and the gm/ID tables of ``make gmid``.\
+        The tool walked [dict get $result considered] pair and mirror combinations, each with\
+        [llength [setting unit_sizes]] bias units, and [dict get $result passed] of them met the offset target of\
+        [dict get $result target] mV at every Monte Carlo corner with at least\
+        [expr {int(100 * [setting margin_binding])}] percent predicted margin on every binding row.\
+        Of those it took the smallest footprint, after keeping [expr {int(100 * [setting margin_wanted])}]\
+        percent on each row where any sizing still could." ""
+
+    # Sizes
+    lappend out "Sizes" "-----" ""
+    set rows {}
+    foreach name {MB MP MN MN4 MP4} {
+        set device [dict get $sizes device $name]
+        set finger [expr {[dict get $device w] / double([dict get $device nf])}]
+        lappend rows [list ``$name`` [number [dict get $device w]] [number [dict get $device l]] \
+            [dict get $device nf] [number $finger] [dict get $device rows]]
+    }
+    lappend out [table {Device "W (um)" "L (um)" Fingers "Finger W (um)" Rows} $rows] ""
+    set units [dict get $sizes units]
+    lappend out "The current sources are built of the unit ``MB``: ``MT`` has [dict get $units MT] units,\
+        ``MP3`` [dict get $units MP3] and ``ML`` [dict get $units ML]. ``MN3`` takes the mirror's sizes." ""
+
+    # Rows and margins
+    lappend out "Predicted rows" "--------------" ""
+    lassign [worst [dict get $predicted offset] max] offset_corner offset_value
+    lassign [worst [dict get $predicted delay] max] delay_corner delay_value
+    lassign [worst [dict get $predicted low] max] low_corner low_value
+    lassign [worst [dict get $predicted high] min] high_corner high_value
+    lassign [worst [dict get $predicted high_low_supply] min] supply_corner supply_value
+    set slowdown $asaro::sizing::slowdown
+    set rows [list \
+        [list "offset sigma" "at most [dict get $context limit offset_sigma] mV" "[fixed $offset_value 3] mV" $offset_corner \
+            "[fixed [expr {100 * [margin $context offset_sigma $offset_value]}] 1] %"] \
+        [list "delay, extracted (model x [fixed $slowdown 3])" "at most [dict get $context limit delay] us" \
+            "[fixed [expr {$delay_value * $slowdown}] 2] us" $delay_corner \
+            "[fixed [expr {100 * [dict get $margins delay]}] 1] %"] \
+        [list "bottom of the common-mode range" "at most [dict get $context limit common_mode_low] V" "[fixed $low_value 3] V" \
+            $low_corner "[fixed [expr {100 * [dict get $margins common_mode_low]}] 1] %"] \
+        [list "top of the common-mode range" "at least [dict get $context limit common_mode_high] V" "[fixed $high_value 3] V" \
+            $high_corner "[fixed [expr {100 * [dict get $margins common_mode_high]}] 1] %"] \
+        [list "top of the range at VDD - 10 percent" "at least [dict get $context limit common_mode_high] V" \
+            "[fixed $supply_value 3] V" $supply_corner \
+            "[fixed [expr {100 * [dict get $margins common_mode_high_low_supply]}] 1] %"] \
+        [list "supply current, peak at the trip point" "at most [dict get $context limit supply_current] uA" \
+            "[fixed [dict get $predicted supply_current] 2] uA" "every corner" \
+            "[fixed [expr {100 * [margin $context supply_current [dict get $predicted supply_current]]}] 1] %"] \
+        [list "area (footprint)" "at most [dict get $context limit area] um2" "[fixed [dict get $chosen area] 0] um2" "" \
+            "[fixed [expr {100 * [dict get $margins area]}] 1] %"]]
+    lappend out [table {Row Limit Predicted Corner Margin} $rows] ""
+    set row [dict get $result binding]
+    lappend out "The margin is the distance to the limit as a fraction of the limit. Every binding row must\
+        keep [expr {int(100 * [setting margin_binding])}] percent, and the top of the range at VDD - 10 percent\
+        must hold. The constraint with the least slack is ``$row``, and the offset target keeps\
+        [fixed [expr {100 * [dict get $result offset_slack]}] 1] percent of slack\
+        ([fixed $offset_value 3] mV against [dict get $result target] mV)."
+    if {[llength [dict get $result short_of_wanted]] > 0} {
+        lappend out "No sizing that meets the target keeps [expr {int(100 * [setting margin_wanted])}] percent on\
+            [join [dict get $result short_of_wanted] ", "]."
+    }
+    lappend out "" "With the tail doubled the output-high current is [fixed [dict get $predicted doubled_tail] 2] uA,\
+        above the [dict get $context limit supply_current] uA row, so the planted tail fault still breaks it." ""
+
+    # Offset by corner
+    lappend out "Offset at the Monte Carlo corners" "---------------------------------" ""
+    set coefficients [dict get $context coefficients]
+    set rows {}
+    foreach name [dict get $context monte_carlo] {
+        set corner [asaro::limits::corner [dict get $context limits] $name]
+        set temperature [dict get $corner temp]
+        set pair [dict get $predicted pair $name]
+        set mirror [dict get $predicted mirror $name]
+        lappend rows [list $name [fixed [dict get $pair gm_id] 2] [fixed [dict get $mirror gm_id] 2] \
+            [fixed [dict get $predicted gm_ratio $name] 3] [fixed [dict get $predicted offset $name] 3]]
+    }
+    lappend out [table {Corner "pair gm/ID (1/V)" "mirror gm/ID (1/V)" "gm_n/gm_p" "sigma (mV)"} $rows] ""
+    set terms {}
+    foreach polarity {pmos nmos} {
+        foreach name {A_VT A_beta} {
+            set value [coefficient $coefficients $polarity $name 27]
+            set device [dict get [asaro::kit::device $kit $polarity] name]
+            lappend terms [expr {$value eq "" ? "$name of $device is not modelled and adds no term" : "$name of $device is $value"}]
+        }
+    }
+    lappend out "The model adds the pair's threshold term, the mirror's threshold term scaled by gm_n/gm_p,\
+        and the current-factor terms over the pair's gm/ID, with pair-difference coefficients taken at the\
+        fitted temperature nearest to each corner. At 25 C, [join $terms {, }]." ""
+
+    # Range and delay by corner
+    lappend out "Range and delay at every corner" "-------------------------------" ""
+    set rows {}
+    foreach corner [dict get $context corners] {
+        set name [dict get $corner name]
+        set pair [dict get $predicted pair $name]
+        set mirror [dict get $predicted mirror $name]
+        lappend rows [list $name [fixed [dict get $pair vsg] 3] [fixed [dict get $mirror vgs] 3] \
+            [fixed [dict get $predicted low $name] 3] [fixed [dict get $predicted high $name] 3] \
+            [fixed [dict get $predicted high_low_supply $name] 3] [fixed [dict get $predicted delay $name] 2]]
+    }
+    lappend out [table {Corner "pair VSG (V)" "mirror VGS (V)" "bottom (V)" "top (V)" "top at 0.9 VDD (V)" \
+        "delay, schematic (us)"} $rows] ""
+    lappend out "The top of the range is VDD - VSD(tail unit) - VSG(pair), where VSD(tail unit) keeps\
+        90 percent of the unit's current (ln(10) UT in weak inversion, 0.68 x 2/(gm/ID) in strong inversion),\
+        because the common-mode bench accepts a tail current within 10 percent. A pair in weak inversion still\
+        steers in triode, so the bottom is VGS(mirror) + VSD - VSG(pair) - (1/(gm/ID)) ln(1/(1 - exp(-VSD/UT)))\
+        with VSD = UT/4, the value that puts the feasibility sizes within 0.05 V of sign-off's figures.\
+        The delay is the worse edge at common modes of [join [dict get $context common_modes] {, }] V with\
+        [expr {int(1000 * [setting overdrive])}] mV of overdrive into [expr {int([setting load] * 1e15)}] fF." ""
+
+    if {$attempts ne ""} {
+        lappend out $attempts ""
+    }
+    return "[join $out \n]\n"
+}
+
+# Candidate of a sizes dictionary read by asaro::sizes::read, for predictions
+# of committed sizes
+proc asaro::sizing::candidate {sizes} {
+    set result {}
+    foreach {key name} {pair MP mirror MN} {
+        set device [dict get $sizes device $name]
+        set nf [dict get $device nf]
+        dict set result $key [list [number [expr {[dict get $device w] / double($nf)}]] \
+            [number [dict get $device l]] $nf]
+    }
+    set unit [dict get $sizes device MB]
+    dict set result unit [list [number [dict get $unit w]] [number [dict get $unit l]]]
+    dict set result rows [dict get $sizes device MP rows]
+    return $result
+}
+
+# One bench of the design folder on the schematic netlist at one corner of the
+# limits, run by our own ngspice runner as a second simulation beside sign-off.
+# Returns every value printed under each name, in the order printed.
+proc asaro::sizing::bench {kit bench corner_name parameters folder} {
+    variable root
+    set corner [asaro::limits::corner [asaro::limits::for_kit $kit] $corner_name]
+    set netlist [file join $root build $kit threshold_comparator.spice]
+    set deck_path [file join $root designs threshold_comparator $kit benches $bench.sp]
+    foreach path [list $netlist $deck_path] {
+        if {![file readable $path]} {
+            fail "the schematic bench needs $path"
+        }
+    }
+    set channel [open $deck_path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set deck [list "[lindex $lines 0] (schematic, $corner_name)" ".option seed=1"]
+    lappend deck {*}[asaro::kit::corner_models $kit $corner]
+    lappend deck ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    dict for {name value} $parameters {
+        lappend deck ".param $name=$value"
+    }
+    lappend deck ".include $netlist" {*}[lrange $lines 1 end]
+    set text "[join $deck \n]\n"
+
+    asaro::ngspice::pool [list [list $folder $text $kit]] "" 1
+    set log [asaro::ngspice::read_text [file join $folder run.out] "ngspice left no output in $folder"]
+    set values {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        if {[string is double -strict $value]} {
+            dict lappend values $name $value
+        }
+    }
+    return $values
+}
+
+# Attempts at the stretch offset, recorded in the design folder as CSV
+proc asaro::sizing::attempts_text {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not -glob $lines #*]
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            fail "stretch attempts $path: a line has [llength $fields] fields, not [llength $header]"
+        }
+        lappend rows $fields
+    }
+    return "Stretch attempts\n----------------\n\n[table $header $rows]"
+}
+
+# Writes sizes.tcl into the folder and the report to its path
+proc asaro::sizing::write {result command folder report} {
+    variable root
+    dict set result coefficient_path_shown [string map [list $root/ ""] [dict get $result coefficient_path]]
+    file mkdir $folder [file dirname $report]
+    set sizes_path [file join $folder sizes.tcl]
+    set channel [open $sizes_path w]
+    puts -nonewline $channel [sizes_text $result $command]
+    close $channel
+
+    set attempts [attempts_text [file join $root designs threshold_comparator [dict get $result kit] attempts.csv]]
+    set channel [open $report w]
+    puts -nonewline $channel [report_text $result $command $attempts]
+    close $channel
+    return [list $sizes_path $report]
+}

@@ -1,0 +1,185 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require asaro
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set results [file join $root results matching]
+
+# Offset model
+
+test sizing-1.1 {the offset model against a hand calculation without current-factor terms} -body {
+    # sqrt(8.067^2/60.48 + (15/20)^2 4.814^2/40) = 1.18402 mV
+    format %.4f [asaro::sizing::offset_sigma 60.48 40 20 15 8.067 4.814 "" ""]
+} -result 1.1840
+
+test sizing-1.2 {the offset model against a hand calculation with current-factor terms} -body {
+    # VT part 3.061^2/20 + (12/22)^2 5.371^2/30, beta part (10/22)^2 (0.735^2/20 + 0.907^2/30)
+    format %.4f [asaro::sizing::offset_sigma 20 30 22 12 3.061 5.371 0.735 0.907]
+} -result 0.8751
+
+test sizing-1.3 {a coefficient read as not modelled adds no term} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sky130.csv] sky130]
+    list [asaro::sizing::coefficient $coefficients nmos A_beta 27] \
+        [asaro::sizing::coefficient $coefficients pmos A_VT 27]
+} -result {{} 8.067}
+
+test sizing-1.4 {the coefficient of the fitted temperature nearest to the corner} -body {
+    set coefficients [asaro::sizing::coefficients [file join $cases coefficients_two_temperatures.csv] sky130]
+    list [asaro::sizing::coefficient $coefficients nmos A_VT -40] \
+        [asaro::sizing::coefficient $coefficients nmos A_VT 125] \
+        [asaro::sizing::coefficient $coefficients nmos A_beta 27] \
+        [asaro::sizing::coefficient $coefficients nmos A_beta 125]
+} -result {4.0 5.0 {} 1.5}
+
+# Coefficient tables that must fail
+
+test sizing-2.1 {a missing coefficient table fails} -body {
+    asaro::sizing::coefficients [file join $cases no_such_table.csv] sky130
+} -returnCodes error -match glob -result {size: coefficient table */no_such_table.csv cannot be read}
+
+test sizing-2.2 {a garbled coefficient value fails} -body {
+    asaro::sizing::coefficients [file join $cases coefficients_garbled.csv] sky130
+} -returnCodes error -match glob -result {size: line 4 of coefficient table * has value 'eight'}
+
+test sizing-2.3 {a table without the pmos coefficients fails} -body {
+    asaro::sizing::coefficients [file join $cases coefficients_no_pmos.csv] sky130
+} -returnCodes error -match glob -result {size: coefficient table * has no A_VT of sky130_fd_pr__pfet_01v8}
+
+test sizing-2.4 {the other kit's table fails} -body {
+    asaro::sizing::coefficients [file join $results sg13g2.csv] sky130
+} -returnCodes error -match glob -result {size: coefficient table * holds kit 'sg13g2', not sky130}
+
+test sizing-2.5 {an unknown kit fails with its name} -body {
+    asaro::sizing::coefficients [file join $results sky130.csv] nokit
+} -returnCodes error -result {unknown kit 'nokit': the kit table knows sg13g2, sky130}
+
+# Worst corner and margins
+
+test sizing-3.1 {the worst bottom of the range is the greatest, in both orders} -body {
+    list [asaro::sizing::worst {fs_hot 0.26 sf_cold 0.21} max] \
+        [asaro::sizing::worst {sf_cold 0.21 fs_hot 0.26} max]
+} -result {{fs_hot 0.26} {fs_hot 0.26}}
+
+test sizing-3.2 {the worst top of the range is the least, in both orders} -body {
+    list [asaro::sizing::worst {ss_cold 1.02 ff_hot 1.21} min] \
+        [asaro::sizing::worst {ff_hot 1.21 ss_cold 1.02} min]
+} -result {{ss_cold 1.02} {ss_cold 1.02}}
+
+test sizing-3.3 {no corner to pick from fails} -body {
+    asaro::sizing::worst {} max
+} -returnCodes error -result {size: no corner to pick a worst from}
+
+test sizing-3.4 {the tail keeps 90 percent of its current: ln(10) UT in weak inversion, 0.68 x 2/(gm/ID) in strong} -body {
+    # UT at 27 C is 25.87 mV, so ln(10) UT is 59.57 mV; 1.36/10 is 136 mV
+    list [format %.4f [asaro::sizing::saturation 10 27]] [format %.4f [asaro::sizing::saturation 30 27]]
+} -result {0.1360 0.0596}
+
+test sizing-3.6 {a binding row needs 10 percent, just past it fails} -body {
+    list [expr {[asaro::sizing::slack {delay 0.1001 area 0.5}] >= 0}] \
+        [expr {[asaro::sizing::slack {delay 0.0999 area 0.5}] >= 0}] \
+        [asaro::sizing::tightest {area 0.5 delay 0.0999}] [asaro::sizing::tightest {delay 0.0999 area 0.5}]
+} -result {1 0 delay delay}
+
+test sizing-3.7 {the top of the range at VDD - 10 percent must only hold} -body {
+    list [expr {[asaro::sizing::slack {common_mode_high_low_supply 0.0001}] >= 0}] \
+        [expr {[asaro::sizing::slack {common_mode_high_low_supply -0.0001}] >= 0}]
+} -result {1 0}
+
+test sizing-3.8 {margins point the right way for upper and lower limits} -setup {
+    set context {limit {common_mode_high 0.9 common_mode_low 0.3 delay 5.0}}
+} -body {
+    list [format %.3f [asaro::sizing::margin $context common_mode_high 0.99]] \
+        [format %.3f [asaro::sizing::margin $context common_mode_low 0.27]] \
+        [format %.3f [asaro::sizing::margin $context delay 5.5]]
+} -result {0.100 0.100 -0.100}
+
+test sizing-3.5 {the ramp time against closed forms} -body {
+    # charge I0 t alone when tau is tiny; I0 (t - tau) for the fading case at large t
+    list [format %.4g [asaro::sizing::ramp_time 1e-7 1e-12 1e-13 -1]] \
+        [format %.4g [asaro::sizing::ramp_time 1e-7 1e-7 1e-12 -1]] \
+        [format %.4g [asaro::sizing::ramp_time 1e-7 1e-7 [expr {1e-7 * 1e-7 * (exp(2) - 3)}] 1]]
+} -result {1e-06 1.01e-05 2e-07}
+
+# Against simulation. These need the gm/ID tables (make gmid-sky130), the
+# schematic netlist (make netlist) and the committed 400-sample run.
+
+source [file join $root layout footprint.tcl]
+set design_sizes [file join $root designs threshold_comparator sky130 sizes.tcl]
+set committed [file join $root results mc400 sky130.csv]
+
+proc committed_prediction {} {
+    global root design_sizes
+    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
+    set candidate [asaro::sizing::candidate [asaro::sizes::read $design_sizes sky130]]
+    return [list $context [asaro::sizing::predict $context $candidate]]
+}
+
+test sizing-4.1 {the predicted offset at tt lies within 25 percent of the 400-sample run on the extracted layout} -body {
+    lassign [committed_prediction] context predicted
+    set table [asaro::mc400::read $committed $design_sizes]
+    set report {}
+    foreach corner [dict get $context monte_carlo] {
+        set measured [asaro::mc400::row_sigma $table extracted $corner]
+        set error [expr {([dict get $predicted offset $corner] - $measured) / $measured}]
+        lappend report [format "%s %.3f/%.3f mV (%+.1f%%)" $corner [dict get $predicted offset $corner] $measured [expr {100 * $error}]]
+        if {$corner eq "tt"} {
+            set verdict [expr {abs($error) <= 0.25 ? "within" : "outside"}]
+        }
+    }
+    puts "    predicted/measured offset sigma: [join $report {, }]"
+    set verdict
+} -result within
+
+test sizing-4.2 {a 400-sample run on other sizes than the committed ones fails} -body {
+    asaro::mc400::read [file join $cases mc400_feasibility_sizes.csv] $design_sizes
+} -returnCodes error -match glob -result {*sizes*}
+
+test sizing-4.3 {the predicted delay against the schematic bench at ss, -40 C and 0.9 V of common mode} -body {
+    lassign [committed_prediction] context predicted
+    set corner [asaro::limits::corner [dict get $context limits] ss_cold]
+    set candidate [asaro::sizing::candidate [asaro::sizes::read $design_sizes sky130]]
+    lassign [asaro::sizing::delay \
+        [asaro::sizing::pair_figures $context [dict get $candidate pair] ss_cold] \
+        [asaro::sizing::mirror_figures $context [dict get $candidate mirror] ss_cold] \
+        [asaro::sizing::unit_figures $context [dict get $candidate unit] ss_cold] \
+        [asaro::sizing::inverter_figures $context ss_cold] 1.8 -40 0.9] rise fall
+    set bench [asaro::sizing::bench sky130 delay ss_cold {vcm 0.9} [file join $root build runs sizing delay_ss_cold]]
+    lassign [dict get $bench tpd_us] bench_rise bench_fall
+    set errors [list [expr {$rise * 1e6 / $bench_rise - 1}] [expr {$fall * 1e6 / $bench_fall - 1}]]
+    puts [format "    delay rise %.2f/%.2f us, fall %.2f/%.2f us (model/bench)" [expr {$rise * 1e6}] $bench_rise [expr {$fall * 1e6}] $bench_fall]
+    lmap error $errors {expr {abs($error) <= 0.25 ? "within" : "outside"}}
+} -result {within within}
+
+test sizing-4.4 {the predicted range against the common-mode bench at the binding corners} -body {
+    lassign [committed_prediction] context predicted
+    set low [asaro::sizing::bench sky130 common_mode fs_hot {} [file join $root build runs sizing common_mode_fs_hot]]
+    set high [asaro::sizing::bench sky130 common_mode sf_cold {} [file join $root build runs sizing common_mode_sf_cold]]
+    set bottom [dict get $predicted low fs_hot]
+    set top [dict get $predicted high sf_cold]
+    puts [format "    bottom %.3f/%s V at fs_hot, top %.3f/%s V at sf_cold (model/bench)" \
+        $bottom [dict get $low vcm_min_v] $top [dict get $high vcm_max_v]]
+    list [expr {abs($bottom - [dict get $low vcm_min_v]) <= 0.05 ? "within" : "outside"}] \
+        [expr {abs($top - [dict get $high vcm_max_v]) <= 0.1 ? "within" : "outside"}]
+} -result {within within}
+
+test sizing-4.5 {an area row just below the smallest footprint that meets the target is reported, naming the area} -setup {
+    set saved $asaro::sizing::settings
+    dict set asaro::sizing::settings pair_widths {10.5 16}
+    dict set asaro::sizing::settings pair_lengths {0.18}
+    dict set asaro::sizing::settings mirror_lengths {2}
+    dict set asaro::sizing::settings mirror_widths {5}
+    dict set asaro::sizing::settings unit_sizes {{4 4}}
+    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
+} -body {
+    set search [asaro::sizing::search $context 1.6]
+    lassign [asaro::sizing::choose [dict get $search passed]] chosen
+    # the area row at which the chosen footprint keeps exactly 10 percent, less 0.1 percent
+    dict set context limit area [expr {[dict get $chosen area] / 0.9 * 0.999}]
+    set again [asaro::sizing::search $context 1.6]
+    list [llength [dict get $again passed]] [asaro::sizing::tightest [dict get $again nearest margins]]
+} -cleanup {
+    set asaro::sizing::settings $saved
+} -result {0 area}
+
+cleanupTests

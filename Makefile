@@ -100,7 +100,11 @@ fit:
 	$(TCLSH) bin/asaro-match report
 
 # gm/ID tables of one kit, and of both kits, at every corner of their limits files, into build/gmid
-gmid-%:
+gmid-%: build/gmid/%_nmos.csv
+	@true
+
+.PRECIOUS: build/gmid/%_nmos.csv
+build/gmid/%_nmos.csv: lib/asaro/gmid.tcl lib/asaro/kit.tcl lib/asaro/limits.tcl signoff/threshold_comparator_%.limits.toml
 	$(TCLSH) bin/asaro-match gmid --kit $*
 
 gmid:

@@ -35,8 +35,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-5
      - The top of the range at ss, -40 C and VDD - 10 percent had no stated margin.
      - margin
-     - Margins are stated as headroom. The sizing constraint is not built yet.
-     - Not built yet: ``make crossings`` (``asaro:crossings``).
+     - The sizing tool holds the top of the range at VDD - 10 percent at every corner, from the VSG of the pair and the source-drain voltage at which the tail unit keeps 90 percent of its current, and states its margin. For the committed sizes it predicts 0.908 V at sf and -40 C against 0.9 V, a margin of 0.9 percent, and this constraint has the least slack of all (the report "Sizing of the threshold comparator on SKY130").
+     - The sizing report, and ``tests/sizing.test`` (the constraint just past its limit, and the predicted top against the common-mode bench at sf and -40 C at nominal supply). The crossing itself is not simulated yet (``make crossings``, ``asaro:crossings``).
    * - DR-6
      - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
      - serious on 2 cores
@@ -45,8 +45,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-7
      - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
      - serious for the stretch sizing
-     - No stretch sizing is used. The block is drawn from the hand sizes.
-     - Not built yet: the sizing tool (``asaro:sizing``).
+     - The sizing tool checks every sizing against the footprint, both ends of the range at every corner and the delay before it quotes a figure. At 1 mV it finds no sizing in its grid that keeps the delay row, and three stretch attempts were drawn and signed off (the sizing report, section "Stretch attempts").
+     - The sizing report, and the stretch row in sign-off (``asaro:stretch:offset_sigma``).
    * - DR-8
      - A scan that reads comments or stops at the first ``.param`` misreads the nfet's mismatch term.
      - margin
@@ -65,18 +65,18 @@ The plan was read before any design work by six readers who had only the require
    * - DR-11
      - A corner whose mismatch silently stays off, or an extractor that merges fingers, would not be caught.
      - margin
-     - The tt sigma of sign-off is to be compared with an own 400-copy run, and the extracted netlist's sigma with the schematic's.
-     - Not built yet: ``tests/sizing.test`` (``asaro:sizing:prediction``).
+     - ``make mc400`` runs sign-off's offset bench with 400 samples at the five Monte Carlo corners on the extracted layout and at tt on the schematic. The extracted tt sigma is compared with the schematic's, and sign-off's 40-sample tt sigma with the extracted 400-sample one, each within three standard errors of the two estimates. On the committed sizes: MC400_DR11.
+     - ``tests/mc400.test`` on the committed run, which fails when that run was made on other sizes than the committed ones.
    * - DR-12
      - ``MN3`` scaled with the mirror's area takes the delay to 9.3 us.
      - serious for the sizing tool
-     - ``MN3`` takes the mirror's sizes (20/2 um) in ``sizes.tcl``. The delay constraint of the sizing tool is not built yet.
-     - The delay row at three common-mode levels in sign-off.
+     - ``MN3`` takes the mirror's sizes. The sizing tool predicts the delay of both edges at the three common-mode levels at every corner from the steered pair current, the drain capacitances and the gate charge of ``MN3`` in the tables, and scales it by 1.114, the ratio of sign-off's extracted worst delay to the model's on the feasibility sizes. For the committed sizes it predicts 4.17 us at sf and -40 C, and sign-off measures 4.13 us at ss, -40 C and 0.9 V.
+     - The delay row at three common-mode levels in sign-off, and ``tests/sizing.test`` (the model against our own schematic bench at ss, -40 C and 0.9 V, within 25 percent on both edges).
    * - DR-13
      - The offset at ff and -40 C runs at 1.60 to 1.71 mV, with a few percent chance of a 40-sample miss.
      - margin
-     - The offset row runs at five corners. On the extracted layout the 40-sample sigma is 1.70 mV at ff and -40 C, the worst of the five (``make test``). The per-corner prediction of the sizing tool is not built yet.
-     - The offset row in sign-off. ``tests/sizing.test`` is not built yet (``asaro:sizing:prediction``).
+     - The sizing tool predicts the offset at every Monte Carlo corner with that corner's gm/ID, and sizes for 1.6 mV at the worst (the limit less 20 percent), because no sizing of its grid reaches 1.5 mV with 10 percent margin on the delay and the range. For the committed sizes it predicts 1.30 mV at tt and 1.555 mV at ff and -40 C. MC400_DR13
+     - The offset row in sign-off, and ``tests/sizing.test`` (the prediction at tt and at ff and -40 C against the 400-sample run, within 25 percent).
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
      - margin
@@ -95,8 +95,8 @@ The plan was read before any design work by six readers who had only the require
    * - DR-17
      - A layout that does not read the sizes would let a fault change only the schematic.
      - margin and fault coverage
-     - The schematic writer and the layout generator draw from one instance procedure, which reads ``sizes.tcl``, and the circuit faults patch that procedure. The gm/ID tables come with the sizing tool.
-     - The two circuit faults in sign-off.
+     - The schematic writer and the layout generator draw from one instance procedure, which reads ``sizes.tcl``, and the circuit faults patch that procedure. The gm/ID tables are swept at the finger widths of the kit table, the sizing tool chooses only among them, and the sizes reader refuses any other finger width.
+     - The two circuit faults in sign-off, ``tests/sizes.test`` (a finger width that the tables do not hold), and the committed ``sizes.tcl`` checked as rebuilt by sign-off.
    * - DR-18
      - A failed ``meas`` exits 0 and can void a binding figure.
      - serious

@@ -6,10 +6,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set design [file join $root designs threshold_comparator sky130 sizes.tcl]
 
-test sizes-1.1 {the committed SKY130 sizes are the plan's starting sizes} -body {
+test sizes-1.1 {the committed SKY130 sizes are the sizing tool's} -body {
     set sizes [asaro::sizes::read $design sky130]
     list [dict get $sizes device MP] [dict get $sizes device MN] [dict get $sizes units]
-} -result {{nf 32 rows 4 w 336 l 0.18} {nf 4 rows 1 w 20 l 2} {MT 4 MP3 2 ML 1}}
+} -result {{nf 24 rows 2 w 384 l 0.18} {nf 4 rows 1 w 20 l 2} {MT 4 MP3 2 ML 1}}
 
 test sizes-1.2 {a missing sizes file fails} -body {
     asaro::sizes::read [file join $cases no_such_sizes.tcl]
@@ -49,6 +49,10 @@ test sizes-1.9 {the parser cannot reach the file system} -setup {
 
 test sizes-1.10 {a finger above SG13G2's widest model fails} -body {
     asaro::sizes::read $design sg13g2
-} -returnCodes error -match glob -result {*MP finger width 10.5 um is above the kit's maximum 10 um; draw more fingers}
+} -returnCodes error -match glob -result {*MP finger width 16.0 um is above the kit's maximum 10 um; draw more fingers}
+
+test sizes-1.11 {a finger width that the gm/ID tables do not hold fails} -body {
+    asaro::sizes::read [file join $cases sizes_width_not_drawn.tcl] sky130
+} -returnCodes error -match glob -result {*MN finger width 4.5 um is not one of the widths that the gm/ID tables hold (0.5, 1, 2, 3, 5, 7.5, 10 um)}
 
 cleanupTests

@@ -115,21 +115,22 @@ proc committed_prediction {} {
     return [list $context [asaro::sizing::predict $context $candidate]]
 }
 
-test sizing-4.1 {the predicted offset at tt lies within 25 percent of the 400-sample run on the extracted layout} -body {
+test sizing-4.1 {the predicted offset at tt, and at ff and -40 C, lies within 25 percent of the 400-sample run on the extracted layout} -body {
     lassign [committed_prediction] context predicted
     set table [asaro::mc400::read $committed $design_sizes]
     set report {}
+    set verdict {}
     foreach corner [dict get $context monte_carlo] {
         set measured [asaro::mc400::row_sigma $table extracted $corner]
         set error [expr {([dict get $predicted offset $corner] - $measured) / $measured}]
         lappend report [format "%s %.3f/%.3f mV (%+.1f%%)" $corner [dict get $predicted offset $corner] $measured [expr {100 * $error}]]
-        if {$corner eq "tt"} {
-            set verdict [expr {abs($error) <= 0.25 ? "within" : "outside"}]
+        if {$corner in {tt ff_cold}} {
+            lappend verdict [expr {abs($error) <= 0.25 ? "within" : "outside"}]
         }
     }
     puts "    predicted/measured offset sigma: [join $report {, }]"
     set verdict
-} -result within
+} -result {within within}
 
 test sizing-4.2 {a 400-sample run on other sizes than the committed ones fails} -body {
     asaro::mc400::read [file join $cases mc400_feasibility_sizes.csv] $design_sizes

@@ -132,4 +132,14 @@ proc asaro::sizes::check_kit {path sizes kit} {
             fail $path "$name length [dict get $size l] um is below the kit's minimum [dict get $device lmin] um"
         }
     }
+
+    # Only the finger widths at which the gm/ID tables are swept
+    dict for {name size} [dict get $sizes device] {
+        set device [asaro::kit::device $kit [dict get $polarity $name]]
+        set finger [expr {double([dict get $size w]) / [dict get $size nf]}]
+        if {[lsearch -exact -real [dict get $device widths] $finger] < 0} {
+            fail $path "$name finger width $finger um is not one of the widths that the gm/ID tables hold\
+                ([join [dict get $device widths] {, }] um)"
+        }
+    }
 }

@@ -26,14 +26,14 @@ namespace eval asaro::sizing {
 
     # Extracted worst delay of the feasibility sizes in sign-off (4.06 us at ss,
     # -40 C and 0.9 V, make test) over this model's worst schematic delay for the
-    # same sizes (3.65 us at sf, -40 C). The model already lies 7 to 25 percent
-    # above the schematic bench at the slow corners, so scaling it by the plan's
-    # 4.06/3.15 wiring slowdown as well would count the wiring twice.
+    # same sizes (3.65 us at sf, -40 C). For those sizes the model lies 7 to 25
+    # percent above our own schematic bench runs at the cold corners and 0.9 V, so
+    # scaling it by the plan's 4.06/3.15 wiring slowdown as well would count twice.
     variable slowdown [expr {4.0629 / 3.6482}]
 
-    # Binding rows that the model predicts, in the order in which the 20 percent
-    # margin is sought once every row holds 10 percent
-    variable rows {offset_sigma delay common_mode_low common_mode_high area supply_current}
+    # Rows on which the 20 percent margin is sought, in this order, once every
+    # binding row holds 10 percent
+    variable wanted_rows {delay common_mode_low common_mode_high area}
 }
 
 package require csv
@@ -56,9 +56,7 @@ proc asaro::sizing::coefficients {path kit} {
     if {![file readable $path]} {
         fail "coefficient table $path cannot be read"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [asaro::ngspice::read_text $path "cannot read $path"]] \n]
 
     set header ""
     set result {}
@@ -509,33 +507,29 @@ proc asaro::sizing::worst_delay {context pair mirror unit inverter corner} {
     return [expr {max($rise, $rise_high, $fall)}]
 }
 
+# Options {w l nf} of one device in the grid that the kit's tables cover
+proc asaro::sizing::grid {device lengths widths fingers} {
+    set options {}
+    foreach l $lengths {
+        foreach w $widths {
+            if {$w ni [dict get $device widths] || $l ni [dict get $device lengths]} {
+                continue
+            }
+            foreach nf $fingers {
+                lappend options [list $w $l $nf]
+            }
+        }
+    }
+    return $options
+}
+
 # Grid options that lie in the kit's tables
 proc asaro::sizing::options {context} {
     set kit [dict get $context kit]
     set pmos [asaro::kit::device $kit pmos]
     set nmos [asaro::kit::device $kit nmos]
-    set pairs {}
-    foreach l [setting pair_lengths] {
-        foreach w [setting pair_widths] {
-            if {$w ni [dict get $pmos widths] || $l ni [dict get $pmos lengths]} {
-                continue
-            }
-            foreach nf [setting pair_fingers] {
-                lappend pairs [list $w $l $nf]
-            }
-        }
-    }
-    set mirrors {}
-    foreach l [setting mirror_lengths] {
-        foreach w [setting mirror_widths] {
-            if {$w ni [dict get $nmos widths] || $l ni [dict get $nmos lengths]} {
-                continue
-            }
-            foreach nf [setting mirror_fingers] {
-                lappend mirrors [list $w $l $nf]
-            }
-        }
-    }
+    set pairs [grid $pmos [setting pair_lengths] [setting pair_widths] [setting pair_fingers]]
+    set mirrors [grid $nmos [setting mirror_lengths] [setting mirror_widths] [setting mirror_fingers]]
     set units {}
     foreach option [setting unit_sizes] {
         lassign $option w l
@@ -691,6 +685,7 @@ proc asaro::sizing::search {context target} {
                     dict set candidate area $area
                     dict set candidate margins area [margin $context area $area]
                 }
+                # A candidate that reached the area has all five margins
                 set margins [dict get $candidate margins]
                 if {[dict size $margins] == 5 && [slack $margins] >= 0} {
                     lappend passed $candidate
@@ -708,9 +703,10 @@ proc asaro::sizing::search {context target} {
 # Among the candidates that keep every binding margin, keep those with the
 # wanted margin row by row where any still has it, then take the smallest area
 proc asaro::sizing::choose {candidates} {
+    variable wanted_rows
     set wanted [setting margin_wanted]
     set missed {}
-    foreach row {delay common_mode_low common_mode_high area} {
+    foreach row $wanted_rows {
         set kept {}
         foreach candidate $candidates {
             if {[dict get $candidate margins $row] >= $wanted} {
@@ -765,8 +761,10 @@ proc asaro::sizing::size {kit args} {
             set row [tightest [dict get $nearest margins]]
             dict set result binding $row
             dict set result nearest $nearest
-            dict set result reason [format "the nearest sizing that predicts %.3g mV misses %s (margin %.1f percent)" \
-                [dict get $nearest offset] $row [expr {100.0 * [dict get $nearest margins $row]}]]
+            # The delay search stops at the first corner past the limit, so its margin is an upper bound
+            set bound [expr {$row eq "delay" ? " or less" : ""}]
+            dict set result reason [format "the nearest sizing that predicts %.3g mV misses %s (margin %.1f percent%s)" \
+                [dict get $nearest offset] $row [expr {100.0 * [dict get $nearest margins $row]}] $bound]
         }
         return $result
     }
@@ -900,7 +898,10 @@ proc asaro::sizing::report_text {result command attempts} {
         lappend out "No sizing that meets the target keeps [expr {int(100 * [setting margin_wanted])}] percent on\
             [join [dict get $result short_of_wanted] ", "]."
     }
-    lappend out "" "With the tail doubled the output-high current is [fixed [dict get $predicted doubled_tail] 2] uA,\
+    lappend out "" "The tool does not predict the output levels, the systematic trip point or the trip-point shift\
+        with the supply. ``MN3`` matches ``MN1`` in W/L and current density, which keeps the trip point near zero,\
+        and sign-off judges these rows on the extracted layout." ""
+    lappend out "With the tail doubled the output-high current is [fixed [dict get $predicted doubled_tail] 2] uA,\
         above the [dict get $context limit supply_current] uA row, so the planted tail fault still breaks it." ""
 
     # Offset by corner
@@ -984,9 +985,7 @@ proc asaro::sizing::bench {kit bench corner_name parameters folder} {
             fail "the schematic bench needs $path"
         }
     }
-    set channel [open $deck_path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [asaro::ngspice::read_text $deck_path "cannot read $deck_path"] \n]
 
     set deck [list "[lindex $lines 0] (schematic, $corner_name)" ".option seed=1"]
     lappend deck {*}[asaro::kit::corner_models $kit $corner]
@@ -1013,10 +1012,8 @@ proc asaro::sizing::attempts_text {path} {
     if {![file exists $path]} {
         return ""
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set lines [lsearch -all -inline -not -glob $lines #*]
+    set text [asaro::ngspice::read_text $path "cannot read the stretch attempts $path"]
+    set lines [lsearch -all -inline -not -glob [split [string trim $text] \n] #*]
     set header [split [lindex $lines 0] ,]
     set rows {}
     foreach line [lrange $lines 1 end] {

@@ -1,0 +1,9 @@
+# Limits with a line that is no key and value
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process tt
+vdd = 1.8
+temp = 27

@@ -1,0 +1,5 @@
+# Limits with a table that the reader does not know
+kind = "analog"
+
+[[goal]]
+name = "area"

@@ -65,7 +65,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-11
      - A corner whose mismatch silently stays off, or an extractor that merges fingers, would not be caught.
      - margin
-     - ``make mc400`` runs sign-off's offset bench with 400 samples at the five Monte Carlo corners on the extracted layout and at tt on the schematic. The extracted tt sigma is compared with the schematic's, and sign-off's 40-sample tt sigma with the extracted 400-sample one, each within three standard errors of the two estimates. On the committed sizes: MC400_DR11.
+     - ``make mc400`` runs sign-off's offset bench with 400 samples at the five Monte Carlo corners on the extracted layout and at tt on the schematic. The extracted tt sigma is compared with the schematic's, and sign-off's 40-sample tt sigma with the extracted 400-sample one, each within three standard errors of the two estimates. On the committed sizes the extracted tt sigma is 1.251 mV against 1.199 mV on the schematic (ratio 1.04, bound 0.15), and sign-off's 40-sample tt sigma is 1.453 mV against the extracted 1.251 mV (ratio 1.16, bound 0.36), from ``make mc400`` (seed 1) and ``make test``.
      - ``tests/mc400.test`` on the committed run, which fails when that run was made on other sizes than the committed ones.
    * - DR-12
      - ``MN3`` scaled with the mirror's area takes the delay to 9.3 us.
@@ -75,7 +75,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-13
      - The offset at ff and -40 C runs at 1.60 to 1.71 mV, with a few percent chance of a 40-sample miss.
      - margin
-     - The sizing tool predicts the offset at every Monte Carlo corner with that corner's gm/ID, and sizes for 1.6 mV at the worst (the limit less 20 percent), because no sizing of its grid reaches 1.5 mV with 10 percent margin on the delay and the range. For the committed sizes it predicts 1.30 mV at tt and 1.555 mV at ff and -40 C. MC400_DR13
+     - The sizing tool predicts the offset at every Monte Carlo corner with that corner's gm/ID, and sizes for 1.6 mV at the worst (the limit less 20 percent), because no sizing of its grid reaches 1.5 mV with 10 percent margin on the delay and the range. For the committed sizes it predicts 1.30 mV at tt and 1.555 mV at ff and -40 C, and the 400-sample run gives 1.251 and 1.493 mV (``make mc400``), 3.9 and 4.1 percent below. Sign-off's 40 samples give 1.76 mV at ff and -40 C (``make test``), 18 percent above the 400-sample figure, which is the sampling spread this finding warned of.
      - The offset row in sign-off, and ``tests/sizing.test`` (the prediction at tt and at ff and -40 C against the 400-sample run, within 25 percent).
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.

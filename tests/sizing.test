@@ -121,7 +121,7 @@ test sizing-4.1 {the predicted offset at tt, and at ff and -40 C, lies within 25
     set report {}
     set verdict {}
     foreach corner [dict get $context monte_carlo] {
-        set measured [asaro::mc400::row_sigma $table extracted $corner]
+        lassign [asaro::mc400::row_sigma $table extracted $corner] measured
         set error [expr {([dict get $predicted offset $corner] - $measured) / $measured}]
         lappend report [format "%s %.3f/%.3f mV (%+.1f%%)" $corner [dict get $predicted offset $corner] $measured [expr {100 * $error}]]
         if {$corner in {tt ff_cold}} {

@@ -118,8 +118,8 @@ bench-fit:
 	$(TCLSH) bin/asaro-match report
 
 # Offset at 400 samples on the extracted layout at the five Monte Carlo corners
-# and on the schematic at tt, into results/mc400. It takes about an hour on three
-# cores, so CI leaves it out. JOBS sets signoff's cores (default: all it may use).
+# and on the schematic at tt, into results/mc400. It took 32 minutes with JOBS=6,
+# so CI leaves it out. JOBS sets signoff's cores (default: all it may use).
 MC400_SAMPLES ?= 400
 mc400: netlist layout rebuilt-views
 	$(TCLSH) bin/asaro-match mc400 --kit $(KIT) --samples $(MC400_SAMPLES) $(if $(JOBS),--jobs $(JOBS))

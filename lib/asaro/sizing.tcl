@@ -380,8 +380,7 @@ proc asaro::sizing::context {kit coefficient_path gmid_folder} {
     set context [dict create kit $kit limits $limits \
         coefficient_path $coefficient_path \
         coefficients [coefficients $coefficient_path $kit] \
-        table [asaro::gmid::load $kit $gmid_folder] \
-        supply [dict get [asaro::kit::get $kit] supply]]
+        table [asaro::gmid::load $kit $gmid_folder]]
     dict set context corners [dict get $limits corners]
     set offset [asaro::limits::spec $limits offset_sigma]
     dict set context monte_carlo [dict get $offset corners]
@@ -426,7 +425,6 @@ proc asaro::sizing::predict {context candidate} {
     lassign [dict get $candidate mirror] mw ml mnf
     set pair_area [expr {$pw * $pnf * $pl}]
     set mirror_area [expr {$mw * $mnf * $ml}]
-    set supply [dict get $context supply]
     set result {}
     foreach corner [dict get $context corners] {
         set name [dict get $corner name]

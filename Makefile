@@ -107,10 +107,7 @@ gmid-%: build/gmid/%_nmos.csv
 build/gmid/%_nmos.csv: lib/asaro/gmid.tcl lib/asaro/kit.tcl lib/asaro/limits.tcl signoff/threshold_comparator_%.limits.toml
 	$(TCLSH) bin/asaro-match gmid --kit $*
 
-gmid:
-	for kit in $(FIT_KITS); do \
-	  $(TCLSH) bin/asaro-match gmid --kit $$kit || exit 1; \
-	done
+gmid: $(addprefix gmid-,$(FIT_KITS))
 
 # One deck of many pairs against one ngspice run a sample, timed on one geometry
 bench-fit:

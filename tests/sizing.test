@@ -36,11 +36,11 @@ test sizing-1.4 {the coefficient of the fitted temperature nearest to the corner
 
 test sizing-2.1 {a missing coefficient table fails} -body {
     asaro::sizing::coefficients [file join $cases no_such_table.csv] sky130
-} -returnCodes error -match glob -result {size: coefficient table */no_such_table.csv cannot be read}
+} -returnCodes error -match glob -result {size: coefficient table: cannot read */no_such_table.csv: run make fit first}
 
 test sizing-2.2 {a garbled coefficient value fails} -body {
     asaro::sizing::coefficients [file join $cases coefficients_garbled.csv] sky130
-} -returnCodes error -match glob -result {size: line 4 of coefficient table * has value 'eight'}
+} -returnCodes error -match glob -result {size: line 5 of coefficient table * has value 'eight'}
 
 test sizing-2.3 {a table without the pmos coefficients fails} -body {
     asaro::sizing::coefficients [file join $cases coefficients_no_pmos.csv] sky130
@@ -78,7 +78,7 @@ test sizing-3.4 {the tail keeps 90 percent of its current: ln(10) UT in weak inv
 test sizing-3.6 {a binding row needs 10 percent, just past it fails} -body {
     list [expr {[asaro::sizing::slack {delay 0.1001 area 0.5}] >= 0}] \
         [expr {[asaro::sizing::slack {delay 0.0999 area 0.5}] >= 0}] \
-        [asaro::sizing::tightest {area 0.5 delay 0.0999}] [asaro::sizing::tightest {delay 0.0999 area 0.5}]
+        [lindex [asaro::sizing::tightest {area 0.5 delay 0.0999}] 0] [lindex [asaro::sizing::tightest {delay 0.0999 area 0.5}] 0]
 } -result {1 0 delay delay}
 
 test sizing-3.7 {the top of the range at VDD - 10 percent must only hold} -body {
@@ -178,7 +178,7 @@ test sizing-4.5 {an area row just below the smallest footprint that meets the ta
     # the area row at which the chosen footprint keeps exactly 10 percent, less 0.1 percent
     dict set context limit area [expr {[dict get $chosen area] / 0.9 * 0.999}]
     set again [asaro::sizing::search $context 1.6]
-    list [llength [dict get $again passed]] [asaro::sizing::tightest [dict get $again nearest margins]]
+    list [llength [dict get $again passed]] [lindex [asaro::sizing::tightest [dict get $again nearest margins]] 0]
 } -cleanup {
     set asaro::sizing::settings $saved
 } -result {0 area}

@@ -6,7 +6,7 @@
 package require math::statistics
 
 namespace eval asaro::fit {
-    variable build [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build]
+    variable build [file join [asaro::kit::root] build]
 
     # W and L in um of every group
     variable groups {

@@ -8,7 +8,7 @@
 # at once and search it by bisection.
 
 namespace eval asaro::gmid {
-    variable build [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build]
+    variable build [file join [asaro::kit::root] build]
     variable step 0.005
     variable seed 1
     variable columns {corner process temp w l vgs id_w gm_id gds_id cgg_w cdd_w cj_w}

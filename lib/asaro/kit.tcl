@@ -135,6 +135,14 @@ namespace eval asaro::kit {
     }
 }
 
+set asaro::kit::root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+# The project's folder, which holds lib, build, results and signoff
+proc asaro::kit::root {} {
+    variable root
+    return $root
+}
+
 proc asaro::kit::names {} {
     variable table
     return [lsort [dict keys $table]]

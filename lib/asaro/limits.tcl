@@ -7,12 +7,9 @@ proc asaro::limits::fail {path message} {
 }
 
 # The limits file of a kit's comparator configuration
-set asaro::limits::root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
 proc asaro::limits::for_kit {kit} {
-    variable root
     asaro::kit::get $kit
-    return [read [file join $root signoff threshold_comparator_$kit.limits.toml]]
+    return [read [file join [asaro::kit::root] signoff threshold_comparator_$kit.limits.toml]]
 }
 
 # Returns a dict with the top keys, and corners and specs as lists of dicts
@@ -20,9 +17,7 @@ proc asaro::limits::read {path} {
     if {![file readable $path]} {
         fail $path "cannot be read"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [asaro::ngspice::read_text $path "limits file $path: cannot be read"]
 
     set result {corners {} specs {}}
     set current ""

@@ -44,13 +44,6 @@ proc asaro::mc400::number {text} {
     regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text
 }
 
-proc asaro::mc400::read_text {path} {
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    return $text
-}
-
 # Running
 
 # One signoff sim. Exit 1 means a row missed its limit or some runs failed, which
@@ -82,7 +75,7 @@ proc asaro::mc400::sample_values {out corner seeds} {
         set log [file join $out spec offset ${corner}_sample_$seed run.log]
         set found {}
         if {[file readable $log]} {
-            set found [regexp -all -inline -line {^vos_mv\s*=\s*(\S+)\s*$} [read_text $log]]
+            set found [regexp -all -inline -line {^vos_mv\s*=\s*(\S+)\s*$} [asaro::ngspice::read_text $log "cannot read $log"]]
         }
         if {[llength $found] > 2} {
             error "$log prints vos_mv [expr {[llength $found] / 2}] times"
@@ -139,12 +132,10 @@ proc asaro::mc400::check_views {root kit} {
     set design [file join $root designs threshold_comparator $kit]
     set built [file join $root build $kit views]
     foreach name {threshold_comparator.sch benches/offset.sp} {
-        foreach path [list [file join $design $name] [file join $built $name]] {
-            if {![file readable $path]} {
-                error "cannot read $path: run make views rebuilt-views first"
-            }
-        }
-        if {[read_text [file join $design $name]] ne [read_text [file join $built $name]]} {
+        set texts [lmap path [list [file join $design $name] [file join $built $name]] {
+            asaro::ngspice::read_text $path "cannot read $path: run make views rebuilt-views first"
+        }]
+        if {[lindex $texts 0] ne [lindex $texts 1]} {
             error "the committed $name differs from the one the sizes give now: run make views"
         }
     }
@@ -220,7 +211,7 @@ proc asaro::mc400::read {path sizes_path} {
     set header {}
     set body {}
     set number 0
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [asaro::ngspice::read_text $path "cannot read $path"]] \n] {
         incr number
         if {[llength $body] == 0 && [regexp {^# ([a-z ]+): (.+)$} $line -> key value]} {
             dict lappend header $key $value
@@ -328,7 +319,7 @@ proc asaro::mc400::signoff_sigma {folder {corner tt}} {
             error "cannot read $path: run signoff run (make test) first"
         }
     }
-    if {[catch {json::json2dict [read_text $report]} run]} {
+    if {[catch {json::json2dict [asaro::ngspice::read_text $report "cannot read $report"]} run]} {
         error "$report is not JSON: $run"
     }
     if {![dict exists $run figures spec.offset_sigma]} {
@@ -338,7 +329,7 @@ proc asaro::mc400::signoff_sigma {folder {corner tt}} {
 
     set found {}
     set sigmas {}
-    foreach line [lrange [split [string trim [read_text $values]] \n] 1 end] {
+    foreach line [lrange [split [string trim [asaro::ngspice::read_text $values "cannot read $values"]] \n] 1 end] {
         lassign [csv::split $line] row where value unit netlist
         if {$row ne "offset_sigma"} {
             continue

@@ -38,8 +38,6 @@ namespace eval asaro::sizing {
 
 package require csv
 
-set asaro::sizing::root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
 proc asaro::sizing::fail {message} {
     error "size: $message" {} [list ASARO SIZING]
 }
@@ -53,36 +51,21 @@ proc asaro::sizing::setting {name} {
 # of the kit's nmos and pmos, by temperature. "not modelled" leaves the term out.
 proc asaro::sizing::coefficients {path kit} {
     set entry [asaro::kit::get $kit]
-    if {![file readable $path]} {
-        fail "coefficient table $path cannot be read"
+    if {[catch {asaro::report::read_csv $path} table]} {
+        fail "coefficient table: $table"
     }
-    set lines [split [string trim [asaro::ngspice::read_text $path "cannot read $path"]] \n]
+    set rows [lindex $table 1]
+    foreach column {kit device coefficient temperature_c value} {
+        if {![dict exists [lindex $rows 0] $column]} {
+            fail "coefficient table $path has no column $column"
+        }
+    }
 
-    set header ""
+    # Rows count from 3, after the made-by line and the header
     set result {}
-    set number 0
-    foreach line $lines {
+    set number 2
+    foreach row $rows {
         incr number
-        if {[string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line ,]
-        if {$header eq ""} {
-            set header $fields
-            foreach column {kit device coefficient temperature_c value} {
-                if {$column ni $header} {
-                    fail "coefficient table $path has no column $column"
-                }
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            fail "line $number of coefficient table $path has [llength $fields] fields, not [llength $header]"
-        }
-        set row {}
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
         if {[dict get $row kit] ne $kit} {
             fail "coefficient table $path holds kit '[dict get $row kit]', not $kit"
         }
@@ -464,21 +447,9 @@ proc asaro::sizing::predict {context candidate} {
     return $result
 }
 
-# Least margin over the required one; the top of the range at VDD - 10 percent
-# must hold, the binding rows must keep margin_binding
-proc asaro::sizing::slack {margins} {
-    set least ""
-    dict for {row value} $margins {
-        set required [expr {$row eq "common_mode_high_low_supply" ? 0.0 : [setting margin_binding]}]
-        set value [expr {$value - $required}]
-        if {$least eq "" || $value < $least} {
-            set least $value
-        }
-    }
-    return $least
-}
-
-# The constraint with the least slack
+# The constraint with the least slack over its required margin, and that slack:
+# the top of the range at VDD - 10 percent must hold, the binding rows must keep
+# margin_binding
 proc asaro::sizing::tightest {margins} {
     set least ""
     set found ""
@@ -490,7 +461,11 @@ proc asaro::sizing::tightest {margins} {
             set found $row
         }
     }
-    return $found
+    return [list $found $least]
+}
+
+proc asaro::sizing::slack {margins} {
+    return [lindex [tightest $margins] 1]
 }
 
 # The slower edge at one corner: the rising edge barely depends on the common
@@ -573,15 +548,18 @@ proc asaro::sizing::search {context target} {
     # Per-corner figures of every option. An option whose current per finger lies
     # below the table's swept current (under the leakage at a hot corner) is dropped.
     set dropped 0
-    foreach {kind figures} {pairs pair_figures mirrors mirror_figures units unit_figures} {
+    foreach {kind array figures} {pairs pair_at pair_figures mirrors mirror_at mirror_figures units unit_at unit_figures} {
         set kept {}
         foreach option [set $kind] {
             if {[catch {
                 foreach corner $corners {
                     set name [dict get $corner name]
-                    set at($kind,$option,$name) [$figures $context $option $name]
+                    set ${array}($option,$name) [$figures $context $option $name]
                 }
-            }]} {
+            } message options]} {
+                if {![string match "*outside the swept current*" $message]} {
+                    return -options $options $message
+                }
                 incr dropped
             } else {
                 lappend kept $option
@@ -591,15 +569,6 @@ proc asaro::sizing::search {context target} {
     }
     foreach corner $corners {
         set name [dict get $corner name]
-        foreach option $pairs {
-            set pair_at($option,$name) $at(pairs,$option,$name)
-        }
-        foreach option $mirrors {
-            set mirror_at($option,$name) $at(mirrors,$option,$name)
-        }
-        foreach option $units {
-            set unit_at($option,$name) $at(units,$option,$name)
-        }
         set inverter_at($name) [inverter_figures $context $name]
         set largest_unit($name) ""
         foreach option $units {
@@ -756,7 +725,7 @@ proc asaro::sizing::size {kit args} {
             dict set result binding offset_sigma
             dict set result reason "no sizing of the grid predicts $target mV or less at every Monte Carlo corner"
         } else {
-            set row [tightest [dict get $nearest margins]]
+            set row [lindex [tightest [dict get $nearest margins]] 0]
             dict set result binding $row
             dict set result nearest $nearest
             # The delay search stops at the first corner past the limit, so its margin is an upper bound
@@ -777,7 +746,7 @@ proc asaro::sizing::size {kit args} {
     lassign [worst [dict get $result predicted delay] max] corner slowest
     dict set margins delay [margin $context delay [expr {$slowest * $asaro::sizing::slowdown}]]
     dict set result margins $margins
-    dict set result binding [tightest $margins]
+    dict set result binding [lindex [tightest $margins] 0]
     dict set result offset_slack [expr {($target - [dict get $chosen offset]) / $target}]
     dict set result context [dict remove $context table]
     return $result
@@ -975,7 +944,7 @@ proc asaro::sizing::candidate {sizes} {
 # limits, run by our own ngspice runner as a second simulation beside sign-off.
 # Returns every value printed under each name, in the order printed.
 proc asaro::sizing::bench {kit bench corner_name parameters folder} {
-    variable root
+    set root [asaro::kit::root]
     set corner [asaro::limits::corner [asaro::limits::for_kit $kit] $corner_name]
     set netlist [file join $root build $kit threshold_comparator.spice]
     set deck_path [file join $root designs threshold_comparator $kit benches $bench.sp]
@@ -1029,7 +998,7 @@ proc asaro::sizing::attempts_text {path} {
 
 # Writes sizes.tcl into the folder and the report to its path
 proc asaro::sizing::write {result command folder report} {
-    variable root
+    set root [asaro::kit::root]
     dict set result coefficient_path_shown [string map [list $root/ ""] [dict get $result coefficient_path]]
     file mkdir $folder [file dirname $report]
     set sizes_path [file join $folder sizes.tcl]

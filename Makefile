@@ -62,7 +62,7 @@ pending:
 # fault runs the test in copies of the project, which find them there.
 fit-cache:
 	for kit in $(FIT_KITS); do \
-	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps 25 --groups fit,heldout --out build/fit/tables || exit 1; \
+	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps 25 --groups fit,edge,heldout --out build/fit/tables || exit 1; \
 	done
 
 # The held-out test on its own

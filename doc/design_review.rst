@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read before any design work by six readers who had only the requirements, the plan and the limits files, and a second reading of the plan added one case. Each finding keeps its identifier. The table gives the failing case in short, its severity, what was done about it, and the test or run that covers it. Where that test does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was read before any design work by six readers who had only the requirements, the plan and the limits files, and a second reading of the plan added one case. A later reading of the plan's changes (the edge terms of the fit, the structure rule, the crossings and the power-up ramp) gave the R3 cases, of which the table holds those that the work so far answers. Each finding keeps its identifier. The table gives the failing case in short, its severity, what was done about it, and the test or run that covers it. Where that test does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read before any design work by six readers who had only the require
      - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the 3 x 3 and 12 x 6 um pairs 16 and 26 percent high.
      - serious
      - The fit is weighted by 1/sigma^2 through the origin and starts at 2 x 2 um, with 0.5 x 0.5, 1 x 1 and 2 x 1 um reported apart. In ``make fit`` the SKY130 nfet predicts 3 x 3 and 12 x 6 um 1.1 and 7.2 percent high at 25 C, with residuals of +97, +12 and +16 percent at 0.5 x 0.5, 1 x 1 and 2 x 1 um.
-     - ``tests/matching.test`` (held-out geometries of all four devices within 15 percent at 25 C, with 400 pairs, in CI) and ``make fit`` at four temperatures.
+     - ``tests/matching.test`` (held-out geometries of all four devices within 15 percent at 25 C, with 400 pairs, in CI, judged on the kit's law since R3-2) and ``make fit`` at four temperatures.
    * - DR-2
      - Full dummy units and rows put the cell near 3100 um2, over the 3000 um2 row.
      - serious
@@ -55,7 +55,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-9
      - SG13G2's per-instance W and L terms make A_beta fit narrow devices poorly.
      - minor
-     - A study point at 3 x 10 um is reported beside the acceptance. In ``make fit`` the SG13G2 current factor comes out 1.28 (nmos) and 1.58 (pmos) times the factuo constant, and at 3 x 10 um the measured sigma is 40 and 45 percent above the fitted line.
+     - A study point at 3 x 10 um is reported beside the acceptance. In ``make fit`` the SG13G2 current factor comes out 1.28 (nmos) and 1.58 (pmos) times the factuo constant, and at 3 x 10 um the measured sigma is 40 and 45 percent above the fitted line. The kit's law of R3-2 takes the W and L draws as width and length terms.
      - The report "Matching coefficients", and ``tests/matching.test``, which checks the spread at 16 x 8 um against factuo and the W and L draws by hand.
    * - DR-10
      - With ``ibias`` open, ``out`` is undefined.
@@ -115,10 +115,20 @@ The plan was read before any design work by six readers who had only the require
    * - DR-21
      - Fault patches against generated sizes stop applying, and a 1/area patch that swaps only the regressor is caught in 75 percent of seeds.
      - margin
-     - The circuit faults patch the instance procedure. The 1/area patch replaces the one area law that the regression and the predictions share.
-     - The faults check in sign-off, in which the 1/area fault fails the held-out test at 12 x 6 um on every fitted coefficient.
+     - The circuit faults patch the instance procedure. The 1/area patch replaces the one area law that the thesis's coefficient, the area term of the kit's law and their predictions share.
+     - The faults check in sign-off. With the kit's law the 1/area fault misses at 12 x 6 um by 32 to 85 percent on every fitted coefficient but the SG13G2 pmos current factor, whose width and length terms carry most of its spread and which stays within 15 percent, and every bipolar A-factor misses at k = 24 (``make test``).
    * - R2-1
      - On SG13G2, leakage of ``MN4`` at ff and 125 C could cancel the 100 nA pull-up of ``ML`` in a part 2.3 sigma off.
      - margin, smaller than stated
      - One device at one corner was simulated (``make mn4-leakage``). At ff and 125 C ``MN4`` (0.3/0.5 um) leaks 18.7 nA, not the 60 nA that scaling from 20/2 um gave, and 46.6 nA with its threshold 4 sigma (40 mV) low, against 101 nA from one ``ML`` unit at half the supply. About half the pull-up is left at 4 sigma, so by hand ``out`` still rises, only more slowly. On SKY130 ``MN4`` (0.5/1 um) leaks 0.02 nA there. The SG13G2 block is not built yet and was not simulated. Its sizing must hold this leakage at 4 sigma well below the current of ``ML``.
      - Not built yet: the SG13G2 block (``asaro:threshold_comparator_sg13g2``), with a 400-copy check of the output-high level and rising delay at ff and 125 C.
+   * - R3-2
+     - An additive law sigma^2 = A^2/(W L) + B_W^2/W^2 + B_L^2/L^2 is not SKY130's form, and a term with nothing behind it fits negative in about half of all seeds.
+     - serious
+     - Each coefficient takes the form that its model text gives, chosen by the model scan: additive where the kit draws W or L of each instance (SG13G2), the text's own geometry factors where the area term carries them (the SKY130 nfet), the area law where the term is a plain area constant (the SKY130 pfet). The law is fitted to four edge geometries (0.5 x 2, 0.5 x 8, 16 x 0.15 and 16 x 0.35 um) beside the six of the area fit, with every square held at zero or above, and a term whose 95 percent interval includes zero reads "not resolved" with its upper bound. In ``make fit`` the law predicts every held-out geometry of both kits within -9.4 to +5.8 percent at all four temperatures, where the area law misses by up to 22 percent on the SKY130 nfet and the SG13G2 nmos threshold at 8 x 0.18 um, and by up to 65 percent on the SG13G2 current factor. At 25 C the width term of both SG13G2 thresholds is not resolved (below 1.10 and 0.41 mV um), and the SG13G2 current factor comes out at A = 0.718 and 0.485 %um, B_W = 0.568 and 0.495 %um and B_L = 0.221 and 0.282 %um (nmos and pmos), against 0.707, 0.467, 0.566 and 0.283 %um from the kit's constants. The sizing tool predicts with the law, one instance a finger as the extracted layout holds the devices.
+     - ``tests/matching.test``: the held-out test of the law at 3 x 3, 12 x 6, 1 x 4, 8 x 0.18 and 16 x 3 um on both kits, the regression against a hand calculation, a case whose unconstrained square is negative, the grid of aspect ratios 1 and 2 refused, a condition number just past its limit, and the law's terms against the kits' constants by hand.
+   * - R3-6
+     - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
+     - margin on 8 cores, serious on 2
+     - The project stays on 8 cores, and every CI change reports its measured time. CI_FIGURES
+     - The measured CI time in the README and in each closing note.

@@ -5,18 +5,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout footprint.tcl]
 set design [file join $root designs threshold_comparator sky130 sizes.tcl]
 
-# A GDS named in ASARO_LAYOUT_GDS is measured as it is; otherwise one is drawn here
+# A GDS named in ASARO_LAYOUT_GDS is measured as it is; otherwise one is drawn
+# in a folder of build/ beside the test folder, so that tcltest finds nothing left behind
 proc layout_gds {} {
     global root design
     if {[info exists ::env(ASARO_LAYOUT_GDS)] && $::env(ASARO_LAYOUT_GDS) ne ""} {
         return $::env(ASARO_LAYOUT_GDS)
     }
-    set gds [file join $root build tests layout threshold_comparator.gds]
+    set gds [file join $root build layout_test threshold_comparator.gds]
     file mkdir [file dirname $gds]
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set ::env(ASARO_SIZES) $design
-    set ::env(ASARO_GDS) $gds
-    exec -ignorestderr magic -dnull -noconsole -rcfile $rc [file join $root layout threshold_comparator.tcl] </dev/null
+    exec -ignorestderr env ASARO_SIZES=$design ASARO_GDS=$gds \
+        magic -dnull -noconsole -rcfile $rc [file join $root layout threshold_comparator.tcl] </dev/null
     return $gds
 }
 

@@ -9,7 +9,7 @@ set cases [file join $root tests cases]
 proc fitted {kit} {
     global fits
     if {![info exists fits($kit)]} {
-        set fits($kit) [asaro::fit::kit $kit -temperatures 25 -pairs 400 -seed 1 -groups {fit heldout}]
+        set fits($kit) [asaro::fit::kit $kit -temperatures 25 -pairs 400 -seed 1 -groups {fit edge heldout}]
     }
     return $fits($kit)
 }
@@ -93,6 +93,98 @@ test matching-1.7 {the diagnostic line finds its intercept and slope} -body {
     lmap value [asaro::fit::diagnostic {{1 2.1} {4 1.1} {16 0.6}}] {format %.4f $value}
 } -result {0.1000 2.0000}
 
+# The kit's law: terms held at zero or above
+
+# By hand for rows {variance x1 x2} = {1 1 0} {1 0 1} {2 1 1} {4 2 1}: the scaled
+# rows are (1, 0), (0, 1), (0.5, 0.5) and (0.5, 0.25), so Z'Z = [1.5 0.375; 0.375
+# 1.3125] and Z'1 = (2, 1.75), with determinant 1.828125. Cramer's rule gives
+# 1.96875/1.828125 = 14/13 and 1.875/1.828125 = 40/39. The residual sum is 2/39
+# on 2 degrees of freedom, and the diagonal of the inverse is 0.717949 and
+# 0.820513, so the standard errors are 0.13568 and 0.14505, and with t = 4.3027
+# both lower bounds stay above zero.
+test matching-1.8 {the weighted fit of two terms agrees with a hand calculation} -body {
+    set fit [asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1} {4 2 1}}]
+    list [lmap value [dict get $fit values] {format %.5f $value}] \
+        [lmap value [dict get $fit errors] {format %.5f $value}] [dict get $fit resolved]
+} -result {{1.07692 1.02564} {0.13568 0.14505} {1 1}}
+
+# Unconstrained, these rows give 1.0117 and -0.2113. Held at zero, the second
+# term drops out, and the first is sum(z)/sum(z^2) = 4.25/4.5625 = 0.93151.
+test matching-1.9 {a term whose unconstrained square is negative comes out zero and not resolved} -body {
+    set fit [asaro::fit::regress_terms {{1 1 0.1} {2 2 0.1} {0.8 1 1} {5 5 0.1}}]
+    list [lmap value [dict get $fit values] {format %.5f $value}] [dict get $fit resolved] \
+        [expr {[lindex [dict get $fit upper] 1] > 0}]
+} -result {{0.93151 0.00000} {1 0} 1}
+
+test matching-1.10 {geometries of aspect ratios 1 and 2 alone cannot separate the area, width and length terms} -body {
+    set rows {}
+    foreach geometry [dict get $asaro::fit::groups fit] {
+        lassign $geometry w l
+        lappend rows [list [expr {2.0 / ($w * $l)}] {*}[asaro::fit::law_terms {width length} $w $l 1.0]]
+    }
+    asaro::fit::regress_terms $rows
+} -returnCodes error -match glob -result {the geometries cannot separate the 3 terms: the condition number is *, over 1000}
+
+# Two columns (1, 1, 1, 1) and (1, 1 + d, 1, 1) have a condition number of 1000
+# at d = 0.0046241
+test matching-1.11 {a condition number just past 1000 is refused, and just below it is not} -body {
+    set found {}
+    foreach d {0.00460 0.00465} {
+        set rows [list {1 1 1} [list 1 1 [expr {1 + $d}]] {1 1 1} {1 1 1}]
+        lappend found [format %.0f [asaro::fit::condition [lmap row $rows {lrange $row 1 end}]]] \
+            [catch {asaro::fit::regress_terms $rows}]
+    }
+    set found
+} -result {1005 1 994 0}
+
+test matching-1.12 {negative, garbled and missing regression inputs are refused} -body {
+    list [catch {asaro::fit::regress_terms {{1 1 0} {-1 0 1} {2 1 1} {4 2 1}}} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 one} {2 1 1} {4 2 1}}} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0} {2 1 1} {4 2 1}}} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1}}} message] $message
+} -result {1 {a regression row needs a positive variance, not '-1 0 1'} 1 {a regression row needs terms of zero or above, not '1 0 one'} 1 {a regression row needs a variance and 2 terms, not '1 0'} 1 {a fit of 2 terms needs at least 4 geometries, not 3}}
+
+# The law's rows come from measured sigmas, which must be positive numbers
+test matching-1.13 {a negative, garbled or missing sigma is refused before the law is fitted} -body {
+    set scan {threshold modelled geometry {not modelled} constant_threshold 0.005 terms {}}
+    set found {}
+    foreach sigma {-1.5 1.5x ""} {
+        set rows {}
+        foreach geometry {{2 2} {4 2} {4 4} {0.5 8}} {
+            lappend rows [dict create group fit geometry $geometry sigma_dvt_mv 1.0]
+        }
+        if {$sigma eq ""} {
+            lset rows 3 [dict remove [lindex $rows 3] sigma_dvt_mv]
+        } else {
+            lset rows 3 [dict replace [lindex $rows 3] sigma_dvt_mv $sigma]
+        }
+        catch {asaro::fit::judge_law $scan threshold sigma_dvt_mv $rows} message
+        lappend found $message
+    }
+    set found
+} -result {{the sigma_dvt_mv of 0.5x8 um is '-1.5', not a positive number} {the sigma_dvt_mv of 0.5x8 um is '1.5x', not a positive number} {the row of 0.5x8 um has no sigma_dvt_mv}}
+
+# By hand with A = B_W = B_L = 1 at 2 x 1 um: one instance gives 1/2 + 1/4 + 1 =
+# 1.75, two instances of 1 x 1 um give (1 + 1 + 1)/2 = 1.5
+test matching-1.14 {the law's sigma of one instance and of one instance a finger} -body {
+    set law {form additive coefficients {area 1.0 width 1.0 length 1.0}}
+    list [format %.5f [asaro::fit::law_sigma $law 2 1]] [format %.5f [asaro::fit::law_sigma $law 2 1 2]] \
+        [catch {asaro::fit::law_sigma $law 0 1}] [catch {asaro::fit::law_sigma $law 2 1 0}]
+} -result {1.32288 1.22474 1 1}
+
+# The SKY130 nfet term carries (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) +
+# 0.999); at 0.5 x 8 um over its limit 0.992 x 0.965 x 0.999 that is
+# 1.008 x 1.455 x 1.013 / 0.95631 = 1.54123. The pfet term is a plain area term.
+test matching-1.15 {the law's form and factor follow the model text of each kit} -body {
+    set nfet [asaro::fit::scan sky130 nmos]
+    set pfet [asaro::fit::scan sky130 pmos]
+    set nmos [asaro::fit::scan sg13g2 nmos]
+    list [asaro::fit::form $nfet threshold] [asaro::fit::form $pfet threshold] \
+        [asaro::fit::form $nmos threshold] [asaro::fit::form $nmos current_factor] \
+        [asaro::fit::form $nfet current_factor] [asaro::fit::edges $nmos] [asaro::fit::edges $nfet] \
+        [format %.5f [asaro::fit::factor $nfet threshold 0.5 8]] [format %.5f [asaro::fit::factor $pfet threshold 0.5 8]]
+} -result {factor area additive additive {not modelled} {width length} {} 1.54123 1.00000}
+
 # Smallest geometry
 
 test matching-2.1 {the smallest geometry is found in increasing order} -body {
@@ -173,6 +265,20 @@ test matching-4.1 {each geometry and device has its own seed, the same at every 
         [regexp -all {option seed=7\n} [join $decks]] [string first ".temp 100" [lindex $decks 1]]
 } -match glob -result {3 2 [1-9]*}
 
+test matching-4.5 {every geometry of every group draws with its own seed, and the old grid keeps its seeds} -body {
+    set seeds {}
+    foreach polarity {nmos pmos} {
+        dict for {group geometries} $asaro::fit::groups {
+            foreach geometry $geometries {
+                lappend seeds [asaro::pairs::seed 1 $polarity {*}$geometry]
+            }
+        }
+    }
+    list [expr {[llength $seeds] == [llength [lsort -unique $seeds]]}] [asaro::pairs::seed 1 nmos 3 3] \
+        [asaro::pairs::seed 1 nmos 16 0.15] [asaro::pairs::seed 1 nmos 16 0.18] \
+        [catch {asaro::pairs::seed 1 nmos 0 1}]
+} -result {1 10607 18216 18219 1}
+
 test matching-4.2 {a wide SG13G2 device is drawn with fingers} -body {
     regexp -inline {sg13_lv_nmos w=16u l=8u ng=2} [asaro::pairs::deck sg13g2 nmos 16 8 25 2 1]
 } -result {{sg13_lv_nmos w=16u l=8u ng=2}}
@@ -237,6 +343,30 @@ test matching-6.4 {fitted thresholds of plain area terms lie within 10 percent o
     }
     set ratios
 } -result {1 1 1}
+
+# The kit's law against the kits' own terms by hand. The SKY130 nfet draws
+# 3.356 mV um times factors whose limit for a large device is 0.992 x 0.965 x
+# 0.999 = 0.95631, so A = sqrt(2) x 3.356 x 0.95631 = 4.539 mV um for a pair.
+# SG13G2 draws factuo with 0.5 (nmos) and 0.33 (pmos) %um, W with 4 nm and L with
+# 2 nm a device, so for a pair A = 0.707 and 0.467 %um, B_W = 0.566 %um and B_L
+# = 0.283 %um. The bounds catch a factor of 2 and a swap of the width and length
+# terms; they are wider for the edge terms because the extracted current factor
+# feels an L draw less than 2 nm/L at short channels.
+test matching-6.5 {the kit's law against the kits' terms by hand} -body {
+    set found {}
+    set law [dict get [fitted sky130] devices nmos 25 threshold law]
+    set value [dict get $law terms area value]
+    lappend found [dict get $law form] [expr {abs($value / 4.539 - 1) < 0.1 ? "ok" : "off: $value"}]
+    foreach {polarity area} {nmos 0.707 pmos 0.467} {
+        set law [dict get [fitted sg13g2] devices $polarity 25 current_factor law]
+        lappend found [dict get $law form]
+        foreach {name expected bound} [list area $area 0.1 width 0.566 0.25 length 0.283 0.25] {
+            set value [dict get $law terms $name value]
+            lappend found [expr {abs($value / $expected - 1) < $bound ? "ok" : "off: $name $value"}]
+        }
+    }
+    set found
+} -result {factor ok additive ok ok ok additive ok ok ok}
 
 test matching-6.3 {SKY130's current factor reads not modelled} -body {
     set fit [fitted sky130]
@@ -388,15 +518,19 @@ test matching-8.14 {a bipolar class the scan did not find reads not modelled} -b
     asaro::fit::judge {bipolar {not modelled} constant_bipolar ""} bipolar $asaro::fit::bipolar_coefficient {}
 } -result {value {not modelled}}
 
-# Held-out acceptance: every fitted coefficient predicts the 400-pair sigma at
-# 3 x 3 and 12 x 6 um, and every bipolar A-factor at k = 6 and 24, within 15 percent. A miss passes only where signoff/pending
-# lists it, and a listed row that no longer misses fails, so that it is removed.
+# Held-out acceptance: the kit's law of every fitted coefficient predicts the
+# 400-pair sigma at every held-out geometry, and every bipolar A-factor at k = 6
+# and 24, within 15 percent. A miss passes only where signoff/pending lists it,
+# and a listed row that no longer misses fails, so that it is removed. The plain
+# area law's errors are printed beside the law's.
 test matching-7.1 {held-out geometries and multiplicities within 15 percent on both kits at 25 C} -body {
     set listed [listed_misses]
     set misses {}
     set mended {}
+    set lines {}
     foreach kit {sky130 sg13g2} {
         set fit [fitted $kit]
+        set errors {}
         foreach polarity {nmos pmos} {
             set name [dict get [asaro::kit::device $kit $polarity] name]
             dict for {class coefficient} $asaro::fit::coefficients {
@@ -404,15 +538,12 @@ test matching-7.1 {held-out geometries and multiplicities within 15 percent on b
                 if {[dict get $outcome value] eq "not modelled"} {
                     continue
                 }
-                dict for {geometry error} [dict get $outcome heldout] {
-                    set key $kit:$name:[dict get $coefficient name]:$geometry
-                    set missed [expr {abs($error) > 15.0}]
-                    if {$missed && $key ni $listed} {
-                        lappend misses [format "%s %+.1f%%" $key $error]
-                    }
-                    if {!$missed && $key in $listed} {
-                        lappend mended $key
-                    }
+                set law [dict get $outcome law]
+                dict for {geometry error} [dict get $law heldout] {
+                    lappend errors $kit:$name:[dict get $coefficient name]:$geometry $error
+                    lappend lines [format "  %-46s %-8s %-9s law %+6.1f%%  area law %+6.1f%%" \
+                        $name [dict get $coefficient name] $geometry $error \
+                        [dict get $outcome heldout $geometry]]
                 }
             }
         }
@@ -422,17 +553,20 @@ test matching-7.1 {held-out geometries and multiplicities within 15 percent on b
                 continue
             }
             dict for {geometry error} [dict get $outcome heldout] {
-                set key $kit:$name:[dict get $asaro::fit::bipolar_coefficient name]:$geometry
-                set missed [expr {abs($error) > 15.0}]
-                if {$missed && $key ni $listed} {
-                    lappend misses [format "%s %+.1f%%" $key $error]
-                }
-                if {!$missed && $key in $listed} {
-                    lappend mended $key
-                }
+                lappend errors $kit:$name:[dict get $asaro::fit::bipolar_coefficient name]:$geometry $error
+            }
+        }
+        foreach {key error} $errors {
+            set missed [expr {abs($error) > 15.0}]
+            if {$missed && $key ni $listed} {
+                lappend misses [format "%s %+.1f%%" $key $error]
+            }
+            if {!$missed && $key in $listed} {
+                lappend mended $key
             }
         }
     }
+    puts "matching-7.1: held-out errors at 25 C, predicted less measured over measured\n[join $lines \n]"
     if {[llength $misses] > 0 || [llength $mended] > 0} {
         return "held-out misses: [join $misses {, }]; listed but met: [join $mended {, }]"
     }

@@ -10,27 +10,44 @@ set results [file join $root results matching]
 
 test sizing-1.1 {the offset model against a hand calculation without current-factor terms} -body {
     # sqrt(8.067^2/60.48 + (15/20)^2 4.814^2/40) = 1.18402 mV
-    format %.4f [asaro::sizing::offset_sigma 60.48 40 20 15 8.067 4.814 "" ""]
+    format %.4f [asaro::sizing::offset_sigma [list [expr {8.067 / sqrt(60.48)}] ""] \
+        [list [expr {4.814 / sqrt(40)}] ""] 20 15]
 } -result 1.1840
 
 test sizing-1.2 {the offset model against a hand calculation with current-factor terms} -body {
     # VT part 3.061^2/20 + (12/22)^2 5.371^2/30, beta part (10/22)^2 (0.735^2/20 + 0.907^2/30)
-    format %.4f [asaro::sizing::offset_sigma 20 30 22 12 3.061 5.371 0.735 0.907]
+    format %.4f [asaro::sizing::offset_sigma [list [expr {3.061 / sqrt(20)}] [expr {0.735 / sqrt(20)}]] \
+        [list [expr {5.371 / sqrt(30)}] [expr {0.907 / sqrt(30)}]] 22 12]
 } -result 0.8751
 
-test sizing-1.3 {a coefficient read as not modelled adds no term} -body {
+test sizing-1.3 {a coefficient read as not modelled adds no term, and each device keeps its kit's law} -body {
     set coefficients [asaro::sizing::coefficients [file join $results sky130.csv] sky130]
     list [asaro::sizing::coefficient $coefficients nmos A_beta 27] \
-        [asaro::sizing::coefficient $coefficients pmos A_VT 27]
-} -result {{} 8.067}
+        [dict get [asaro::sizing::coefficient $coefficients pmos A_VT 27] form] \
+        [dict get [asaro::sizing::coefficient $coefficients nmos A_VT 27] form]
+} -result {{} area factor}
 
-test sizing-1.4 {the coefficient of the fitted temperature nearest to the corner} -body {
+test sizing-1.4 {the law of the fitted temperature nearest to the corner, an unresolved term at its bound} -body {
     set coefficients [asaro::sizing::coefficients [file join $cases coefficients_two_temperatures.csv] sky130]
-    list [asaro::sizing::coefficient $coefficients nmos A_VT -40] \
-        [asaro::sizing::coefficient $coefficients nmos A_VT 125] \
+    list [dict get [asaro::sizing::coefficient $coefficients nmos A_VT -40] coefficients] \
+        [dict get [asaro::sizing::coefficient $coefficients nmos A_VT 125] coefficients] \
         [asaro::sizing::coefficient $coefficients nmos A_beta 27] \
-        [asaro::sizing::coefficient $coefficients nmos A_beta 125]
-} -result {4.0 5.0 {} 1.5}
+        [dict get [asaro::sizing::coefficient $coefficients nmos A_beta 125] coefficients]
+} -result {{area 4.0} {area 5.0} {} {area 1.5 width 0.3 length 0.2}}
+
+# By hand, the nfet's factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999)
+# over its limit 0.95631: 1.09075 for a 5 x 2 um finger and 1.04683 for 20 x 2 um.
+# With A = 4 mV um the mirror of four 5 x 2 um fingers gives 4 x 1.09075/sqrt(40)
+# = 0.68985 mV drawn one instance a finger, and 4 x 1.04683/sqrt(40) = 0.66207 mV
+# as one instance.
+test sizing-1.5 {the mirror's sigma by the factor form, one instance a finger and one instance, by hand} -body {
+    set law [dict create form factor coefficients {area 4.0} \
+        factor [list asaro::fit::factor [asaro::fit::scan sky130 nmos] threshold]]
+    set coefficients [dict create nmos [dict create A_VT [dict create 25 $law] A_beta {25 {}}]]
+    list [lmap value [asaro::sizing::device_sigmas $coefficients nmos {5 2 4} 27] {
+            expr {$value eq "" ? "none" : [format %.5f $value]}}] \
+        [format %.5f [asaro::fit::law_sigma $law 20 2]]
+} -result {{0.68985 none} 0.66207}
 
 # Coefficient tables that must fail
 
@@ -49,6 +66,14 @@ test sizing-2.3 {a table without the pmos coefficients fails} -body {
 test sizing-2.4 {the other kit's table fails} -body {
     asaro::sizing::coefficients [file join $results sg13g2.csv] sky130
 } -returnCodes error -match glob -result {size: coefficient table * holds kit 'sg13g2', not sky130}
+
+test sizing-2.6 {a table without the law's columns fails} -body {
+    asaro::sizing::coefficients [file join $cases coefficients_no_law.csv] sky130
+} -returnCodes error -match glob -result {size: coefficient table * has no column law}
+
+test sizing-2.7 {a garbled term of the law fails} -body {
+    asaro::sizing::coefficients [file join $cases coefficients_law_garbled.csv] sky130
+} -returnCodes error -match glob -result {size: line 5 of coefficient table * has law_b_w 'not resolved' with upper bound 'wide'}
 
 test sizing-2.5 {an unknown kit fails with its name} -body {
     asaro::sizing::coefficients [file join $results sky130.csv] nokit

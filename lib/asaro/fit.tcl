@@ -4,15 +4,19 @@
 # build/fit, so a change to the regression reruns in seconds.
 
 package require math::statistics
+package require math::linearalgebra
 
 namespace eval asaro::fit {
     variable build [file join [asaro::kit::root] build]
 
-    # W and L in um of every group
+    # W and L in um of every group. The thesis's area coefficient is fitted on
+    # fit alone; the kit's law on fit and edge, because at aspect ratios of 1 and
+    # 2 alone its width and length terms cannot be told from the area term.
     variable groups {
         reported {{0.5 0.5} {1 1} {2 1}}
         fit      {{2 2} {4 2} {4 4} {8 4} {8 8} {16 8}}
-        heldout  {{3 3} {12 6}}
+        edge     {{0.5 2} {0.5 8} {16 0.15} {16 0.35}}
+        heldout  {{3 3} {12 6} {1 4} {8 0.18} {16 3}}
         study    {{3 10}}
     }
 
@@ -32,6 +36,17 @@ namespace eval asaro::fit {
 
     # The multiplicity whose VBE sweep the report shows
     variable sweep_multiplicity 4
+
+    # A regression whose design, its columns scaled to unit length, has a larger
+    # condition number cannot tell its terms apart
+    variable condition_limit 1000.0
+
+    # The kit's law, by its form: the reason given in the tables and the report
+    variable reasons {
+        area     "the term is a plain area constant"
+        factor   "the area term is multiplied by geometry factors of the model text, so its edge parts still fall with area"
+        additive "the kit draws W or L of each instance by a fixed absolute spread beside its area terms"
+    }
 }
 
 # The area law of the thesis, equation 14: sigma falls as one over the square root of the area
@@ -85,6 +100,313 @@ proc asaro::fit::diagnostic {points} {
         lappend sigmas $sigma
     }
     return [lrange [math::statistics::linear-model $xs $sigmas 1] 0 1]
+}
+
+# Weighted least squares of variances on their terms, through the origin and
+# with every term held at zero or above. Each row is {variance x1 x2 ...}. Every
+# variance from N pairs has the same relative standard error, so each row is
+# divided by its variance and 1 is regressed on the scaled terms. Every subset of
+# terms is solved, and the least residual among the solutions with no negative
+# term is the constrained fit. The standard errors come from that residual and
+# the whole design. Returns a dict of lists, one entry a term: values, errors,
+# lower and upper (95 percent bounds), resolved (1 where the lower bound is above
+# zero); and the condition number of the design.
+proc asaro::fit::regress_terms {rows} {
+    variable condition_limit
+    set count [llength $rows]
+    set terms [expr {[llength [lindex $rows 0]] - 1}]
+    if {$terms < 1} {
+        error "a regression row needs a variance and at least one term, not '[lindex $rows 0]'"
+    }
+    if {$count < $terms + 2} {
+        error "a fit of $terms terms needs at least [expr {$terms + 2}] geometries, not $count"
+    }
+    set design {}
+    foreach row $rows {
+        if {[llength $row] != $terms + 1} {
+            error "a regression row needs a variance and $terms terms, not '$row'"
+        }
+        set variance [lindex $row 0]
+        if {![string is double -strict $variance] || $variance <= 0} {
+            error "a regression row needs a positive variance, not '$row'"
+        }
+        foreach x [lrange $row 1 end] {
+            if {![string is double -strict $x] || $x < 0} {
+                error "a regression row needs terms of zero or above, not '$row'"
+            }
+        }
+        lappend design [lmap x [lrange $row 1 end] {expr {double($x) / $variance}}]
+    }
+
+    set condition [condition $design]
+    if {$condition > $condition_limit} {
+        error [format "the geometries cannot separate the %d terms: the condition number is %s, over %g" \
+            $terms [expr {$condition == Inf ? "infinite" : [format %.4g $condition]}] $condition_limit]
+    }
+
+    set best ""
+    for {set mask 1} {$mask < (1 << $terms)} {incr mask} {
+        set columns {}
+        for {set j 0} {$j < $terms} {incr j} {
+            if {($mask >> $j) & 1} {
+                lappend columns $j
+            }
+        }
+        set solution [least_squares [lmap row $design {lmap j $columns {lindex $row $j}}]]
+        if {[tcl::mathfunc::min {*}$solution] < 0} {
+            continue
+        }
+        set values [lrepeat $terms 0.0]
+        foreach j $columns value $solution {
+            lset values $j $value
+        }
+        set residual [residual_sum $design $values]
+        if {$best eq "" || $residual < [lindex $best 1]} {
+            set best [list $values $residual]
+        }
+    }
+    lassign $best values residual
+
+    set freedom [expr {$count - $terms}]
+    set spread [expr {$residual / $freedom}]
+    set inverse [math::linearalgebra::solveGauss [normal $design] [math::linearalgebra::mkIdentity $terms]]
+    set t [math::statistics::tstat $freedom 0.05]
+    set result [dict create condition $condition values $values errors {} lower {} upper {} resolved {}]
+    for {set j 0} {$j < $terms} {incr j} {
+        set standard [expr {sqrt($spread * max([lindex $inverse $j $j], 0.0))}]
+        set value [lindex $values $j]
+        dict lappend result errors $standard
+        dict lappend result lower [expr {$value - $t * $standard}]
+        dict lappend result upper [expr {$value + $t * $standard}]
+        dict lappend result resolved [expr {$value - $t * $standard > 0}]
+    }
+    return $result
+}
+
+# Z'Z of a design whose rows are lists of terms
+proc asaro::fit::normal {design} {
+    set terms [llength [lindex $design 0]]
+    set matrix {}
+    for {set i 0} {$i < $terms} {incr i} {
+        set line {}
+        for {set j 0} {$j < $terms} {incr j} {
+            set sum 0.0
+            foreach row $design {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    return $matrix
+}
+
+# Least squares of 1 on the columns of a design, through the origin
+proc asaro::fit::least_squares {design} {
+    set right {}
+    set terms [llength [lindex $design 0]]
+    for {set j 0} {$j < $terms} {incr j} {
+        set sum 0.0
+        foreach row $design {
+            set sum [expr {$sum + [lindex $row $j]}]
+        }
+        lappend right $sum
+    }
+    return [math::linearalgebra::solveGauss [normal $design] $right]
+}
+
+proc asaro::fit::residual_sum {design values} {
+    set sum 0.0
+    foreach row $design {
+        set fitted 0.0
+        foreach x $row value $values {
+            set fitted [expr {$fitted + $x * $value}]
+        }
+        set sum [expr {$sum + (1.0 - $fitted) ** 2}]
+    }
+    return $sum
+}
+
+# Condition number of a design with its columns scaled to unit length, the
+# ratio of its greatest to its least singular value; Inf where a column is zero
+# or the columns are dependent
+proc asaro::fit::condition {design} {
+    set terms [llength [lindex $design 0]]
+    set lengths {}
+    for {set j 0} {$j < $terms} {incr j} {
+        set sum 0.0
+        foreach row $design {
+            set sum [expr {$sum + [lindex $row $j] ** 2}]
+        }
+        if {$sum == 0} {
+            return Inf
+        }
+        lappend lengths [expr {sqrt($sum)}]
+    }
+    if {$terms == 1} {
+        return 1.0
+    }
+    set scaled [lmap row $design {lmap x $row length $lengths {expr {$x / $length}}}]
+    set singular [lindex [math::linearalgebra::determineSVD $scaled] 1]
+    set least [tcl::mathfunc::min {*}$singular]
+    if {$least <= 1e-12 * [tcl::mathfunc::max {*}$singular]} {
+        return Inf
+    }
+    return [expr {[tcl::mathfunc::max {*}$singular] / $least}]
+}
+
+# The form of the kit's law for one class, from the scan of its model text:
+# additive where the kit draws W or L of each instance by an absolute spread,
+# area where the class is a plain area constant, factor otherwise
+proc asaro::fit::form {scan class} {
+    if {[dict get $scan $class] ne "modelled"} {
+        return "not modelled"
+    }
+    if {[dict get $scan geometry] eq "modelled"} {
+        return additive
+    }
+    if {[dict get $scan constant_$class] ne ""} {
+        return area
+    }
+    return factor
+}
+
+# The edge terms that the scan finds model text for: width for a draw of w,
+# length for a draw of l
+proc asaro::fit::edges {scan} {
+    set found {}
+    foreach term [dict get $scan terms] {
+        if {[dict get $term class] eq "geometry" && [dict get $term amplitude] != 0} {
+            lappend found [dict get $term parameter]
+        }
+    }
+    set edges {}
+    foreach {parameter edge} {w width l length} {
+        if {$parameter in $found} {
+            lappend edges $edge
+        }
+    }
+    return $edges
+}
+
+# Geometry factor of the model text for a class at one instance of w x l um:
+# the per-device spread times sqrt(w l), over its value at 1 m x 1 m, where the
+# factors have reached their limits. A plain area term gives 1 at every size.
+proc asaro::fit::factor {scan class w l} {
+    set large 1e6
+    return [expr {[spread $scan $class $w $l] * sqrt($w * $l) / ([spread $scan $class $large $large] * $large)}]
+}
+
+# Per-device spread of a class's terms at w x l um, added as root sum of squares;
+# the current factor relative to its nominal value
+proc asaro::fit::spread {scan class w l} {
+    set sum 0.0
+    foreach term [dict get $scan terms] {
+        if {[dict get $term class] ne $class} {
+            continue
+        }
+        lassign [asaro::models::swing $scan $term $w $l] amplitude nominal
+        if {$class eq "current_factor"} {
+            set amplitude [expr {$amplitude / abs($nominal)}]
+        }
+        set sum [expr {$sum + $amplitude ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# The squares that multiply the law's squared coefficients at one instance of w
+# x l um: the area term, times the text's geometry factor, then each edge term
+proc asaro::fit::law_terms {edges w l factor} {
+    set terms [list [expr {([law [expr {$w * $l}]] * $factor) ** 2}]]
+    foreach edge $edges {
+        lappend terms [expr {$edge eq "width" ? 1.0 / $w ** 2 : 1.0 / $l ** 2}]
+    }
+    return $terms
+}
+
+# Pair-difference sigma of the kit's law for a device of w x l um drawn as
+# instances equal instances side by side, each with its own draw. law is a dict
+# of form, coefficients (area, width, length, those of the law) and, for the
+# factor form, factor: a command that takes w and l. The W spread of k instances
+# adds sqrt(k) more and the L spread sqrt(k) less than one instance of all.
+proc asaro::fit::law_sigma {law w l {instances 1}} {
+    foreach {what value} [list W $w L $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the law needs a positive $what in um, not '$value'"
+        }
+    }
+    if {![string is integer -strict $instances] || $instances < 1} {
+        error "a device is drawn as one instance or more, not '$instances'"
+    }
+    set finger [expr {double($w) / $instances}]
+    set factor 1.0
+    if {[dict get $law form] eq "factor"} {
+        set factor [{*}[dict get $law factor] $finger $l]
+    }
+    set coefficients [dict get $law coefficients]
+    set edges [lsearch -all -inline -not -exact [dict keys $coefficients] area]
+    set variance 0.0
+    foreach term [law_terms $edges $finger $l $factor] name [concat area $edges] {
+        set variance [expr {$variance + [dict get $coefficients $name] ** 2 * $term}]
+    }
+    return [expr {sqrt($variance / $instances)}]
+}
+
+# The kit's law of one class fitted to the fit and edge rows of one device and
+# temperature, with its prediction error at every held-out geometry and its
+# residual at the reported and study ones
+proc asaro::fit::judge_law {scan class key rows} {
+    set form [form $scan $class]
+    set edges [expr {$form eq "additive" ? [edges $scan] : {}}]
+    set law [dict create form $form coefficients {}]
+    if {$form eq "factor"} {
+        dict set law factor [list [namespace current]::factor $scan $class]
+    }
+
+    set fitted {}
+    foreach row $rows {
+        if {[dict get $row group] ni {fit edge}} {
+            continue
+        }
+        lassign [shape $row] w l
+        set factor [expr {$form eq "factor" ? [{*}[dict get $law factor] $w $l] : 1.0}]
+        lappend fitted [list [expr {[measured $row $key] ** 2}] {*}[law_terms $edges $w $l $factor]]
+    }
+    set regression [regress_terms $fitted]
+
+    set terms {}
+    set names [concat area $edges]
+    foreach name $names value [dict get $regression values] upper [dict get $regression upper]             resolved [dict get $regression resolved] {
+        dict set law coefficients $name [expr {sqrt($value)}]
+        dict set terms $name [dict create value [expr {sqrt($value)}] upper [expr {sqrt(max($upper, 0.0))}] \
+            resolved $resolved]
+    }
+    set outcome [dict create form $form condition [dict get $regression condition] terms $terms]
+    foreach row $rows {
+        set group [dict get $row group]
+        if {$group in {fit edge}} {
+            continue
+        }
+        set predicted [law_sigma $law {*}[shape $row]]
+        set measured [measured $row $key]
+        set error [expr {$group eq "heldout" ? 100.0 * ($predicted - $measured) / $measured
+            : 100.0 * ($measured - $predicted) / $predicted}]
+        dict set outcome $group [label [dict get $row geometry]] $error
+    }
+    return $outcome
+}
+
+# The measured sigma of a row, which must be a positive number
+proc asaro::fit::measured {row key} {
+    set where [label [dict get $row geometry]]
+    if {![dict exists $row $key]} {
+        error "the row of $where um has no $key"
+    }
+    set sigma [dict get $row $key]
+    if {![string is double -strict $sigma] || $sigma <= 0} {
+        error "the $key of $where um is '$sigma', not a positive number"
+    }
+    return $sigma
 }
 
 # Residual of a reported geometry: measured less predicted, in percent of the prediction
@@ -320,8 +642,10 @@ proc asaro::fit::kit {kit args} {
     if {![string is integer -strict $seed] || $seed < 1} {
         error "seed must be a whole number of at least 1, not '$seed'"
     }
-    if {"fit" ni $wanted} {
-        error "the fit group is needed to fit"
+    foreach group {fit edge} {
+        if {$group ni $wanted} {
+            error "the $group group is needed to fit"
+        }
     }
     foreach group $wanted {
         if {![dict exists $groups $group]} {
@@ -365,7 +689,10 @@ proc asaro::fit::kit {kit args} {
                 }
                 continue
             }
-            lappend geometries {*}[lmap k [dict get $multiplicities $group] {list $group [list k $k]}]
+            # The edge group has no bipolar counterpart
+            if {[dict exists $multiplicities $group]} {
+                lappend geometries {*}[lmap k [dict get $multiplicities $group] {list $group [list k $k]}]
+            }
         }
         foreach member $geometries {
             lassign $member group geometry
@@ -492,6 +819,10 @@ proc asaro::fit::judge {scan class coefficient rows} {
     }
     dict set outcome smallest [dict get $labels [smallest $shapes]]
 
+    if {$class in {threshold current_factor}} {
+        dict set outcome law [judge_law $scan $class $key $rows]
+    }
+
     # A plain area constant of the kit, for a pair the square root of 2 larger
     set constant [dict get $scan constant_$class]
     if {$constant ne ""} {
@@ -529,6 +860,15 @@ proc asaro::fit::write {result folder command} {
         lappend columns study_[label $geometry]_pct
     }
     lappend columns kit_pair_constant ratio_to_kit unweighted_intercept unweighted_slope
+    lappend columns law law_a law_a_upper law_b_w law_b_w_upper law_b_l law_b_l_upper law_condition
+    foreach geometry [dict get $groups heldout] {
+        lappend columns law_heldout_[label $geometry]_pct
+    }
+    foreach group {reported study} {
+        foreach geometry [dict get $groups $group] {
+            lappend columns law_residual_[label $geometry]_pct
+        }
+    }
 
     set lines [list "# made by: $command" [join $columns ,]]
     foreach polarity {nmos pmos} {
@@ -557,6 +897,15 @@ proc asaro::fit::write {result folder command} {
                 }
                 lappend row [number [lookup $outcome kit_constant]] [number [lookup $outcome kit_ratio]]
                 lappend row {*}[lmap value [dict get $outcome diagnostic] {number $value}]
+                lappend row {*}[law_cells [dict get $outcome law]]
+                foreach geometry [dict get $groups heldout] {
+                    lappend row [number [lookup $outcome law heldout [label $geometry]] 3]
+                }
+                foreach group {reported study} {
+                    foreach geometry [dict get $groups $group] {
+                        lappend row [number [lookup $outcome law $group [label $geometry]] 3]
+                    }
+                }
                 lappend lines [join $row ,]
             }
         }
@@ -686,6 +1035,25 @@ proc asaro::fit::write_bipolar {result folder command} {
     lappend written [file join $folder ${kit}_bipolar_scan.csv]
     write_lines [lindex $written end] $lines
     return $written
+}
+
+# The law's cells of a table line: its form, then the area, width and length
+# terms, each as its value and its upper 95 percent bound. A term whose interval
+# includes zero reads "not resolved" beside its bound, and a term without model
+# text "not modelled".
+proc asaro::fit::law_cells {law} {
+    set cells [list [dict get $law form]]
+    foreach name {area width length} {
+        if {![dict exists $law terms $name]} {
+            lappend cells "not modelled" ""
+            continue
+        }
+        set term [dict get $law terms $name]
+        lappend cells [expr {[dict get $term resolved] ? [number [dict get $term value]] : "not resolved"}] \
+            [number [dict get $term upper]]
+    }
+    lappend cells [number [dict get $law condition] 3]
+    return $cells
 }
 
 # A table line of a coefficient without a term: the row so far, "not modelled",

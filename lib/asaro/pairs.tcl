@@ -8,14 +8,26 @@ namespace eval asaro::pairs {
 
 # Seed of one device and geometry. It differs between geometries and devices, so
 # that no two decks draw the same numbers, and stays the same across
-# temperatures, so that the same pairs are measured hot and cold.
+# temperatures, so that the same pairs are measured hot and cold. Sizes on the
+# half-micron grid below 25 um count W and L in half microns; any other size
+# counts W in half microns and L in hundredths from 5000 up, so that 16 x 0.15
+# and 16 x 0.18 um stay apart.
 proc asaro::pairs::seed {base polarity w l} {
     variable polarities
     if {![dict exists $polarities $polarity]} {
         error "pair polarity must be nmos or pmos, not '$polarity'"
     }
-    set offset [expr {10000 * [dict get $polarities $polarity] + 100 * round(2 * $w) + round(2 * $l)}]
-    return [expr {$base + $offset}]
+    foreach value [list $w $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a pair seed needs a positive W and L in um, not '$w' and '$l'"
+        }
+    }
+    if {2.0 * $w == round(2 * $w) && 2.0 * $l == round(2 * $l) && $w < 25 && $l < 25} {
+        set offset [expr {100 * round(2 * $w) + round(2 * $l)}]
+    } else {
+        set offset [expr {5000 + (100 * round(2 * $w) + round(100 * $l)) % 5000}]
+    }
+    return [expr {$base + 10000 * [dict get $polarities $polarity] + $offset}]
 }
 
 # Fingers a device of width w needs where the kit caps the finger width

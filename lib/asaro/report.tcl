@@ -109,7 +109,7 @@ proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqr
         }
         set device [dict get $row device]
         lappend lines [list $device [dict get $row value]]
-        foreach group {fit heldout reported study} {
+        foreach group {fit edge heldout reported study} {
             set points [select $sigmas device $device temperature_c 25 group $group]
             if {[llength $points] == 0} {
                 continue
@@ -143,8 +143,8 @@ proc asaro::report::plot {kit coefficients sigmas field label path {axis {{1/sqr
         "set yrange \[0:*\]" \
         "set grid"]
     variable colours
-    set names {fit fit heldout held-out reported reported study study}
-    set shapes {fit 7 heldout 6 reported 4 study 8}
+    set names {fit fit edge edge heldout held-out reported reported study study}
+    set shapes {fit 7 edge 5 heldout 6 reported 4 study 8}
     set plots {}
     set index 0
     foreach block $blocks {
@@ -257,12 +257,7 @@ proc asaro::report::matching {root kits} {
             "temperature, so that the temperature trend is seen on the same pairs."
         }] \
         "" \
-        [table {14 40 46} {Group "W x L (um)" Use} {
-            {fit "2 x 2, 4 x 2, 4 x 4, 8 x 4, 8 x 8, 16 x 8" "the regression"}
-            {held-out "3 x 3, 12 x 6" "prediction error, predicted less measured over measured; the acceptance is 15 percent"}
-            {reported "0.5 x 0.5 (the smallest), 1 x 1, 2 x 1" "residual, measured less predicted over predicted"}
-            {study "3 x 10" "residual at the aspect ratio of the SG13G2 mirror"}
-        }] \
+        [table {14 40 46} {Group "W x L (um)" Use} [group_rows]] \
         "" \
         [join {
             "Before any deck runs, the model scan reads the kit's mismatch section for every agauss or gauss call that is"
@@ -312,6 +307,7 @@ proc asaro::report::matching {root kits} {
         }
     }
 
+    lappend text {*}[law_section $tables $kits]
     lappend text "Reading the tables" "------------------" "" [join [findings $tables $kits] "\n\n"] ""
 
     set bipolar {}
@@ -391,6 +387,100 @@ proc asaro::report::matching {root kits} {
     return $path
 }
 
+# The groups of geometries with their use, from the fit's own lists
+proc asaro::report::group_rows {} {
+    set uses {
+        fit      "the thesis's area coefficient, and the kit's law"
+        edge     "the kit's law only: narrow and long, wide and short, and at the pair lengths of the sizing grid"
+        heldout  "prediction error, predicted less measured over measured; the acceptance is 15 percent on the kit's law"
+        reported "residual, measured less predicted over predicted"
+        study    "residual at the aspect ratio of the SG13G2 mirror"
+    }
+    set rows {}
+    foreach group {fit edge heldout reported study} {
+        set sizes [lmap geometry [dict get $asaro::fit::groups $group] {join $geometry " x "}]
+        lappend rows [list [string map {heldout held-out} $group] [join $sizes ", "] [dict get $uses $group]]
+    }
+    return $rows
+}
+
+# A term of the kit's law as the table holds it: its value, or "not resolved"
+# with its upper bound, or "not modelled"
+proc asaro::report::term {row column} {
+    set value [dict get $row $column]
+    if {$value eq "not resolved"} {
+        return [format "not resolved (below %.3f)" [dict get $row ${column}_upper]]
+    }
+    if {[string is double -strict $value]} {
+        return [format "%.3f (up to %.3f)" $value [dict get $row ${column}_upper]]
+    }
+    return $value
+}
+
+# The kit's law of every device: its form from the model text, its terms, the
+# condition number of its regression, and its held-out errors beside the area law's
+proc asaro::report::law_section {tables kits} {
+    set text [list "The kit's law" "-------------" "" [join {
+        "The thesis's area law holds only where the kit's mismatch is a pure area term, so each coefficient also"
+        "gets the law that its model text gives. Where the kit draws W or L of each instance by a fixed absolute"
+        "spread (SG13G2's sg13g2_lv_*_dw_mm and _dl_mm), the law is additive:"
+        "sigma^2 = A^2/(W L) + B_W^2/W^2 + B_L^2/L^2. Where the area term is multiplied by geometry factors"
+        "(the SKY130 nfet), every edge part still falls with area, so the shape is taken from the text and only A"
+        "is fitted: sigma = A F(W, L)/sqrt(W L), with F the text's factor over its value at a very large device."
+        "Where the term is a plain area constant, the law is the area law. The form is chosen from the model scan,"
+        "not by hand, and a term with no model text behind it reads \"not modelled\"."
+    }] "" [join {
+        "The law is fitted to the fit and edge geometries together, by weighted least squares of the variance"
+        "(each point divided by its own variance, whose relative standard error is the same at every geometry),"
+        "with every squared term held at zero or above. A term whose 95 percent interval from the regression's"
+        "own standard errors includes zero reads \"not resolved\", with its upper bound. The condition number is"
+        "that of the weighted design with its columns scaled to unit length, and the fit refuses one above 1000."
+        "Geometries of aspect ratios 1 and 2 alone give an infinite one, because there 1/(W L) equals"
+        "(2/3)/W^2 + (1/3)/L^2 exactly. Every term is given with its upper 95 percent bound."
+    }] ""]
+    set reasons {}
+    foreach kit $kits {
+        set coefficients [select [lindex [dict get $tables $kit] 0] temperature_c 25]
+        set rows {}
+        foreach row $coefficients {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            lappend rows [list [dict get $row device] "[dict get $row coefficient] ([dict get $row unit])" \
+                [dict get $row law] [term $row law_a] [term $row law_b_w] [term $row law_b_l] \
+                [format %.1f [dict get $row law_condition]]]
+            set form [dict get $row law]
+            if {![dict exists $reasons $form]} {
+                dict set reasons $form "[dict get $row device] on [string toupper $kit]"
+            }
+        }
+        lappend text "[string toupper $kit] at 25 C:" "" \
+            [table {24 12 9 16 16 16 7} {Device Coefficient Law A "B_W" "B_L" Condition} $rows] ""
+
+        set heldout [lmap geometry [dict get $asaro::fit::groups heldout] {asaro::fit::label $geometry}]
+        set rows {}
+        foreach row $coefficients {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            set cells [list [dict get $row device] [dict get $row coefficient]]
+            foreach label $heldout {
+                lappend cells "[percent [dict get $row law_heldout_${label}_pct]] / [percent [dict get $row heldout_${label}_pct]]"
+            }
+            lappend rows $cells
+        }
+        set widths [concat {24 10} [lrepeat [llength $heldout] [expr {66 / [llength $heldout]}]]]
+        lappend text "Held-out errors on [string toupper $kit] at 25 C, in percent, of the kit's law and of the area law:" "" \
+            [table $widths [concat {Device Coefficient} [lmap label $heldout {string map {x " x "} $label}]] $rows] ""
+    }
+    set lines {}
+    dict for {form where} $reasons {
+        lappend lines "$form, as for $where, because [dict get $asaro::fit::reasons $form]"
+    }
+    lappend text "The forms found: [join $lines {; }]." ""
+    return $text
+}
+
 # Plain sentences on what the tables show at 25 C, with their figures
 proc asaro::report::findings {tables kits} {
     set paragraphs {}
@@ -428,7 +518,7 @@ proc asaro::report::findings {tables kits} {
             "each pair only. The current factor of SG13G2 comes out above its factuo constant, because the kit also" \
             "draws W (4 nm) and L (2 nm) per instance, and those draws do not shrink with area. The same draws make the" \
             "current factor fit the 3 x 10 um study point worse than the fit geometries, whose aspect ratios lie" \
-            "between 1 and 2."]]
+            "between 1 and 2. The kit's law (the section above) takes those draws as its width and length terms."]]
     }
 
     set smallest {}

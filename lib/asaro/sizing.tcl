@@ -22,6 +22,8 @@ namespace eval asaro::sizing {
         unit_sizes {{4 4} {4 6} {6 4} {8 4} {8 6}}
         inverter {MN4 {0.5 1} MP4 {1 1}}
         units {MT 4 MP3 2 ML 1}
+        check_pairs 400
+        check_temperature 25
     }
 
     # Extracted worst delay of the feasibility sizes in sign-off (4.06 us at ss,
@@ -47,15 +49,18 @@ proc asaro::sizing::setting {name} {
     return [dict get $settings $name]
 }
 
-# Coefficient table of the fit: pair-difference A_VT (mV um) and A_beta (%um)
-# of the kit's nmos and pmos, by temperature. "not modelled" leaves the term out.
+# Coefficient table of the fit: the kit's law of A_VT (mV um) and A_beta (%um)
+# of the kit's nmos and pmos, by temperature, each a law for asaro::fit::law_sigma.
+# A coefficient read as "not modelled" is "" and adds no term. A term that the fit
+# could not resolve is taken at its upper 95 percent bound.
 proc asaro::sizing::coefficients {path kit} {
     set entry [asaro::kit::get $kit]
     if {[catch {asaro::report::read_csv $path} table]} {
         fail "coefficient table: $table"
     }
     set rows [lindex $table 1]
-    foreach column {kit device coefficient temperature_c value} {
+    foreach column {kit device coefficient temperature_c value law law_a law_a_upper law_b_w law_b_w_upper
+                    law_b_l law_b_l_upper} {
         if {![dict exists [lindex $rows 0] $column]} {
             fail "coefficient table $path has no column $column"
         }
@@ -90,7 +95,11 @@ proc asaro::sizing::coefficients {path kit} {
         if {$value ne "not modelled" && (![string is double -strict $value] || $value < 0)} {
             fail "line $number of coefficient table $path has value '$value'"
         }
-        dict set result $polarity $coefficient $temperature $value
+        set law ""
+        if {$value ne "not modelled"} {
+            set law [law $kit $polarity $coefficient $row "line $number of coefficient table $path"]
+        }
+        dict set result $polarity $coefficient $temperature $law
     }
     foreach polarity {nmos pmos} {
         if {![dict exists $result $polarity A_VT]} {
@@ -103,7 +112,45 @@ proc asaro::sizing::coefficients {path kit} {
     return $result
 }
 
-# The value fitted nearest to a corner's temperature, or "" where not modelled
+# The kit's law of one table row. Its area term must be there; an edge term
+# may read "not modelled".
+proc asaro::sizing::law {kit polarity coefficient row where} {
+    set form [dict get $row law]
+    if {$form ni {area factor additive}} {
+        fail "$where has law '$form'"
+    }
+    set law [dict create form $form coefficients {}]
+    foreach {name column} {area law_a width law_b_w length law_b_l} {
+        set value [dict get $row $column]
+        set upper [dict get $row ${column}_upper]
+        if {$value eq "not modelled" && $name ne "area"} {
+            continue
+        }
+        if {$value eq "not resolved"} {
+            set value $upper
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            fail "$where has $column '[dict get $row $column]' with upper bound '$upper'"
+        }
+        dict set law coefficients $name $value
+    }
+    if {$form eq "factor"} {
+        set class [expr {$coefficient eq "A_VT" ? "threshold" : "current_factor"}]
+        dict set law factor [list asaro::fit::factor [model_scan $kit $polarity] $class]
+    }
+    return $law
+}
+
+# The model scan of a device, once per run
+proc asaro::sizing::model_scan {kit polarity} {
+    variable scans
+    if {![info exists scans($kit,$polarity)]} {
+        set scans($kit,$polarity) [asaro::fit::scan $kit $polarity]
+    }
+    return $scans($kit,$polarity)
+}
+
+# The law fitted nearest to a corner's temperature, or "" where not modelled
 proc asaro::sizing::coefficient {coefficients polarity name temperature} {
     set best ""
     set distance ""
@@ -114,20 +161,34 @@ proc asaro::sizing::coefficient {coefficients polarity name temperature} {
             set best $value
         }
     }
-    return [expr {$best eq "not modelled" ? "" : $best}]
+    return $best
 }
 
-# Input-referred offset sigma in mV from pair and mirror areas (um2), the two
-# gm/ID values at the branch current, and the pair-difference coefficients
-proc asaro::sizing::offset_sigma {pair_area mirror_area pair_gm_id mirror_gm_id avt_p avt_n abeta_p abeta_n} {
-    set ratio [expr {double($mirror_gm_id) / $pair_gm_id}]
-    set variance [expr {$avt_p**2 / $pair_area + $ratio**2 * $avt_n**2 / $mirror_area}]
-    set beta 0.0
-    if {$abeta_p ne ""} {
-        set beta [expr {$beta + $abeta_p**2 / $pair_area}]
+# Pair-difference sigmas {dVT in mV, dbeta/beta in percent} of a device option
+# {w l nf} by the kit's law at a temperature. Each finger is an instance of its
+# own, as the extracted layout gives it; dbeta/beta is "" where not modelled.
+proc asaro::sizing::device_sigmas {coefficients polarity option temperature} {
+    lassign $option w l nf
+    set sigmas {}
+    foreach name {A_VT A_beta} {
+        set law [coefficient $coefficients $polarity $name $temperature]
+        lappend sigmas [expr {$law eq "" ? "" : [asaro::fit::law_sigma $law [expr {$w * $nf}] $l $nf]}]
     }
-    if {$abeta_n ne ""} {
-        set beta [expr {$beta + $abeta_n**2 / $mirror_area}]
+    return $sigmas
+}
+
+# Input-referred offset sigma in mV from the pair's and the mirror's device
+# sigmas {dVT dbeta/beta} and the two gm/ID values at the branch current
+proc asaro::sizing::offset_sigma {pair mirror pair_gm_id mirror_gm_id} {
+    lassign $pair vt_p beta_p
+    lassign $mirror vt_n beta_n
+    set ratio [expr {double($mirror_gm_id) / $pair_gm_id}]
+    set variance [expr {$vt_p**2 + $ratio**2 * $vt_n**2}]
+    set beta 0.0
+    foreach sigma [list $beta_p $beta_n] {
+        if {$sigma ne ""} {
+            set beta [expr {$beta + $sigma**2}]
+        }
     }
     # percent of current over gm/ID gives volts; times 1000 for mV
     set variance [expr {$variance + $beta * (10.0 / double($pair_gm_id))**2}]
@@ -404,10 +465,6 @@ proc asaro::sizing::worst {values sense} {
 # Every predicted figure of a candidate at every corner
 proc asaro::sizing::predict {context candidate} {
     set coefficients [dict get $context coefficients]
-    lassign [dict get $candidate pair] pw pl pnf
-    lassign [dict get $candidate mirror] mw ml mnf
-    set pair_area [expr {$pw * $pnf * $pl}]
-    set mirror_area [expr {$mw * $mnf * $ml}]
     set result {}
     foreach corner [dict get $context corners] {
         set name [dict get $corner name]
@@ -419,12 +476,11 @@ proc asaro::sizing::predict {context candidate} {
         set inverter [inverter_figures $context $name]
 
         if {$name in [dict get $context monte_carlo]} {
-            dict set result offset $name [offset_sigma $pair_area $mirror_area \
-                [dict get $pair gm_id] [dict get $mirror gm_id] \
-                [coefficient $coefficients pmos A_VT $temperature] \
-                [coefficient $coefficients nmos A_VT $temperature] \
-                [coefficient $coefficients pmos A_beta $temperature] \
-                [coefficient $coefficients nmos A_beta $temperature]]
+            set pair_sigmas [device_sigmas $coefficients pmos [dict get $candidate pair] $temperature]
+            set mirror_sigmas [device_sigmas $coefficients nmos [dict get $candidate mirror] $temperature]
+            dict set result offset $name [offset_sigma $pair_sigmas $mirror_sigmas \
+                [dict get $pair gm_id] [dict get $mirror gm_id]]
+            dict set result sigmas $name [list $pair_sigmas $mirror_sigmas]
             dict set result gm_ratio $name [expr {[dict get $mirror gm_id] / [dict get $pair gm_id]}]
         }
         dict set result low $name [range_low $pair $mirror $temperature]
@@ -576,29 +632,25 @@ proc asaro::sizing::search {context target} {
                 set largest_unit($name) $unit_at($option,$name)
             }
         }
-        foreach polarity {pmos nmos} {
-            foreach coefficient {A_VT A_beta} {
-                set coefficient_at($polarity,$coefficient,$name) \
-                    [coefficient $coefficients $polarity $coefficient [dict get $corner temp]]
+        if {$name in $monte_carlo} {
+            foreach option $pairs {
+                set pair_sigmas($option,$name) [device_sigmas $coefficients pmos $option [dict get $corner temp]]
+            }
+            foreach option $mirrors {
+                set mirror_sigmas($option,$name) [device_sigmas $coefficients nmos $option [dict get $corner temp]]
             }
         }
     }
 
     foreach pair $pairs {
-        lassign $pair pw pl pnf
-        set pair_area [expr {$pw * $pnf * $pl}]
         foreach mirror $mirrors {
-            lassign $mirror mw ml mnf
-            set mirror_area [expr {$mw * $mnf * $ml}]
             incr considered
 
             # Offset at the Monte Carlo corners
             set offset 0.0
             foreach name $monte_carlo {
-                set sigma [offset_sigma $pair_area $mirror_area \
-                    [dict get $pair_at($pair,$name) gm_id] [dict get $mirror_at($mirror,$name) gm_id] \
-                    $coefficient_at(pmos,A_VT,$name) $coefficient_at(nmos,A_VT,$name) \
-                    $coefficient_at(pmos,A_beta,$name) $coefficient_at(nmos,A_beta,$name)]
+                set sigma [offset_sigma $pair_sigmas($pair,$name) $mirror_sigmas($mirror,$name) \
+                    [dict get $pair_at($pair,$name) gm_id] [dict get $mirror_at($mirror,$name) gm_id]]
                 set offset [expr {max($offset, $sigma)}]
             }
             if {$offset > $target} {
@@ -748,6 +800,7 @@ proc asaro::sizing::size {kit args} {
     dict set result margins $margins
     dict set result binding [lindex [tightest $margins] 0]
     dict set result offset_slack [expr {($target - [dict get $chosen offset]) / $target}]
+    dict set result check [law_check $context $chosen]
     dict set result context [dict remove $context table]
     return $result
 }
@@ -888,14 +941,18 @@ proc asaro::sizing::report_text {result command attempts} {
     set terms {}
     foreach polarity {pmos nmos} {
         foreach name {A_VT A_beta} {
-            set value [coefficient $coefficients $polarity $name 27]
+            set law [coefficient $coefficients $polarity $name 27]
             set device [dict get [asaro::kit::device $kit $polarity] name]
-            lappend terms [expr {$value eq "" ? "$name of $device is not modelled and adds no term" : "$name of $device is $value"}]
+            lappend terms [expr {$law eq "" ? "$name of $device is not modelled and adds no term"
+                : "$name of $device follows the [law_text $law]"}]
         }
     }
     lappend out "The model adds the pair's threshold term, the mirror's threshold term scaled by gm_n/gm_p,\
-        and the current-factor terms over the pair's gm/ID, with pair-difference coefficients taken at the\
-        fitted temperature nearest to each corner. At 25 C, [join $terms {, }]." ""
+        and the current-factor terms over the pair's gm/ID. Each term is the pair-difference sigma of the\
+        kit's law (the report \"Matching coefficients\") at the fitted temperature nearest to each corner,\
+        for the device drawn as one instance a finger, as the extracted layout holds it. At 25 C,\
+        [join $terms {; }]." ""
+    lappend out {*}[check_text $result] ""
 
     # Range and delay by corner
     lappend out "Range and delay at every corner" "-------------------------------" ""
@@ -922,6 +979,71 @@ proc asaro::sizing::report_text {result command attempts} {
         lappend out $attempts ""
     }
     return "[join $out \n]\n"
+}
+
+# A law in words: its form and coefficients, an unresolved term at its bound
+proc asaro::sizing::law_text {law} {
+    set names {area A width B_W length B_L}
+    set parts {}
+    dict for {name value} [dict get $law coefficients] {
+        lappend parts "[dict get $names $name] = [format %.3g $value]"
+    }
+    set form [dict get {area "area law" factor "factor form of the model text" additive "additive law"} \
+        [dict get $law form]]
+    return "$form with [join $parts {, }]"
+}
+
+# The law's sigma at the chosen pair and mirror against a deck of pairs of
+# exactly those devices, one instance a side. Returns rows {device geometry
+# coefficient law deck drawn}: the law and the deck for one instance of the whole
+# device, and the law for one instance a finger, as the prediction takes it.
+proc asaro::sizing::law_check {context chosen} {
+    set kit [dict get $context kit]
+    set pairs [setting check_pairs]
+    set temperature [setting check_temperature]
+    set items {}
+    set devices {}
+    foreach {polarity key} {pmos pair nmos mirror} {
+        lassign [dict get $chosen $key] w l nf
+        set width [expr {$w * $nf}]
+        lappend items [list $kit $polarity [list $width $l] $temperature $pairs \
+            [asaro::pairs::seed 1 $polarity $width $l]]
+        lappend devices [list $polarity [dict get $chosen $key]]
+    }
+    set rows {}
+    foreach record [asaro::fit::measure $items] device $devices {
+        lassign $device polarity option
+        lassign $option w l nf
+        set width [expr {$w * $nf}]
+        foreach {name field} {A_VT sigma_dvt_mv A_beta sigma_dbeta_pct} {
+            set law [coefficient [dict get $context coefficients] $polarity $name $temperature]
+            if {$law eq ""} {
+                continue
+            }
+            lappend rows [list [dict get [asaro::kit::device $kit $polarity] name] [list $width $l $nf] $name \
+                [asaro::fit::law_sigma $law $width $l] [dict get $record $field] \
+                [asaro::fit::law_sigma $law $width $l $nf]]
+        }
+    }
+    return $rows
+}
+
+proc asaro::sizing::check_text {result} {
+    set rows {}
+    foreach row [dict get $result check] {
+        lassign $row device geometry name law deck drawn
+        lassign $geometry w l nf
+        set unit [expr {$name eq "A_VT" ? "mV" : "%"}]
+        lappend rows [list ``$device`` "[number $w] x [number $l] um" "$name ($unit)" [fixed $law 4] [fixed $deck 4] \
+            "[fixed [expr {100.0 * ($law - $deck) / $deck}] 1] %" "[fixed $drawn 4] ($nf fingers)"]
+    }
+    set pairs [setting check_pairs]
+    return [list "The law at the chosen sizes" "---------------------------" "" \
+        "The kit's law is fitted at the geometries of the fit, so at the chosen pair and mirror we compare it\
+        with a deck of $pairs pairs of exactly those devices at [setting check_temperature] C, one instance a\
+        side (fit seed 1). The error is the law less the deck, over the deck. The last column is the law for\
+        the device drawn as one instance a finger, which the offset model takes." "" \
+        [table [list Device Geometry Sigma "Law, one instance" "Deck of $pairs pairs" Error "Law, one instance a finger"] $rows]]
 }
 
 # Candidate of a sizes dictionary read by asaro::sizes::read, for predictions

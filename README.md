@@ -2,7 +2,7 @@
 
 asaro-match is a Tcl tool for analog designers who want their own figures for a kit's mismatch. It learns the area-scaling matching coefficients of a PDK from the kit's own statistical models, sizes a micropower threshold comparator from them, and draws, signs off and hands over that comparator on SKY130 and SG13G2.
 
-The first block is the threshold comparator on SKY130, sized by the tool from the fitted coefficients and gm/ID tables of the kit (the report "Sizing of the threshold comparator on SKY130"). The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". The SG13G2 block follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+The first block is the threshold comparator on SKY130, sized by the tool from the fitted coefficients and gm/ID tables of the kit (the report "Sizing of the threshold comparator on SKY130"). The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". Beside the thesis's area coefficient, each MOS coefficient gets the law that the kit's model text gives (the area law, the text's own geometry factors, or width and length terms), and that law is what the sizing tool predicts with. The SG13G2 block follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -16,7 +16,7 @@ The first block is the threshold comparator on SKY130, sized by the tool from th
 | `make size` | sizes the SKY130 comparator from `results/matching/sky130.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |
 | `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, into `results/mc400/sky130.csv`; it takes about half an hour on 8 cores and is not part of CI |
 
-The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
+The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature, with the thesis's area coefficient and the kit's law), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
 
 The sizing tool can also aim at another offset, for example `tclsh bin/asaro-match size --kit sky130 --offset-target 1.2`, which prints the constraint that binds when no sizing of its grid meets the target. Smaller targets serve while working: `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/sky130/`, `make netlist` has xschem write `build/sky130/threshold_comparator.spice`, and `make layout` has Magic draw `build/sky130/threshold_comparator.gds`.
 

@@ -125,7 +125,7 @@ The plan was read before any design work by six readers who had only the require
    * - R3-2
      - An additive law sigma^2 = A^2/(W L) + B_W^2/W^2 + B_L^2/L^2 is not SKY130's form, and a term with nothing behind it fits negative in about half of all seeds.
      - serious
-     - Each coefficient takes the form that its model text gives, chosen by the model scan: additive where the kit draws W or L of each instance (SG13G2), the text's own geometry factors where the area term carries them (the SKY130 nfet), the area law where the term is a plain area constant (the SKY130 pfet). The law is fitted to four edge geometries (0.5 x 2, 0.5 x 8, 16 x 0.15 and 16 x 0.35 um) beside the six of the area fit, with every square held at zero or above, and a term whose 95 percent interval includes zero reads "not resolved" with its upper bound. In ``make fit`` the law predicts every held-out geometry of both kits within -9.4 to +5.8 percent at all four temperatures, where the area law misses by up to 22 percent on the SKY130 nfet and the SG13G2 nmos threshold at 8 x 0.18 um, and by up to 65 percent on the SG13G2 current factor. At 25 C the width term of both SG13G2 thresholds is not resolved (below 1.10 and 0.41 mV um), and the SG13G2 current factor comes out at A = 0.718 and 0.485 %um, B_W = 0.568 and 0.495 %um and B_L = 0.221 and 0.282 %um (nmos and pmos), against 0.707, 0.467, 0.566 and 0.283 %um from the kit's constants. The sizing tool predicts with the law, one instance a finger as the extracted layout holds the devices.
+     - Each coefficient takes the form that its model text gives, chosen by the model scan: additive where the kit draws W or L of each instance (SG13G2), the text's own geometry factors where the area term carries them (the SKY130 nfet), the area law where the term is a plain area constant (the SKY130 pfet). The law is fitted to four edge geometries (0.5 x 2, 0.5 x 8, 16 x 0.15 and 16 x 0.35 um) beside the six of the area fit, with every square held at zero or above, and a term whose 95 percent interval includes zero reads "not resolved" with its upper bound. In ``make fit`` the law predicts every held-out geometry of both kits within -9.4 to +5.8 percent at all four temperatures, where the area law misses by up to 23 percent on the SKY130 nfet and the SG13G2 nmos threshold at 8 x 0.18 um, and by up to 65 percent on the SG13G2 current factor. At 25 C the width term of both SG13G2 thresholds is not resolved (below 1.10 and 0.41 mV um), and the SG13G2 current factor comes out at A = 0.718 and 0.485 %um, B_W = 0.568 and 0.495 %um and B_L = 0.221 and 0.282 %um (nmos and pmos), against 0.707, 0.467, 0.566 and 0.283 %um from the kit's constants. The sizing tool predicts with the law, one instance a finger as the extracted layout holds the devices.
      - ``tests/matching.test``: the held-out test of the law at 3 x 3, 12 x 6, 1 x 4, 8 x 0.18 and 16 x 3 um on both kits, the regression against a hand calculation, a case whose unconstrained square is negative, the grid of aspect ratios 1 and 2 refused, a condition number just past its limit, and the law's terms against the kits' constants by hand.
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.

@@ -120,7 +120,7 @@ test matching-1.10 {geometries of aspect ratios 1 and 2 alone cannot separate th
     set rows {}
     foreach geometry [dict get $asaro::fit::groups fit] {
         lassign $geometry w l
-        lappend rows [list [expr {2.0 / ($w * $l)}] {*}[asaro::fit::law_terms {width length} $w $l 1.0]]
+        lappend rows [list [expr {2.0 / ($w * $l)}] {*}[asaro::fit::law_terms {form additive edges {width length}} $w $l]]
     }
     asaro::fit::regress_terms $rows
 } -returnCodes error -match glob -result {the geometries cannot separate the 3 terms: the condition number is *, over 1000}
@@ -167,14 +167,14 @@ test matching-1.13 {a negative, garbled or missing sigma is refused before the l
 # By hand with A = B_W = B_L = 1 at 2 x 1 um: one instance gives 1/2 + 1/4 + 1 =
 # 1.75, two instances of 1 x 1 um give (1 + 1 + 1)/2 = 1.5
 test matching-1.14 {the law's sigma of one instance and of one instance a finger} -body {
-    set law {form additive coefficients {area 1.0 width 1.0 length 1.0}}
+    set law {form additive edges {width length} coefficients {area 1.0 width 1.0 length 1.0}}
     list [format %.5f [asaro::fit::law_sigma $law 2 1]] [format %.5f [asaro::fit::law_sigma $law 2 1 2]] \
         [catch {asaro::fit::law_sigma $law 0 1}] [catch {asaro::fit::law_sigma $law 2 1 0}]
 } -result {1.32288 1.22474 1 1}
 
 # The SKY130 nfet term carries (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) +
 # 0.999); at 0.5 x 8 um over its limit 0.992 x 0.965 x 0.999 that is
-# 1.008 x 1.455 x 1.013 / 0.95631 = 1.54123. The pfet term is a plain area term.
+# 1.000 x 1.455 x 1.013 / 0.95632 = 1.54123. The pfet term is a plain area term.
 test matching-1.15 {the law's form and factor follow the model text of each kit} -body {
     set nfet [asaro::fit::scan sky130 nmos]
     set pfet [asaro::fit::scan sky130 pmos]
@@ -346,7 +346,7 @@ test matching-6.4 {fitted thresholds of plain area terms lie within 10 percent o
 
 # The kit's law against the kits' own terms by hand. The SKY130 nfet draws
 # 3.356 mV um times factors whose limit for a large device is 0.992 x 0.965 x
-# 0.999 = 0.95631, so A = sqrt(2) x 3.356 x 0.95631 = 4.539 mV um for a pair.
+# 0.999 = 0.95632, so A = sqrt(2) x 3.356 x 0.95632 = 4.539 mV um for a pair.
 # SG13G2 draws factuo with 0.5 (nmos) and 0.33 (pmos) %um, W with 4 nm and L with
 # 2 nm a device, so for a pair A = 0.707 and 0.467 %um, B_W = 0.566 %um and B_L
 # = 0.283 %um. The bounds catch a factor of 2 and a swap of the width and length

@@ -36,12 +36,12 @@ test sizing-1.4 {the law of the fitted temperature nearest to the corner, an unr
 } -result {{area 4.0} {area 5.0} {} {area 1.5 width 0.3 length 0.2}}
 
 # By hand, the nfet's factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999)
-# over its limit 0.95631: 1.09075 for a 5 x 2 um finger and 1.04683 for 20 x 2 um.
+# over its limit 0.95632: 1.09075 for a 5 x 2 um finger and 1.04683 for 20 x 2 um.
 # With A = 4 mV um the mirror of four 5 x 2 um fingers gives 4 x 1.09075/sqrt(40)
 # = 0.68985 mV drawn one instance a finger, and 4 x 1.04683/sqrt(40) = 0.66207 mV
 # as one instance.
 test sizing-1.5 {the mirror's sigma by the factor form, one instance a finger and one instance, by hand} -body {
-    set law [dict create form factor coefficients {area 4.0} \
+    set law [dict create form factor edges {} coefficients {area 4.0} \
         factor [list asaro::fit::factor [asaro::fit::scan sky130 nmos] threshold]]
     set coefficients [dict create nmos [dict create A_VT [dict create 25 $law] A_beta {25 {}}]]
     list [lmap value [asaro::sizing::device_sigmas $coefficients nmos {5 2 4} 27] {

@@ -41,7 +41,9 @@ namespace eval asaro::fit {
     # condition number cannot tell its terms apart
     variable condition_limit 1000.0
 
-    # The kit's law, by its form: the reason given in the tables and the report
+    # The kit's law, by its form: the reason given in the report. The threshold
+    # takes the additive form too where the kit draws W and L, although the text
+    # does not say how VT follows those draws; the fit then reads how much it does.
     variable reasons {
         area     "the term is a plain area constant"
         factor   "the area term is multiplied by geometry factors of the model text, so its edge parts still fall with area"
@@ -315,10 +317,15 @@ proc asaro::fit::spread {scan class w l} {
 }
 
 # The squares that multiply the law's squared coefficients at one instance of w
-# x l um: the area term, times the text's geometry factor, then each edge term
-proc asaro::fit::law_terms {edges w l factor} {
+# x l um: the area term, times the text's geometry factor in the factor form,
+# then each edge term of the law
+proc asaro::fit::law_terms {law w l} {
+    set factor 1.0
+    if {[dict get $law form] eq "factor"} {
+        set factor [{*}[dict get $law factor] $w $l]
+    }
     set terms [list [expr {([law [expr {$w * $l}]] * $factor) ** 2}]]
-    foreach edge $edges {
+    foreach edge [dict get $law edges] {
         lappend terms [expr {$edge eq "width" ? 1.0 / $w ** 2 : 1.0 / $l ** 2}]
     }
     return $terms
@@ -326,9 +333,10 @@ proc asaro::fit::law_terms {edges w l factor} {
 
 # Pair-difference sigma of the kit's law for a device of w x l um drawn as
 # instances equal instances side by side, each with its own draw. law is a dict
-# of form, coefficients (area, width, length, those of the law) and, for the
-# factor form, factor: a command that takes w and l. The W spread of k instances
-# adds sqrt(k) more and the L spread sqrt(k) less than one instance of all.
+# of form, edges (width, length, those of the law), coefficients (area and each
+# edge) and, for the factor form, factor: a command that takes w and l. The W
+# spread of k instances adds sqrt(k) more and the L spread sqrt(k) less than
+# one instance of all.
 proc asaro::fit::law_sigma {law w l {instances 1}} {
     foreach {what value} [list W $w L $l] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -339,15 +347,9 @@ proc asaro::fit::law_sigma {law w l {instances 1}} {
         error "a device is drawn as one instance or more, not '$instances'"
     }
     set finger [expr {double($w) / $instances}]
-    set factor 1.0
-    if {[dict get $law form] eq "factor"} {
-        set factor [{*}[dict get $law factor] $finger $l]
-    }
-    set coefficients [dict get $law coefficients]
-    set edges [lsearch -all -inline -not -exact [dict keys $coefficients] area]
     set variance 0.0
-    foreach term [law_terms $edges $finger $l $factor] name [concat area $edges] {
-        set variance [expr {$variance + [dict get $coefficients $name] ** 2 * $term}]
+    foreach term [law_terms $law $finger $l] name [concat area [dict get $law edges]] {
+        set variance [expr {$variance + [dict get $law coefficients $name] ** 2 * $term}]
     }
     return [expr {sqrt($variance / $instances)}]
 }
@@ -357,26 +359,22 @@ proc asaro::fit::law_sigma {law w l {instances 1}} {
 # residual at the reported and study ones
 proc asaro::fit::judge_law {scan class key rows} {
     set form [form $scan $class]
-    set edges [expr {$form eq "additive" ? [edges $scan] : {}}]
-    set law [dict create form $form coefficients {}]
+    set law [dict create form $form edges [expr {$form eq "additive" ? [edges $scan] : {}}] coefficients {}]
     if {$form eq "factor"} {
         dict set law factor [list [namespace current]::factor $scan $class]
     }
 
     set fitted {}
     foreach row $rows {
-        if {[dict get $row group] ni {fit edge}} {
-            continue
+        if {[dict get $row group] in {fit edge}} {
+            lappend fitted [list [expr {[measured $row $key] ** 2}] {*}[law_terms $law {*}[shape $row]]]
         }
-        lassign [shape $row] w l
-        set factor [expr {$form eq "factor" ? [{*}[dict get $law factor] $w $l] : 1.0}]
-        lappend fitted [list [expr {[measured $row $key] ** 2}] {*}[law_terms $edges $w $l $factor]]
     }
     set regression [regress_terms $fitted]
 
     set terms {}
-    set names [concat area $edges]
-    foreach name $names value [dict get $regression values] upper [dict get $regression upper]             resolved [dict get $regression resolved] {
+    foreach name [concat area [dict get $law edges]] value [dict get $regression values] \
+            upper [dict get $regression upper] resolved [dict get $regression resolved] {
         dict set law coefficients $name [expr {sqrt($value)}]
         dict set terms $name [dict create value [expr {sqrt($value)}] upper [expr {sqrt(max($upper, 0.0))}] \
             resolved $resolved]
@@ -388,10 +386,8 @@ proc asaro::fit::judge_law {scan class key rows} {
             continue
         }
         set predicted [law_sigma $law {*}[shape $row]]
-        set measured [measured $row $key]
-        set error [expr {$group eq "heldout" ? 100.0 * ($predicted - $measured) / $measured
-            : 100.0 * ($measured - $predicted) / $predicted}]
-        dict set outcome $group [label [dict get $row geometry]] $error
+        set how [expr {$group eq "heldout" ? "error_of" : "residual_of"}]
+        dict set outcome $group [label [dict get $row geometry]] [$how $predicted [measured $row $key]]
     }
     return $outcome
 }
@@ -411,14 +407,20 @@ proc asaro::fit::measured {row key} {
 
 # Residual of a reported geometry: measured less predicted, in percent of the prediction
 proc asaro::fit::residual {coefficient area sigma} {
-    set predicted [predict $coefficient $area]
-    return [expr {100.0 * ($sigma - $predicted) / $predicted}]
+    return [residual_of [predict $coefficient $area] $sigma]
+}
+
+proc asaro::fit::residual_of {predicted measured} {
+    return [expr {100.0 * ($measured - $predicted) / $predicted}]
 }
 
 # Error of a held-out prediction: predicted less measured, in percent of the measured sigma
 proc asaro::fit::prediction_error {coefficient area sigma} {
-    set predicted [predict $coefficient $area]
-    return [expr {100.0 * ($predicted - $sigma) / $sigma}]
+    return [error_of [predict $coefficient $area] $sigma]
+}
+
+proc asaro::fit::error_of {predicted measured} {
+    return [expr {100.0 * ($predicted - $measured) / $measured}]
 }
 
 # The geometry of least area, the narrower one where two areas are equal
@@ -624,7 +626,7 @@ proc asaro::fit::extract_bipolar {item folders crc seeds} {
 proc asaro::fit::kit {kit args} {
     variable groups
     variable coefficients
-    set options [dict merge {-temperatures 25 -pairs 400 -seed 1 -groups {reported fit heldout study}
+    set options [dict merge {-temperatures 25 -pairs 400 -seed 1 -groups {reported fit edge heldout study}
         -progress ""} $args]
     foreach key [dict keys $options] {
         if {$key ni {-temperatures -pairs -seed -groups -progress}} {

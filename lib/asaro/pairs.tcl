@@ -6,12 +6,13 @@ namespace eval asaro::pairs {
     variable polarities {nmos 1 pmos 2}
 }
 
-# Seed of one device and geometry. It differs between geometries and devices, so
-# that no two decks draw the same numbers, and stays the same across
-# temperatures, so that the same pairs are measured hot and cold. Sizes on the
-# half-micron grid below 25 um count W and L in half microns; any other size
-# counts W in half microns and L in hundredths from 5000 up, so that 16 x 0.15
-# and 16 x 0.18 um stay apart.
+# Seed of one device and geometry. It differs between the devices and between
+# the geometries of the fit's groups (a test checks every group), so that no two
+# of their decks draw the same numbers, and stays the same across temperatures,
+# so that the same pairs are measured hot and cold. Sizes on the half-micron grid
+# below 25 um count W and L in half microns; any other size counts W in half
+# microns and L in hundredths from 5000 up, so that 16 x 0.15 and 16 x 0.18 um
+# stay apart. Other sizes off that grid can share a seed.
 proc asaro::pairs::seed {base polarity w l} {
     variable polarities
     if {![dict exists $polarities $polarity]} {

@@ -428,7 +428,9 @@ proc asaro::report::law_section {tables kits} {
         "(the SKY130 nfet), every edge part still falls with area, so the shape is taken from the text and only A"
         "is fitted: sigma = A F(W, L)/sqrt(W L), with F the text's factor over its value at a very large device."
         "Where the term is a plain area constant, the law is the area law. The form is chosen from the model scan,"
-        "not by hand, and a term with no model text behind it reads \"not modelled\"."
+        "not by hand, and a term with no model text behind it reads \"not modelled\". Note that the text says"
+        "how the current factor follows the W and L draws, but not how VT does: the threshold takes the additive"
+        "form too, and its fit shows how much of each edge term there is."
     }] "" [join {
         "The law is fitted to the fit and edge geometries together, by weighted least squares of the variance"
         "(each point divided by its own variance, whose relative standard error is the same at every geometry),"
@@ -472,6 +474,20 @@ proc asaro::report::law_section {tables kits} {
         set widths [concat {24 10} [lrepeat [llength $heldout] [expr {66 / [llength $heldout]}]]]
         lappend text "Held-out errors on [string toupper $kit] at 25 C, in percent, of the kit's law and of the area law:" "" \
             [table $widths [concat {Device Coefficient} [lmap label $heldout {string map {x " x "} $label}]] $rows] ""
+
+        set others [lmap geometry [concat [dict get $asaro::fit::groups reported] [dict get $asaro::fit::groups study]] {
+            asaro::fit::label $geometry}]
+        set rows {}
+        foreach row $coefficients {
+            if {[dict get $row value] ne "not modelled"} {
+                lappend rows [concat [list [dict get $row device] [dict get $row coefficient]] \
+                    [lmap label $others {percent [dict get $row law_residual_${label}_pct]}]]
+            }
+        }
+        set widths [concat {24 10} [lrepeat [llength $others] [expr {66 / [llength $others]}]]]
+        lappend text "Residuals of the kit's law on [string toupper $kit] at 25 C, in percent, at the geometries\
+            outside the fit (the area law's are in the section of the kit above):" "" \
+            [table $widths [concat {Device Coefficient} [lmap label $others {string map {x " x "} $label}]] $rows] ""
     }
     set lines {}
     dict for {form where} $reasons {

@@ -119,7 +119,7 @@ proc asaro::sizing::law {kit polarity coefficient row where} {
     if {$form ni {area factor additive}} {
         fail "$where has law '$form'"
     }
-    set law [dict create form $form coefficients {}]
+    set law [dict create form $form edges {} coefficients {}]
     foreach {name column} {area law_a width law_b_w length law_b_l} {
         set value [dict get $row $column]
         set upper [dict get $row ${column}_upper]
@@ -133,6 +133,9 @@ proc asaro::sizing::law {kit polarity coefficient row where} {
             fail "$where has $column '[dict get $row $column]' with upper bound '$upper'"
         }
         dict set law coefficients $name $value
+        if {$name ne "area"} {
+            dict lappend law edges $name
+        }
     }
     if {$form eq "factor"} {
         set class [expr {$coefficient eq "A_VT" ? "threshold" : "current_factor"}]
@@ -997,6 +1000,8 @@ proc asaro::sizing::law_text {law} {
 # exactly those devices, one instance a side. Returns rows {device geometry
 # coefficient law deck drawn}: the law and the deck for one instance of the whole
 # device, and the law for one instance a finger, as the prediction takes it.
+# The decks draw with the fit's seed of their geometry moved up by 30000, beyond
+# every seed of the fit's MOS and bipolar decks, so that they share no draws.
 proc asaro::sizing::law_check {context chosen} {
     set kit [dict get $context kit]
     set pairs [setting check_pairs]
@@ -1007,14 +1012,12 @@ proc asaro::sizing::law_check {context chosen} {
         lassign [dict get $chosen $key] w l nf
         set width [expr {$w * $nf}]
         lappend items [list $kit $polarity [list $width $l] $temperature $pairs \
-            [asaro::pairs::seed 1 $polarity $width $l]]
-        lappend devices [list $polarity [dict get $chosen $key]]
+            [expr {[asaro::pairs::seed 1 $polarity $width $l] + 30000}]]
+        lappend devices [list $polarity $width $l $nf]
     }
     set rows {}
     foreach record [asaro::fit::measure $items] device $devices {
-        lassign $device polarity option
-        lassign $option w l nf
-        set width [expr {$w * $nf}]
+        lassign $device polarity width l nf
         foreach {name field} {A_VT sigma_dvt_mv A_beta sigma_dbeta_pct} {
             set law [coefficient [dict get $context coefficients] $polarity $name $temperature]
             if {$law eq ""} {
@@ -1039,10 +1042,10 @@ proc asaro::sizing::check_text {result} {
     }
     set pairs [setting check_pairs]
     return [list "The law at the chosen sizes" "---------------------------" "" \
-        "The kit's law is fitted at the geometries of the fit, so at the chosen pair and mirror we compare it\
+        "The kit's law is fitted at the fit and edge geometries, so at the chosen pair and mirror we compare it\
         with a deck of $pairs pairs of exactly those devices at [setting check_temperature] C, one instance a\
-        side (fit seed 1). The error is the law less the deck, over the deck. The last column is the law for\
-        the device drawn as one instance a finger, which the offset model takes." "" \
+        side, with seeds of their own. The error is the law less the deck, over the deck. The last column is\
+        the law for the device drawn as one instance a finger, which the offset model takes." "" \
         [table [list Device Geometry Sigma "Law, one instance" "Deck of $pairs pairs" Error "Law, one instance a finger"] $rows]]
 }
 

@@ -130,5 +130,5 @@ The plan was read before any design work by six readers who had only the require
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
      - margin on 8 cores, serious on 2
-     - The project stays on 8 cores, and every CI change reports its measured time. CI_FIGURES
+     - The project stays on 8 cores, and every CI change reports its measured time. On this machine CI took 1479 s on all 8 cores (``.ci/run`` on a clean clone of the commit that added the kit's law), 1567 s held to 6 cores and 3391 s held to 2 cores (both with ``taskset`` on a clean clone of the next commit, run side by side). The 2-core run is within 60 minutes by less than 4 minutes, so a further check or bench must come with a cut elsewhere before the project can leave 8 cores.
      - The measured CI time in the README and in each closing note.

@@ -24,7 +24,7 @@ The sizing tool can also aim at another offset, for example `tclsh bin/asaro-mat
 
 The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds the SKY130 gm/ID tables and reruns the sizing tool into `build/sky130/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. On a clean clone on an 8-core machine CI took 684 s: the fit cache took 250 s (201 s on SKY130 and 49 s on SG13G2), the gm/ID tables 26 s, the sizing tool about 65 s, and sign-off's specification rows 249 s (the `CI time` line of the run on the commit that recorded the stretch attempts). No 2-core machine was measured; the simulations would take about four times as long there.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds the SKY130 gm/ID tables and reruns the sizing tool into `build/sky130/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. On a clean clone on this 8-core machine CI took 1479 s: the fit cache took 706 s (591 s on SKY130 and 115 s on SG13G2), the gm/ID tables 44 s, and sign-off's specification rows 449 s and its faults 51 s (the `CI time` line of the run on the commit that added the kit's law). The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. The same suite on a clean clone of the review mend, held to two cores of this machine with `taskset`, passed in 3391 s, with the fit cache at 1812 s and sign-off's specification rows at 1203 s. That is within the 60 minutes of CI but with little to spare. On six cores, run at the same time, it took 1567 s, because the longest decks of the fit cache set its time at 592 s whatever the core count.
 
 The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
 

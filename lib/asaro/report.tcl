@@ -442,12 +442,14 @@ proc asaro::report::law_section {tables kits} {
     }] ""]
     set reasons {}
     foreach kit $kits {
-        set coefficients [select [lindex [dict get $tables $kit] 0] temperature_c 25]
+        set coefficients {}
+        foreach row [select [lindex [dict get $tables $kit] 0] temperature_c 25] {
+            if {[dict get $row value] ne "not modelled"} {
+                lappend coefficients $row
+            }
+        }
         set rows {}
         foreach row $coefficients {
-            if {[dict get $row value] eq "not modelled"} {
-                continue
-            }
             lappend rows [list [dict get $row device] "[dict get $row coefficient] ([dict get $row unit])" \
                 [dict get $row law] [term $row law_a] [term $row law_b_w] [term $row law_b_l] \
                 [format %.1f [dict get $row law_condition]]]
@@ -459,35 +461,12 @@ proc asaro::report::law_section {tables kits} {
         lappend text "[string toupper $kit] at 25 C:" "" \
             [table {24 12 9 16 16 16 7} {Device Coefficient Law A "B_W" "B_L" Condition} $rows] ""
 
-        set heldout [lmap geometry [dict get $asaro::fit::groups heldout] {asaro::fit::label $geometry}]
-        set rows {}
-        foreach row $coefficients {
-            if {[dict get $row value] eq "not modelled"} {
-                continue
-            }
-            set cells [list [dict get $row device] [dict get $row coefficient]]
-            foreach label $heldout {
-                lappend cells "[percent [dict get $row law_heldout_${label}_pct]] / [percent [dict get $row heldout_${label}_pct]]"
-            }
-            lappend rows $cells
-        }
-        set widths [concat {24 10} [lrepeat [llength $heldout] [expr {66 / [llength $heldout]}]]]
         lappend text "Held-out errors on [string toupper $kit] at 25 C, in percent, of the kit's law and of the area law:" "" \
-            [table $widths [concat {Device Coefficient} [lmap label $heldout {string map {x " x "} $label}]] $rows] ""
-
-        set others [lmap geometry [concat [dict get $asaro::fit::groups reported] [dict get $asaro::fit::groups study]] {
-            asaro::fit::label $geometry}]
-        set rows {}
-        foreach row $coefficients {
-            if {[dict get $row value] ne "not modelled"} {
-                lappend rows [concat [list [dict get $row device] [dict get $row coefficient]] \
-                    [lmap label $others {percent [dict get $row law_residual_${label}_pct]}]]
-            }
-        }
-        set widths [concat {24 10} [lrepeat [llength $others] [expr {66 / [llength $others]}]]]
+            [geometry_table $coefficients heldout {format "%s / %s" [percent [dict get $row law_heldout_${label}_pct]] \
+                [percent [dict get $row heldout_${label}_pct]]}] ""
         lappend text "Residuals of the kit's law on [string toupper $kit] at 25 C, in percent, at the geometries\
             outside the fit (the area law's are in the section of the kit above):" "" \
-            [table $widths [concat {Device Coefficient} [lmap label $others {string map {x " x "} $label}]] $rows] ""
+            [geometry_table $coefficients {reported study} {percent [dict get $row law_residual_${label}_pct]}] ""
     }
     set lines {}
     dict for {form where} $reasons {
@@ -495,6 +474,25 @@ proc asaro::report::law_section {tables kits} {
     }
     lappend text "The forms found: [join $lines {; }]." ""
     return $text
+}
+
+# A table of one cell a coefficient and geometry of the given groups; the cell
+# script sees the table row as row and the geometry's label as label
+proc asaro::report::geometry_table {coefficients groups cell} {
+    set labels {}
+    foreach group $groups {
+        lappend labels {*}[lmap geometry [dict get $asaro::fit::groups $group] {asaro::fit::label $geometry}]
+    }
+    set rows {}
+    foreach row $coefficients {
+        set cells [list [dict get $row device] [dict get $row coefficient]]
+        foreach label $labels {
+            lappend cells [eval $cell]
+        }
+        lappend rows $cells
+    }
+    set widths [concat {24 10} [lrepeat [llength $labels] [expr {66 / [llength $labels]}]]]
+    return [table $widths [concat {Device Coefficient} [lmap label $labels {string map {x " x "} $label}]] $rows]
 }
 
 # Plain sentences on what the tables show at 25 C, with their figures

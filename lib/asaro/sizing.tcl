@@ -483,7 +483,6 @@ proc asaro::sizing::predict {context candidate} {
             set mirror_sigmas [device_sigmas $coefficients nmos [dict get $candidate mirror] $temperature]
             dict set result offset $name [offset_sigma $pair_sigmas $mirror_sigmas \
                 [dict get $pair gm_id] [dict get $mirror gm_id]]
-            dict set result sigmas $name [list $pair_sigmas $mirror_sigmas]
             dict set result gm_ratio $name [expr {[dict get $mirror gm_id] / [dict get $pair gm_id]}]
         }
         dict set result low $name [range_low $pair $mirror $temperature]
@@ -1038,7 +1037,7 @@ proc asaro::sizing::check_text {result} {
         lassign $geometry w l nf
         set unit [expr {$name eq "A_VT" ? "mV" : "%"}]
         lappend rows [list ``$device`` "[number $w] x [number $l] um" "$name ($unit)" [fixed $law 4] [fixed $deck 4] \
-            "[fixed [expr {100.0 * ($law - $deck) / $deck}] 1] %" "[fixed $drawn 4] ($nf fingers)"]
+            "[fixed [asaro::fit::error_of $law $deck] 1] %" "[fixed $drawn 4] ($nf fingers)"]
     }
     set pairs [setting check_pairs]
     return [list "The law at the chosen sizes" "---------------------------" "" \

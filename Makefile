@@ -1,19 +1,24 @@
 # asaro-match: views, layout, sign-off and tests of the threshold comparator
 
 PDK_ROOT ?= /opt/pdk
+KITS := sky130 sg13g2
 KIT := sky130
 DESIGN := designs/threshold_comparator/$(KIT)
 BUILD := build/$(KIT)
 TCLSH ?= tclsh
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC = $(XSCHEMRC_$(KIT))
+MAGICRC = $(MAGICRC_$(KIT))
 LIBRARY := $(wildcard lib/asaro/*.tcl)
-SIGNOFF_CONFIGS := signoff/threshold_comparator_sky130.toml
+SIGNOFF_CONFIGS := $(foreach kit,$(KITS),signoff/threshold_comparator_$(kit).toml)
 
 FIT_KITS := sky130 sg13g2
 FIT_TEMPS := 25,50,75,100
 
-.PHONY: all views rebuilt-views netlist layout signoff test tcltest pending clean mn4-leakage no-bias \
+.PHONY: all views rebuilt-views netlist layout kits signoff test tcltest pending clean mn4-leakage no-bias \
 	fit fit-cache matching-test bench-fit mc400 gmid size
 
 all: signoff
@@ -44,14 +49,21 @@ layout: $(BUILD)/threshold_comparator.gds
 
 $(BUILD)/threshold_comparator.gds: $(DESIGN)/sizes.tcl $(LIBRARY) $(wildcard layout/*.tcl)
 	mkdir -p $(BUILD)
-	ASARO_SIZES=$(DESIGN)/sizes.tcl ASARO_GDS=$@ \
+	ASARO_KIT=$(KIT) ASARO_SIZES=$(DESIGN)/sizes.tcl ASARO_GDS=$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/threshold_comparator.tcl < /dev/null
 	test -s $@
 
-signoff: netlist layout rebuilt-views fit-cache
+# Netlist, layout and rebuilt views of every kit, the kits side by side
+kits:
+	$(MAKE) -j2 $(addprefix kit-,$(KITS))
+
+kit-%:
+	$(MAKE) KIT=$* netlist layout rebuilt-views
+
+signoff: kits fit-cache
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-tcltest: netlist layout
+tcltest: kits
 	$(TCLSH) tests/all.tcl
 
 pending:
@@ -70,7 +82,7 @@ matching-test:
 	$(TCLSH) tests/all.tcl matching.test
 
 # Sign-off and the tcltest suite both run, whichever fails first
-test: netlist layout rebuilt-views fit-cache
+test: kits fit-cache
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	$(TCLSH) tests/all.tcl || status=1; \
@@ -118,5 +130,7 @@ bench-fit:
 # and on the schematic at tt, into results/mc400. It took 32 minutes with JOBS=6,
 # so CI leaves it out. JOBS sets signoff's cores (default: all it may use).
 MC400_SAMPLES ?= 400
-mc400: netlist layout rebuilt-views
-	$(TCLSH) bin/asaro-match mc400 --kit $(KIT) --samples $(MC400_SAMPLES) $(if $(JOBS),--jobs $(JOBS))
+mc400: kits
+	for kit in $(KITS); do \
+	  $(TCLSH) bin/asaro-match mc400 --kit $$kit --samples $(MC400_SAMPLES) $(if $(JOBS),--jobs $(JOBS)) || exit 1; \
+	done

@@ -1,9 +1,54 @@
 # Floor plan of the threshold comparator, shared by the Magic generator and the footprint.
 
+namespace eval asaro::layout {
+    variable kits [dict create]
+    variable current ""
+}
+
 source [file join [file dirname [info script]] sky130.tcl]
+source [file join [file dirname [info script]] sg13g2.tcl]
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
 package require asaro
+
+# Kit whose layers and rules the plan and the drawing take
+proc asaro::layout::use {kit} {
+    variable kits
+    variable current
+    if {![dict exists $kits $kit]} {
+        fail "no layout rules for kit '$kit' (known: [join [dict keys $kits] {, }])"
+    }
+    set current $kit
+    return $kit
+}
+
+proc asaro::layout::table {part} {
+    variable kits
+    variable current
+    if {$current eq ""} {
+        fail "no kit chosen for the layout rules"
+    }
+    return [dict get $kits $current $part]
+}
+
+proc asaro::layout::rule {name} {
+    variable kits
+    variable current
+    if {[catch {dict get $kits $current rules $name} value]} {
+        if {$current eq ""} {
+            fail "no kit chosen for the layout rules"
+        }
+        fail "kit $current has no layout rule '$name'"
+    }
+    return $value
+}
+
+proc asaro::layout::layer {name {part ""}} {
+    if {$part eq ""} {
+        return [dict get [table layers] $name]
+    }
+    return [dict get [table layers] $name $part]
+}
 
 proc asaro::layout::snap {value} {
     set grid [rule grid]
@@ -227,11 +272,12 @@ proc asaro::layout::dummy_row {row net side} {
     return $elements
 }
 
-proc asaro::layout::plan {sizes} {
+proc asaro::layout::plan {sizes kit} {
+    use $kit
     if {[catch {asaro::circuit::instances $sizes} list]} {
         fail "sizes are not usable for the device list: $list"
     }
-    set plan [dict create list $list]
+    set plan [dict create kit $kit list $list]
     set bias [bias_row $list]
     set nmos [nmos_row $list]
     set pair [pair_rows $list]
@@ -311,11 +357,12 @@ proc asaro::layout::plan {sizes} {
     return $plan
 }
 
-proc asaro::layout::footprint {sizes} {
+proc asaro::layout::footprint {sizes kit} {
+    use $kit
     if {[catch {dict size $sizes}] || ![dict exists $sizes device] || ![dict exists $sizes units]} {
         fail "footprint needs the sizes dictionary read by asaro::sizes::read, got '[string range $sizes 0 60]'"
     }
-    set plan [plan $sizes]
+    set plan [plan $sizes $kit]
 
     # Select implants reach past the p-taps on the left, right and bottom edges
     set implant [rule implant]

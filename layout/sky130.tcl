@@ -1,24 +1,27 @@
 # SKY130 layers, rules and pitches used to draw the comparator, in um.
 
 namespace eval asaro::layout {
-    variable layers
-    variable rules
+    variable kits
 
-    # Magic layer names
-    set layers [dict create \
+    # Magic technology and layer names
+    dict set kits sky130 technology sky130A
+    dict set kits sky130 layers [dict create \
         nwell nwell \
         poly poly polycontact pc \
         li locali mcon mcon m1 metal1 via1 via1 m2 metal2 via2 via2 m3 metal3 \
         pmos {diff pdiff contact pdc tap nsd tapcontact nsc} \
         nmos {diff ndiff contact ndc tap psd tapcontact psc}]
 
-    set rules [dict create \
+    dict set kits sky130 rules [dict create \
         grid          0.005 \
         implant       0.125 \
         strip         0.34 \
         contact       0.17 \
         contact_end   0.06 \
+        mcon          0.17 \
+        strip_li      0.17 \
         strap         0.26 \
+        strap_length  0 \
         endcap        0.13 \
         poly_diff     0.075 \
         head_gap      0.17 \
@@ -27,6 +30,7 @@ namespace eval asaro::layout {
         bus_inner     0.22 \
         bus_outer     0.45 \
         pad_half      0.165 \
+        pad_rim       0 \
         wide_gate     0.33 \
         narrow_bar    0.27 \
         via1          0.26 \
@@ -36,6 +40,7 @@ namespace eval asaro::layout {
         pad_long      0.16 \
         pad_short     0.13 \
         landing       0.2 \
+        track_pad     0.2 \
         link          0.25 \
         stack_clear   0.1 \
         m2_end        0.2 \
@@ -48,6 +53,8 @@ namespace eval asaro::layout {
         island_gap    0.4 \
         tap_width     0.41 \
         tap_contact   0.12 \
+        tap_li        0.12 \
+        tap_via       0.12 \
         well_tap      0.18 \
         well_diff     0.18 \
         ptap_well     0.15 \
@@ -60,17 +67,4 @@ namespace eval asaro::layout {
         collector     0.5 \
         side_gap      0.5 \
         left_margin   0.4]
-}
-
-proc asaro::layout::rule {name} {
-    variable rules
-    return [dict get $rules $name]
-}
-
-proc asaro::layout::layer {name {part ""}} {
-    variable layers
-    if {$part eq ""} {
-        return [dict get $layers $name]
-    }
-    return [dict get $layers $name $part]
 }

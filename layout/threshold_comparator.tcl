@@ -1,6 +1,8 @@
-# Magic generator of the threshold comparator on SKY130. It paints the rows and bands
-# that footprint.tcl plans, so the drawn box matches the footprint. Run it inside Magic
-# with the sky130A rc file, the sizes file in ASARO_SIZES and the GDS path in ASARO_GDS.
+# Magic generator of the threshold comparator on SKY130 and SG13G2. It paints the rows
+# and bands that footprint.tcl plans, so the drawn box matches the footprint. Run it
+# inside Magic with the kit's rc file, the kit in ASARO_KIT (sky130 unless set), the
+# sizes file in ASARO_SIZES and the GDS path in ASARO_GDS. Layers are named as in the
+# plan (li, mcon, m1 and up), and each kit's rules file maps them onto its Magic layers.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout footprint.tcl]
@@ -63,6 +65,11 @@ proc asaro::layout::draw::via2_at {u v} {
     rect [layer via2] [expr {$u - $half}] [expr {$v - $half}] [expr {$u + $half}] [expr {$v + $half}]
 }
 
+proc asaro::layout::draw::mcon_at {u v} {
+    set half [expr {[rule mcon] / 2.0}]
+    rect [layer mcon] [expr {$u - $half}] [expr {$v - $half}] [expr {$u + $half}] [expr {$v + $half}]
+}
+
 proc asaro::layout::draw::stack_m1_m3 {u v} {
     m1_pad $u $v
     via1_at $u $v
@@ -81,9 +88,18 @@ proc asaro::layout::draw::m2_pad {u v} {
     rect [layer m2] [expr {$u - $half}] [expr {$v - $half}] [expr {$u + $half}] [expr {$v + $half}]
 }
 
+# Landing where a track meets an m3 link; on SG13G2 it keeps to the
+# track's own height, so that it comes no nearer the next track
+proc asaro::layout::draw::track_pad {u v} {
+    set long [rule landing]
+    set short [rule track_pad]
+    rect [layer m2] [expr {$u - $long}] [expr {$v - $short}] [expr {$u + $long}] [expr {$v + $short}]
+}
+
 # One row of strips and gates in the current frame. Options: kind (pmos or
 # nmos), height (of the row, where the top gate heads start), rail (a net and
-# the v its straps run to) and tracks (nets that get a metal2 track).
+# the v its straps run to), tracks (nets that get an m2 track) and reach (for a
+# tracked net, the u or the bus whose middle its track is later drawn out to).
 proc asaro::layout::draw::row {elements options} {
     set kind [dict get $options kind]
     set diff [layer $kind diff]
@@ -159,11 +175,39 @@ proc asaro::layout::draw::row {elements options} {
                 rect $diff [expr {$u + [rule poly_diff]}] $low [expr {$u + $strip}] $high
             }
         }
+
+        # Metal over a strip too short for the metals' minimum area grows
+        # past the diffusion on the side without gate heads
+        set from 0.0
+        set to $low
+        set short [expr {[rule strap_length] - $low}]
+        if {$short > 0} {
+            set sides {}
+            foreach which {left right} {
+                if {[dict get $record $which] ne ""} {
+                    lappend sides [dict get [lindex $gates [dict get $record $which]] side]
+                }
+            }
+            switch [lsort -unique $sides] {
+                top     { set from [expr {-$short}] }
+                bottom  { set to [expr {$low + $short}] }
+                default { asaro::layout::fail "a $low um strip on [dict get $record net] has gate heads on both sides, so its metal cannot grow to [rule strap_length] um" }
+            }
+        }
+
         set end [rule contact_end]
-        rect [layer li] [expr {$c - $half}] [expr {-[rule li_over]}] [expr {$c + $half}] [expr {$low + [rule li_over]}]
+        set li_half [expr {[rule strip_li] / 2.0}]
+        rect [layer li] [expr {$c - $li_half}] [expr {$from - [rule li_over]}] [expr {$c + $li_half}] [expr {$to + [rule li_over]}]
         rect $contact [expr {$c - $half}] $end [expr {$c + $half}] [expr {$low - $end}]
-        rect [layer mcon] [expr {$c - $half}] $end [expr {$c + $half}] [expr {$low - $end}]
-        rect [layer m1] [expr {$c - $strap_half}] 0 [expr {$c + $strap_half}] $low
+        set via_low $end
+        set via_high [expr {$low - $end}]
+        if {$via_high - $via_low < [rule mcon]} {
+            set via_low [expr {($low - [rule mcon]) / 2.0}]
+            set via_high [expr {$via_low + [rule mcon]}]
+        }
+        set via_half [expr {[rule mcon] / 2.0}]
+        rect [layer mcon] [expr {$c - $via_half}] $via_low [expr {$c + $via_half}] $via_high
+        rect [layer m1] [expr {$c - $strap_half}] $from [expr {$c + $strap_half}] $to
         dict set record low $low
         lset strips $index $record
         incr index
@@ -244,12 +288,13 @@ proc asaro::layout::draw::row {elements options} {
 
         set bar_half [expr {[rule narrow_bar] / 2.0}]
         set pad_half [rule pad_half]
+        set rim [rule pad_rim]
         foreach place $places {
             rect [layer poly] [expr {$place - $bar_half}] $bar_low [expr {$place + $bar_half}] $bar_high
-            rect [layer li] [expr {$place - $pad_half}] $pad_low [expr {$place + $pad_half}] $pad_high
+            rect [layer li] [expr {$place - $pad_half}] [expr {$pad_low - $rim}] [expr {$place + $pad_half}] [expr {$pad_high + $rim}]
             rect [layer polycontact] [expr {$place - $half}] $pad_low [expr {$place + $half}] $pad_high
             if {$head eq "bus"} {
-                rect [layer mcon] [expr {$place - $half}] $pad_low [expr {$place + $half}] $pad_high
+                mcon_at $place [expr {($pad_low + $pad_high) / 2.0}]
             }
         }
 
@@ -279,8 +324,8 @@ proc asaro::layout::draw::row {elements options} {
             set strip [lindex $strips $neighbour]
             set c [dict get $strip c]
             set place [lindex $places 0]
-            rect [layer li] [expr {min($c - $half, $place - $pad_half)}] $pad_low \
-                [expr {max($c + $half, $place + $pad_half)}] $pad_high
+            rect [layer li] [expr {min($c - $half, $place - $pad_half)}] [expr {$pad_low - $rim}] \
+                [expr {max($c + $half, $place + $pad_half)}] [expr {$pad_high + $rim}]
             if {$side eq "bottom"} {
                 rect [layer li] [expr {$c - $half}] $pad_low [expr {$c + $half}] 0
             } else {
@@ -322,11 +367,15 @@ proc asaro::layout::draw::row {elements options} {
         }
     }
 
-    # Metal2 tracks, the nets with the shortest strips nearest the edge
+    # m2 tracks, the nets with the shortest strips nearest the edge
     set tracks {}
     set width [rule track]
     if {[dict exists $options track_width]} {
         set width [dict get $options track_width]
+    }
+    set reach {}
+    if {[dict exists $options reach]} {
+        set reach [dict get $options reach]
     }
     set wanted {}
     foreach net [dict get $options tracks] {
@@ -341,42 +390,121 @@ proc asaro::layout::draw::row {elements options} {
         if {[llength $places] == 0} {
             asaro::layout::fail "row has no strip on $net for its track"
         }
-        lappend wanted [list $net $limit $places]
-    }
-
-    # Each track takes the full width unless the tracks above it would not fit
-    set wanted [lsort -real -index 1 $wanted]
-    set edge [rule track_edge]
-    set spacing [rule track_gap]
-    set v $edge
-    for {set index 0} {$index < [llength $wanted]} {incr index} {
-        lassign [lindex $wanted $index] net limit places
-        set size $width
-        for {set later $index} {$later < [llength $wanted]} {incr later} {
-            set count [expr {$later - $index + 1}]
-            set room [expr {[lindex $wanted $later 1] - $edge - $v - ($count - 1) * $spacing}]
-            set size [expr {min($size, $room / $count)}]
-        }
-        if {$size < [rule via1]} {
-            asaro::layout::fail "no room for the $net track over strips of $limit um"
-        }
-        set grid [rule grid]
-        set low $v
-        set high [expr {floor(($v + $size) / $grid + 1e-6) * $grid}]
-        set center [asaro::layout::snap [expr {($low + $high) / 2.0}]]
-        foreach place $places {
-            via1_at $place $center
-        }
         set from [expr {[tcl::mathfunc::min {*}$places] - [rule via1] / 2.0 - [rule m2_end]}]
         set to [expr {[tcl::mathfunc::max {*}$places] + [rule via1] / 2.0 + [rule m2_end]}]
-        rect [layer m2] $from $low $to $high
-        dict set tracks $net [list $from $to $low $high $center]
-        set v [expr {$high + $spacing}]
+        set span [list $from $to]
+        if {[dict exists $reach $net]} {
+            set target [dict get $reach $net]
+            if {![string is double -strict $target]} {
+                lassign [dict get $buses $target] bus_from bus_to
+                set target [expr {($bus_from + $bus_to) / 2.0}]
+            }
+            set span [list [expr {min($from, $target - [rule landing])}] [expr {max($to, $target + [rule landing])}]]
+        }
+        lappend wanted [list $limit [dict create net $net limit $limit places $places from $from to $to span $span]]
+    }
+    set sorted {}
+    foreach entry [lsort -real -index 0 $wanted] {
+        lappend sorted [lindex $entry 1]
+    }
+
+    # A level for each track; where the row is too narrow for that, tracks
+    # whose spans stay apart share a level
+    set levels {}
+    foreach track $sorted {
+        lappend levels [list $track]
+    }
+    if {[catch {track_levels $levels $width} bands]} {
+        set levels [pack_tracks $sorted]
+        set bands [track_levels $levels $width]
+    }
+
+    foreach level $levels band $bands {
+        lassign $band low high center
+        foreach track $level {
+            foreach place [dict get $track places] {
+                via1_at $place $center
+            }
+            set from [dict get $track from]
+            set to [dict get $track to]
+            rect [layer m2] $from $low $to $high
+            dict set tracks [dict get $track net] [list $from $to $low $high $center]
+        }
     }
 
     variable frame
     return [dict create frame $frame strips $strips gates $gates buses $buses tracks $tracks \
         height $height length [asaro::layout::row_length $elements]]
+}
+
+# Bands {low high centre} of the track levels from the strip edge up. Each
+# level takes the full width unless the levels above it would not fit.
+proc asaro::layout::draw::track_levels {levels width} {
+    set limits {}
+    foreach level $levels {
+        set limit 1e9
+        foreach track $level {
+            set limit [expr {min($limit, [dict get $track limit])}]
+        }
+        lappend limits $limit
+    }
+    set edge [rule track_edge]
+    set spacing [rule track_gap]
+    set grid [rule grid]
+    set bands {}
+    set v $edge
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set size $width
+        for {set later $index} {$later < [llength $levels]} {incr later} {
+            set count [expr {$later - $index + 1}]
+            set room [expr {[lindex $limits $later] - $edge - $v - ($count - 1) * $spacing}]
+            set size [expr {min($size, $room / $count)}]
+        }
+        if {$size < [rule via1]} {
+            set nets {}
+            foreach level $levels {
+                set names {}
+                foreach track $level {
+                    lappend names [dict get $track net]
+                }
+                lappend nets [join $names {, }]
+            }
+            asaro::layout::fail "no room for the track levels [join $nets { / }] over strips of [join $limits { / }] um"
+        }
+        set low $v
+        set high [expr {floor(($v + $size) / $grid + 1e-6) * $grid}]
+        lappend bands [list $low $high [asaro::layout::snap [expr {($low + $high) / 2.0}]]]
+        set v [expr {$high + $spacing}]
+    }
+    return $bands
+}
+
+# Each track on the lowest level where it keeps the track spacing from every
+# span already there, the span running out to the link the track meets later
+proc asaro::layout::draw::pack_tracks {wanted} {
+    set gap [rule track_gap]
+    set levels {}
+    foreach track $wanted {
+        lassign [dict get $track span] from to
+        set placed 0
+        for {set index 0} {$index < [llength $levels] && !$placed} {incr index} {
+            set apart 1
+            foreach other [lindex $levels $index] {
+                lassign [dict get $other span] other_from other_to
+                if {$from < $other_to + $gap && $other_from < $to + $gap} {
+                    set apart 0
+                }
+            }
+            if {$apart} {
+                lset levels $index [concat [lindex $levels $index] [list $track]]
+                set placed 1
+            }
+        }
+        if {!$placed} {
+            lappend levels [list $track]
+        }
+    }
+    return $levels
 }
 
 # Frame helpers for rows already drawn
@@ -407,13 +535,15 @@ proc asaro::layout::draw::bus_middle {info key} {
     return [expr {($from + $to) / 2.0}]
 }
 
-# Tap strip along x with contacts, local interconnect and a metal1 rail
+# Tap strip along x with contacts, li and an m1 rail
 proc asaro::layout::draw::tap_strip {kind x1 y1 x2 y2} {
     set inset [rule tap_contact]
+    set li_inset [rule tap_li]
+    set via_inset [rule tap_via]
     box_paint [layer $kind tap] $x1 $y1 $x2 $y2
-    box_paint [layer li] $x1 [expr {$y1 + $inset}] $x2 [expr {$y2 - $inset}]
+    box_paint [layer li] $x1 [expr {$y1 + $li_inset}] $x2 [expr {$y2 - $li_inset}]
     box_paint [layer $kind tapcontact] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    box_paint [layer mcon] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    box_paint [layer mcon] [expr {$x1 + $via_inset}] [expr {$y1 + $via_inset}] [expr {$x2 - $via_inset}] [expr {$y2 - $via_inset}]
     box_paint [layer m1] $x1 $y1 $x2 $y2
 }
 
@@ -463,10 +593,14 @@ proc asaro::layout::draw::comparator {plan} {
     # NMOS row on the ground rail
     tap_strip nmos 0 0 $right $tap
     set nmos_v0 [dict get $plan nmos_v0]
-    set frame [list [dict get $plan nmos_u0] $nmos_v0 0]
+    set nmos_u0 [dict get $plan nmos_u0]
+    set frame [list $nmos_u0 $nmos_v0 0]
     set nmos [row [dict get $plan nmos] [dict create kind nmos \
         rail [dict create net $ground v [expr {$tap - $nmos_v0}]] \
-        tracks [list $output $drain_b $second]]]
+        tracks [list $output $drain_b $second] \
+        reach [dict create $drain_b "top $drain_b" \
+            $second [expr {[dict get $plan link_n2] - $nmos_u0}] \
+            $output [expr {[dict get $plan link_out] - $nmos_u0}]]]]
 
     # PMOS row under the supply rail, in its own well
     set bias_v0 [dict get $plan bias_v0]
@@ -484,7 +618,10 @@ proc asaro::layout::draw::comparator {plan} {
         lappend bias_tracks $pull_up
     }
     set pmos [row [dict get $plan bias] [dict create kind pmos \
-        rail [dict create net $supply v [expr {$vdd_tap + $tap - $bias_v0}]] tracks $bias_tracks]]
+        rail [dict create net $supply v [expr {$vdd_tap + $tap - $bias_v0}]] tracks $bias_tracks \
+        reach [dict create \
+            $second [expr {[dict get $plan link_n2] - $bias_u0}] \
+            $output [expr {[dict get $plan link_out] - $bias_u0}]]]]
     set bias_right [expr {$bias_u0 + [dict get $pmos length]}]
     tap_strip pmos $bias_u0 $vdd_tap $bias_right [expr {$vdd_tap + $tap}]
     box_paint [layer nwell] [expr {$bias_u0 - [rule well_diff]}] [expr {$bias_v0 - [rule well_diff]}] \
@@ -520,7 +657,7 @@ proc asaro::layout::draw::comparator {plan} {
     set ring_y2 [expr {$top - $inset}]
     tap_ring pmos $ring_x1 $ring_y1 $ring_x2 $ring_y2
 
-    # Local interconnect from the n-tap ring over the dummies and row ends
+    # li from the n-tap ring over the dummies and row ends
     set half [expr {[rule contact] / 2.0}]
     set edge [expr {[rule strip] / 2.0 + $half}]
     set inner [expr {$ring_x1 + $tap - [rule tap_contact]}]
@@ -531,8 +668,8 @@ proc asaro::layout::draw::comparator {plan} {
     box_paint [layer li] [expr {[dict get $plan dummy_high_v] - [rule li_over]}] $ring_y1 [expr {$ring_x2 - $tap}] $ring_y2
 
     # Ground link from the p-tap ring down to the rail
-    box_paint [layer mcon] [rule tap_contact] [expr {$bottom + $tap + [rule contact]}] \
-        [expr {$tap - [rule tap_contact]}] [expr {$top - $tap - [rule contact]}]
+    box_paint [layer mcon] [rule tap_via] [expr {$bottom + $tap + [rule contact]}] \
+        [expr {$tap - [rule tap_via]}] [expr {$top - $tap - [rule contact]}]
     box_paint [layer m1] 0 0 $tap $top
 
     # Pair tracks and gate buses out to the collectors
@@ -551,7 +688,7 @@ proc asaro::layout::draw::comparator {plan} {
             set xc [expr {$column + $center}]
             if {$net eq $common} {
                 box_paint [layer m2] $x1 [expr {$u0 + $from}] $x2 $target
-                box_paint [layer mcon] [expr {$xc - $half}] [expr {$ring_middle - $half}] [expr {$xc + $half}] [expr {$ring_middle + $half}]
+                mcon_at $xc $ring_middle
                 m1_pad $xc $ring_middle
                 via1_at $xc $ring_middle
             } else {
@@ -606,15 +743,14 @@ proc asaro::layout::draw::comparator {plan} {
     set inp_box [list [tcl::mathfunc::min {*}$xs] $band_tail [tcl::mathfunc::max {*}$xs] [expr {$band_tail + $collector}]]
     box_paint [layer m1] {*}$inp_box
 
-    # na: metal2 from its collector down onto the mirror gate bus
-    set nmos_u0 [dict get $plan nmos_u0]
+    # na: m2 from its collector down onto the mirror gate bus
     lassign [dict get $nmos buses "top $drain_a"] from to low high
     set bus_center [expr {$nmos_v0 + ($low + $high) / 2.0}]
     box_paint [layer m2] [expr {$link_na - $link_half}] [expr {$bus_center - $landing}] [expr {$link_na + $link_half}] [expr {$band_na + $collector}]
     via1_at $link_na $bus_center
     m1_pad $link_na $bus_center
 
-    # n1: metal3 from its collector to the second-stage gates and the MN2 drains
+    # n1: m3 from its collector to the second-stage gates and the MN2 drains
     lassign [dict get $nmos tracks $drain_b] from to low high center
     track_to $nmos $drain_b [expr {$link_n1 - $nmos_u0}]
     set track_n1 [expr {$nmos_v0 + $center}]
@@ -624,7 +760,7 @@ proc asaro::layout::draw::comparator {plan} {
     set bus_center [expr {$nmos_v0 + ($low + $high) / 2.0}]
     stack_m1_m3 $link_n1 $bus_center
 
-    # tail: metal3 from the tail units down to the pair's collector
+    # tail: m3 from the tail units down to the pair's collector
     lassign [dict get $pmos tracks $common] from to low high center
     set track_tail [expr {$bias_v0 + $center}]
     box_paint [layer m3] [expr {$link_tail - $m3_half}] [expr {$band_tail + $collector / 2.0 - $landing}] \
@@ -632,14 +768,14 @@ proc asaro::layout::draw::comparator {plan} {
     via2_at $link_tail $track_tail
     via2_at $link_tail [expr {$band_tail + $collector / 2.0}]
 
-    # n2 and out: metal3 down the right side
+    # n2 and out: m3 down the right side
     set ends {}
     foreach {info v0} [list $nmos $nmos_v0 $pmos $bias_v0] {
         set row_u0 [lindex [dict get $info frame] 0]
         foreach {net link} [list $second $link_n2 $output $link_out] {
             track_to $info $net [expr {$link - $row_u0}]
             set center [lindex [dict get $info tracks $net] 4]
-            m2_pad $link [expr {$v0 + $center}]
+            track_pad $link [expr {$v0 + $center}]
             via2_at $link [expr {$v0 + $center}]
             dict lappend ends $net [expr {$v0 + $center}]
         }
@@ -659,18 +795,23 @@ proc asaro::layout::draw::comparator {plan} {
     # Ports
     set ibias_bus [dict get $pmos buses "bottom $bias"]
     lassign $ibias_bus from to low high
-    pin $supply metal1 $bias_u0 $vdd_tap $bias_right [expr {$vdd_tap + $tap}] 1
-    pin $ground metal1 0 0 $right $tap 2
-    pin $input_a metal1 {*}$inp_box 3
-    pin $input_b metal1 {*}$inn_box 4
-    pin $bias metal1 [expr {$bias_u0 + $from}] [expr {$bias_v0 + $low}] [expr {$bias_u0 + $to}] [expr {$bias_v0 + $high}] 5
+    set m1 [layer m1]
+    pin $supply $m1 $bias_u0 $vdd_tap $bias_right [expr {$vdd_tap + $tap}] 1
+    pin $ground $m1 0 0 $right $tap 2
+    pin $input_a $m1 {*}$inp_box 3
+    pin $input_b $m1 {*}$inn_box 4
+    pin $bias $m1 [expr {$bias_u0 + $from}] [expr {$bias_v0 + $low}] [expr {$bias_u0 + $to}] [expr {$bias_v0 + $high}] 5
     set ys [dict get $ends $output]
-    pin $output metal3 [expr {$link_out - $m3_half}] [tcl::mathfunc::min {*}$ys] [expr {$link_out + $m3_half}] [tcl::mathfunc::max {*}$ys] 6
+    pin $output [layer m3] [expr {$link_out - $m3_half}] [tcl::mathfunc::min {*}$ys] [expr {$link_out + $m3_half}] [tcl::mathfunc::max {*}$ys] 6
 }
 
 # Inputs and outputs
-set sizes_path [file join $root designs threshold_comparator sky130 sizes.tcl]
-set gds_path [file join $root build sky130 threshold_comparator.gds]
+set kit sky130
+if {[info exists ::env(ASARO_KIT)] && $::env(ASARO_KIT) ne ""} {
+    set kit $::env(ASARO_KIT)
+}
+set sizes_path [file join $root designs threshold_comparator $kit sizes.tcl]
+set gds_path [file join $root build $kit threshold_comparator.gds]
 if {[info exists ::env(ASARO_SIZES)] && $::env(ASARO_SIZES) ne ""} {
     set sizes_path $::env(ASARO_SIZES)
 }
@@ -679,8 +820,12 @@ if {[info exists ::env(ASARO_GDS)] && $::env(ASARO_GDS) ne ""} {
 }
 
 set status [catch {
-    set sizes [asaro::sizes::read $sizes_path sky130]
-    set plan [asaro::layout::plan $sizes]
+    asaro::layout::use $kit
+    set sizes [asaro::sizes::read $sizes_path $kit]
+    set plan [asaro::layout::plan $sizes $kit]
+    if {[tech name] ne [asaro::layout::table technology]} {
+        asaro::layout::fail "kit $kit needs Magic's [asaro::layout::table technology] technology, but [tech name] is loaded"
+    }
     file mkdir [file dirname $gds_path]
 
     drc off
@@ -692,7 +837,7 @@ set status [catch {
     cd [file dirname $gds_path]
     save threshold_comparator
     gds write [file tail $gds_path]
-    puts "threshold_comparator: wrote $gds_path, footprint [join [asaro::layout::footprint $sizes] { x }] um"
+    puts "threshold_comparator: wrote $gds_path, footprint [join [asaro::layout::footprint $sizes $kit] { x }] um"
 } message]
 if {$status} {
     puts stderr "threshold_comparator: $message"

@@ -155,4 +155,84 @@ test mc400-6.2 {the committed run: sign-off's 40-sample tt sigma agrees with the
         [file join $root build signoff threshold_comparator_sky130]]
 } -result holds
 
+# Hot-corner figures
+
+test mc400-6.1 {the worst of a max figure is the greatest and of a min figure the least, in both orders} -body {
+    set seeds {10001 10002 10003}
+    list [dict get [asaro::mc400::worst_of {7.5e-07 7.9e-07 7.6e-07} $seeds max] worst_seed] \
+        [dict get [asaro::mc400::worst_of {7.9e-07 7.5e-07 7.6e-07} $seeds max] worst_seed] \
+        [dict get [asaro::mc400::worst_of {1.188 1.181 1.19} $seeds min] worst_seed] \
+        [dict get [asaro::mc400::worst_of {1.181 1.188 1.19} $seeds min] worst_seed]
+} -result {10002 10001 10002 10001}
+
+test mc400-6.2 {a sample without a value is counted as failed and left out of the worst and the mean} -body {
+    set row [asaro::mc400::worst_of {1.19 "" 1.17} {10001 10002 10003} min]
+    list [dict get $row worst] [dict get $row samples_failed] [dict get $row mean]
+} -result {1.17 1 1.18}
+
+test mc400-6.3 {no sample with a value fails} -body {
+    asaro::mc400::worst_of {"" ""} {10001 10002} max
+} -returnCodes error -result {none of 2 samples gave a value}
+
+test mc400-6.4 {each sample's figure is read from its own log, a measure line with targ and trig too} -setup {
+    set out [makeDirectory hot_out]
+    foreach {part text} {
+        ff_hot_vcm_0.2_sample_10001 "tpd_rise            =  7.663453e-07 targ=  8.713453e-07 trig=  1.050000e-07"
+        ff_hot_vcm_0.2_sample_10002 "tpd_rise = nan"
+        ff_hot_vcm_0.6_sample_10001 "tpd_rise = 9e-07"
+    } {
+        file mkdir [file join $out spec delay $part]
+        set channel [open [file join $out spec delay $part run.log] w]
+        puts $channel $text
+        close $channel
+    }
+} -body {
+    list [asaro::mc400::figure_values $out delay ff_hot {vcm 0.2} tpd_rise {10001 10002 10003}] \
+        [asaro::mc400::figure_values $out delay ff_hot {vcm 0.6} tpd_rise {10001}]
+} -cleanup {
+    removeDirectory hot_out
+} -result {{7.663453e-7 {} {}} 9e-7}
+
+test mc400-6.5 {a log that prints the figure twice fails} -setup {
+    set out [makeDirectory hot_twice]
+    file mkdir [file join $out spec supply ff_hot_sample_10001]
+    set channel [open [file join $out spec supply ff_hot_sample_10001 run.log] w]
+    puts $channel "vout_high_v = 1.18\nvout_high_v = 1.19"
+    close $channel
+} -body {
+    asaro::mc400::figure_values $out supply ff_hot "" vout_high_v {10001}
+} -cleanup {
+    removeDirectory hot_twice
+} -returnCodes error -match glob -result {*run.log prints vout_high_v 2 times}
+
+test mc400-6.6 {the hot-corner table written for the test reads back with its rows} -body {
+    set table [asaro::mc400::read_hot [file join $cases mc400_hot_nominal.csv] $sizes]
+    list [dict get $table corner] [lmap row [dict get $table rows] {dict get $row worst}]
+} -result {ff_hot {1.1812 7.91e-07}}
+
+test mc400-6.7 {a garbled worst, a missing corner line and other sizes are refused} -body {
+    list [catch {asaro::mc400::read_hot [file join $cases mc400_hot_garbled.csv] $sizes} message] \
+        [string match "line 8 of *mc400_hot_garbled.csv is garbled*" $message] \
+        [catch {asaro::mc400::read_hot [file join $cases mc400_hot_no_corner.csv] $sizes} message] \
+        [string match "*it has no '# corner:' line" $message] \
+        [catch {asaro::mc400::read_hot [file join $cases mc400_hot_nominal.csv] [file join $cases mc400_sizes_other.tcl]} \
+            message options] [lrange [dict get $options -errorcode] 0 2]
+} -result {1 1 1 1 1 {ASARO MC400 SIZES}}
+
+test mc400-6.8 {a written hot-corner table reads back the same} -setup {
+    set out [makeDirectory hot_written]
+} -body {
+    set table [asaro::mc400::read_hot [file join $cases mc400_hot_nominal.csv] $sizes]
+    set path [asaro::mc400::write_hot [file join $out again.csv] [dict create made_by test signoff {one two} \
+        seed 1 corner ff_hot sizes tests/cases/mc400_sizes.tcl sha256 [asaro::mc400::checksum $sizes] \
+        rows [dict get $table rows]]]
+    expr {[dict get [asaro::mc400::read_hot $path $sizes] rows] eq [dict get $table rows]}
+} -cleanup {
+    removeDirectory hot_written
+} -result 1
+
+test mc400-6.9 {the delay bench's settings come from the limits, and a kit without hot figures has none} -body {
+    list [asaro::mc400::settings sg13g2 delay] [asaro::mc400::settings sg13g2 supply] [asaro::mc400::hot_check sky130]
+} -result {{{vcm 0.2} {vcm 0.4} {vcm 0.6}} {} {}}
+
 cleanupTests

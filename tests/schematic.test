@@ -4,8 +4,12 @@ package require asaro
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-set design [file join $root designs threshold_comparator sky130]
-set netlist [file join $root build sky130 threshold_comparator.spice]
+
+# Each kit's MOS symbols and the models its netlist may name
+set kits {
+    sky130 {symbols {sky130_fd_pr/[np]fet_01v8\.sym} models {sky130_fd_pr__[np]fet_01v8}}
+    sg13g2 {symbols {sg13g2_pr/sg13_lv_[np]mos\.sym} models {sg13_lv_[np]mos}}
+}
 
 proc read_text {path} {
     set channel [open $path r]
@@ -20,25 +24,13 @@ proc netlist_instances {path} {
     set result {}
     foreach line [split $text \n] {
         if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name d g s b model rest]} {
-            regexp {\mW=(\S+)} $rest -> w
-            regexp {\mL=(\S+)} $rest -> l
+            regexp -nocase {\mW=(\S+)} $rest -> w
+            regexp -nocase {\mL=(\S+)} $rest -> l
             dict set result $name [dict create d $d g $g s $s b $b model $model w $w l $l]
         }
     }
     return $result
 }
-
-test schematic-1.1 {the schematic holds one kit symbol per instance and the six ports in order} -setup {
-    set out [makeDirectory schematic_out]
-} -body {
-    lassign [asaro::schematic::write sky130 [file join $design sizes.tcl] $out] sch sym
-    set text [read_text $sch]
-    set devices [regexp -all {C \{sky130_fd_pr/[np]fet_01v8\.sym\}} $text]
-    set ports [regexp -all -inline {lab=(\w+) sim_pinnumber} $text]
-    list $devices [lmap {all port} $ports {set port}] [file exists $sym]
-} -cleanup {
-    removeDirectory schematic_out
-} -result {15 {vdd vss inp inn ibias out} 1}
 
 test schematic-1.2 {a garbled sizes file stops the writer before it writes} -setup {
     set out [makeDirectory schematic_bad]
@@ -49,10 +41,34 @@ test schematic-1.2 {a garbled sizes file stops the writer before it writes} -set
     removeDirectory schematic_bad
 } -result {1 1 {}}
 
-test schematic-1.3 {the committed schematic and symbol are what the writer gives} -setup {
+test schematic-1.4 {views refuses an unknown kit by name before it reads any sizes} -body {
+    catch {exec [info nameofexecutable] [file join $root bin asaro-match] views --kit nokit} message options
+    list [lindex [dict get $options -errorcode] end] [string match "*unknown kit 'nokit'*" $message] \
+        [string match "*sizes*" $message]
+} -result {1 1 0}
+
+foreach kit [dict keys $kits] {
+set design [file join $root designs threshold_comparator $kit]
+set netlist [file join $root build $kit threshold_comparator.spice]
+set symbols [dict get $kits $kit symbols]
+set models [dict get $kits $kit models]
+
+test schematic-1.1-$kit {$kit: the schematic holds one kit symbol per instance and the six ports in order} -setup {
+    set out [makeDirectory schematic_out]
+} -body {
+    lassign [asaro::schematic::write $kit [file join $design sizes.tcl] $out] sch sym
+    set text [read_text $sch]
+    set devices [regexp -all "C \\{$symbols\\}" $text]
+    set ports [regexp -all -inline {lab=(\w+) sim_pinnumber} $text]
+    list $devices [lmap {all port} $ports {set port}] [file exists $sym]
+} -cleanup {
+    removeDirectory schematic_out
+} -result {15 {vdd vss inp inn ibias out} 1}
+
+test schematic-1.3-$kit {$kit: the committed schematic and symbol are what the writer gives} -setup {
     set out [makeDirectory schematic_again]
 } -body {
-    asaro::schematic::write sky130 [file join $design sizes.tcl] $out
+    asaro::schematic::write $kit [file join $design sizes.tcl] $out
     list [string equal [read_text [file join $out threshold_comparator.sch]] \
               [read_text [file join $design threshold_comparator.sch]]] \
          [string equal [read_text [file join $out threshold_comparator.sym]] \
@@ -61,18 +77,12 @@ test schematic-1.3 {the committed schematic and symbol are what the writer gives
     removeDirectory schematic_again
 } -result {1 1}
 
-test schematic-1.4 {views refuses an unknown kit by name before it reads any sizes} -body {
-    catch {exec [info nameofexecutable] [file join $root bin asaro-match] views --kit nokit} message options
-    list [lindex [dict get $options -errorcode] end] [string match "*unknown kit 'nokit'*" $message] \
-        [string match "*sizes*" $message]
-} -result {1 1 0}
-
-test schematic-2.1 {the netlist is a subcircuit with the ports in the order of the port table} -body {
+test schematic-2.1-$kit {$kit: the netlist is a subcircuit with the ports in the order of the port table} -body {
     regexp -line {^\.subckt threshold_comparator (.*)$} [read_text $netlist] -> ports
     string trim $ports
 } -result {vdd vss inp inn ibias out}
 
-test schematic-2.2 {inp drives the device on the diode side of the mirror} -body {
+test schematic-2.2-$kit {$kit: inp drives the device on the diode side of the mirror} -body {
     set devices [netlist_instances $netlist]
     set diode [dict get $devices MN1]
     set input [dict get [dict filter $devices script {name device} {
@@ -84,7 +94,7 @@ test schematic-2.2 {inp drives the device on the diode side of the mirror} -body
          [dict get [dict get $devices MP2] d]
 } -result {1 1 inn n1 n1}
 
-test schematic-2.3 {every current source is a repeat of the bias unit} -body {
+test schematic-2.3-$kit {$kit: every current source is a repeat of the bias unit} -body {
     set devices [netlist_instances $netlist]
     set unit [dict get $devices MB]
     set sources [dict filter $devices key MT_* MP3_* ML_*]
@@ -98,31 +108,31 @@ test schematic-2.3 {every current source is a repeat of the bias unit} -body {
     list [dict size $sources] $odd
 } -result {7 {}}
 
-test schematic-2.4 {the pair sits in its own well on the common source} -body {
+test schematic-2.4-$kit {$kit: the pair sits in its own well on the common source} -body {
     set devices [netlist_instances $netlist]
     lmap name {MP1 MP2} {list [dict get $devices $name s] [dict get $devices $name b]}
 } -result {{tail tail} {tail tail}}
 
-test schematic-2.5 {no device carries a multiplier other than one} -body {
+test schematic-2.5-$kit {$kit: no device carries a multiplier other than one} -body {
     regexp -all -inline {\m(?:m|mult)=(?!1\M)\S+} [read_text $netlist]
 } -result {}
 
-test schematic-2.6 {only kit devices are in the block} -body {
+test schematic-2.6-$kit {$kit: only kit devices are in the block} -body {
     set text [string map [list "\n+" " "] [read_text $netlist]]
     set other {}
     foreach line [split $text \n] {
-        if {[regexp {^[A-Za-z]} $line] && ![regexp {^(X\S+ .* sky130_fd_pr__[np]fet_01v8 |\.subckt |\.ends)} $line]} {
+        if {[regexp {^[A-Za-z]} $line] && ![regexp "^(X\\S+ .* $models |\\.subckt |\\.ends)" $line]} {
             lappend other [lindex $line 0]
         }
     }
     set other
 } -result {}
 
-test schematic-3.1 {the symbol places the comparator with its pins in port order} -setup {
+test schematic-3.1-$kit {$kit: the symbol places the comparator with its pins in port order} -setup {
     set out [makeDirectory symbol_parent]
     file mkdir [file join $out home .xschem]
 } -body {
-    set xschemrc [dict get [asaro::kit::get sky130] xschemrc]
+    set xschemrc [dict get [asaro::kit::get $kit] xschemrc]
 
     # xschem exits 10 after this hierarchical netlist even when it is complete,
     # so the netlist itself is judged
@@ -137,5 +147,6 @@ test schematic-3.1 {the symbol places the comparator with its pins in port order
 } -cleanup {
     removeDirectory symbol_parent
 } -result {{x1 supply ground plus minus bias result threshold_comparator} 0}
+}
 
 cleanupTests

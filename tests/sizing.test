@@ -131,31 +131,37 @@ test sizing-3.5 {the ramp time against closed forms} -body {
 
 source [file join $root layout footprint.tcl]
 set design_sizes [file join $root designs threshold_comparator sky130 sizes.tcl]
-set committed [file join $root results mc400 sky130.csv]
 
-proc committed_prediction {} {
-    global root design_sizes
-    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
-    set candidate [asaro::sizing::candidate [asaro::sizes::read $design_sizes sky130]]
+proc committed_prediction {{kit sky130}} {
+    global root
+    set sizes [file join $root designs threshold_comparator $kit sizes.tcl]
+    set context [asaro::sizing::context $kit [file join $root results matching $kit.csv] [file join $root build gmid]]
+    set candidate [asaro::sizing::candidate [asaro::sizes::read $sizes $kit]]
     return [list $context [asaro::sizing::predict $context $candidate]]
 }
 
-test sizing-4.1 {the predicted offset at tt, and at ff and -40 C, lies within 25 percent of the 400-sample run on the extracted layout} -body {
-    lassign [committed_prediction] context predicted
-    set table [asaro::mc400::read $committed $design_sizes]
-    set report {}
-    set verdict {}
-    foreach corner [dict get $context monte_carlo] {
-        lassign [asaro::mc400::row_sigma $table extracted $corner] measured
-        set error [expr {([dict get $predicted offset $corner] - $measured) / $measured}]
-        lappend report [format "%s %.3f/%.3f mV (%+.1f%%)" $corner [dict get $predicted offset $corner] $measured [expr {100 * $error}]]
-        if {$corner in {tt ff_cold}} {
-            lappend verdict [expr {abs($error) <= 0.25 ? "within" : "outside"}]
+# SKY130 is held at tt and at its worst corner, ff and -40 C; SG13G2 at tt
+foreach {kit held} {sky130 {tt ff_cold} sg13g2 {tt}} {
+    test sizing-4.1-$kit "$kit: the predicted offset at [join $held { and }] lies within 25 percent of the 400-sample run on the extracted layout" -body {
+        lassign [committed_prediction $kit] context predicted
+        set sizes [file join $root designs threshold_comparator $kit sizes.tcl]
+        set table [asaro::mc400::read [file join $root results mc400 $kit.csv] $sizes]
+        set report {}
+        set verdict {}
+        foreach corner [dict get $context monte_carlo] {
+            lassign [asaro::mc400::row_sigma $table extracted $corner] measured
+            set error [expr {([dict get $predicted offset $corner] - $measured) / $measured}]
+            lappend report [format "%s %.3f/%.3f mV (%+.1f%%)" $corner [dict get $predicted offset $corner] $measured [expr {100 * $error}]]
+            if {$corner in $held} {
+                lappend verdict [expr {abs($error) <= 0.25 ? "within" : "outside"}]
+            }
         }
-    }
-    puts "    predicted/measured offset sigma: [join $report {, }]"
-    set verdict
-} -result {within within}
+        puts "    $kit predicted/measured offset sigma: [join $report {, }]"
+        set verdict
+    } -cleanup {
+        set asaro::sizing::current_kit sky130
+    } -result [lrepeat [llength $held] within]
+}
 
 test sizing-4.2 {a 400-sample run on other sizes than the committed ones fails} -body {
     asaro::mc400::read [file join $cases mc400_feasibility_sizes.csv] $design_sizes
@@ -169,7 +175,7 @@ test sizing-4.3 {the predicted delay against the schematic bench at ss, -40 C an
         [asaro::sizing::pair_figures $context [dict get $candidate pair] ss_cold] \
         [asaro::sizing::mirror_figures $context [dict get $candidate mirror] ss_cold] \
         [asaro::sizing::unit_figures $context [dict get $candidate unit] ss_cold] \
-        [asaro::sizing::inverter_figures $context ss_cold] 1.8 -40 0.9] rise fall
+        [asaro::sizing::inverter_figures $context [dict get $candidate inverter] ss_cold] 1.8 -40 0.9] rise fall
     set bench [asaro::sizing::bench sky130 delay ss_cold {vcm 0.9} [file join $root build runs sizing delay_ss_cold]]
     lassign [dict get $bench tpd_us] bench_rise bench_fall
     set errors [list [expr {$rise * 1e6 / $bench_rise - 1}] [expr {$fall * 1e6 / $bench_fall - 1}]]
@@ -207,5 +213,62 @@ test sizing-4.5 {an area row just below the smallest footprint that meets the ta
 } -cleanup {
     set asaro::sizing::settings $saved
 } -result {0 area}
+
+# Leakage of MN4 against ML at the hot fast corner (second review, case 1)
+
+test sizing-5.1 {the leakage holds at 20 percent of the pull-up, and just past it fails} -body {
+    list [asaro::sizing::leakage_holds 19.99e-9 100e-9] [asaro::sizing::leakage_holds 20.01e-9 100e-9] \
+        [asaro::sizing::leakage_holds 20.01e-9 100.1e-9] [asaro::sizing::leakage_holds 20e-9 99.9e-9]
+} -result {1 0 1 0}
+
+proc sg13g2_context {} {
+    global root
+    asaro::sizing::context sg13g2 [file join $root results matching sg13g2.csv] [file join $root build gmid]
+}
+
+test sizing-5.2 {the first inverter of the list whose MN4 holds is taken, and those before it miss} -body {
+    set leakage [dict get [sg13g2_context] leakage]
+    set verdicts [lmap record [dict get $leakage tried] {
+        asaro::sizing::leakage_holds [dict get $record leak] [dict get $record pullup]
+    }]
+    list [dict get $leakage corner] [lindex $verdicts end] [lsearch -all [lrange $verdicts 0 end-1] 1] \
+        [expr {[dict get $leakage inverter] eq [lindex [asaro::sizing::setting inverters] [llength $verdicts]-1]}]
+} -cleanup {
+    set asaro::sizing::current_kit sky130
+} -result {ff_hot 1 {} 1}
+
+test sizing-5.3 {a list whose inverters all leak too much fails, naming the last} -setup {
+    set saved $asaro::sizing::kit_settings
+    dict set asaro::sizing::kit_settings sg13g2 inverters {{MN4 {0.3 0.5} MP4 {0.6 0.5}}}
+} -body {
+    sg13g2_context
+} -cleanup {
+    set asaro::sizing::kit_settings $saved
+    set asaro::sizing::current_kit sky130
+} -returnCodes error -match glob -result {size: no inverter of the grid holds the leakage of MN4 at ff_hot to 20 percent of ML: the last, MN4 0.3/0.5 um, leaks * nA against 100 nA}
+
+# A second simulation of one leakage figure: the shifted off-state current of the
+# chosen MN4 at ff and 125 C, drain at half the supply, from its own ngspice deck
+test sizing-5.4 {the leakage figure against its own deck within 5 percent} -body {
+    set context [sg13g2_context]
+    set leakage [dict get $context leakage]
+    lassign [dict get $leakage inverter MN4] w l
+    set corner [asaro::limits::corner [dict get $context limits] ff_hot]
+    set nmos [asaro::kit::device sg13g2 nmos]
+    set deck [join [list "MN4 off-state current with a shifted threshold" \
+        {*}[asaro::kit::corner_models sg13g2 $corner] \
+        ".temp [dict get $corner temp]" \
+        "vdrain drain 0 [expr {[dict get $corner vdd] / 2.0}]" \
+        "vgate gate 0 [dict get $leakage shift]" \
+        "xoff drain gate 0 0 [dict get $nmos name] w=${w}u l=${l}u ng=1" \
+        ".control" "set num_threads=1" "op" "let ileak = -i(vdrain)" {echo "ileak = $&ileak"} ".endc" ".end"] \n]
+    set values [asaro::ngspice::run [file join $root build runs sizing leakage] "$deck\n" ileak sg13g2]
+    set error [expr {[dict get $leakage leak] / [dict get $values ileak] - 1}]
+    puts [format "    MN4 %s/%s um leaks %.3f nA by the table, %.3f nA by its deck (%+.1f%%)" $w $l \
+        [expr {[dict get $leakage leak] * 1e9}] [expr {[dict get $values ileak] * 1e9}] [expr {100 * $error}]]
+    expr {abs($error) <= 0.05}
+} -cleanup {
+    set asaro::sizing::current_kit sky130
+} -result 1
 
 cleanupTests

@@ -57,7 +57,7 @@ proc asaro::gmid::size {kit device w l} {
 
     set record [dict create name x w $w l $l nf 1]
     set attributes {}
-    foreach line [split [asaro::schematic::device_attributes $record $device] \n] {
+    foreach line [split [asaro::schematic::device_attributes $kit $record $device] \n] {
         if {[regexp {^(\w+)=(.*)$} $line -> name value]} {
             dict set attributes $name [string trim $value \"]
         }

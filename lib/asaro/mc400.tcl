@@ -11,6 +11,14 @@ package require csv
 namespace eval asaro::mc400 {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable columns {view corner samples samples_failed mean_mv sigma_mv}
+
+    # Figures of other benches over the same samples at one corner, each with the
+    # sense of its worst. On SG13G2 the output-high level and the rising delay at
+    # ff and 125 C, where the leakage of MN4 pulls against ML (second review, case 1).
+    variable hot_checks {
+        sg13g2 {corner ff_hot figures {{supply vout_high_v min} {delay tpd_rise max}}}
+    }
+    variable hot_columns {bench figure at samples samples_failed worst worst_seed mean}
 }
 
 proc asaro::mc400::checksum {path} {
@@ -359,4 +367,216 @@ proc asaro::mc400::signoff_against_mc400 {table folder {z 3}} {
     lassign [row_sigma $table extracted tt] extracted extracted_samples
     dict merge [compare $signoff $signoff_samples $extracted $extracted_samples $z] \
         [dict create signoff_mv $signoff signoff_samples $signoff_samples extracted_mv $extracted]
+}
+
+# Hot corner
+
+proc asaro::mc400::hot_check {kit} {
+    variable hot_checks
+    if {![dict exists $hot_checks $kit]} {
+        return ""
+    }
+    return [dict get $hot_checks $kit]
+}
+
+# The "at" settings of a bench's rows in the limits file, as signoff sim's --at
+# values and as the folder parts that it gives each setting
+proc asaro::mc400::settings {kit bench} {
+    set limits [asaro::limits::for_kit $kit]
+    set found {}
+    foreach spec [dict get $limits specs] {
+        if {[lindex [split [dict get $spec figure] .] 0] eq $bench && [dict exists $spec at]} {
+            set found [dict get $spec at]
+        }
+    }
+    if {[dict size $found] > 1} {
+        error "the $bench rows of $kit vary [join [dict keys $found] { and }], which the hot-corner run does not"
+    }
+    set result {}
+    dict for {name values} $found {
+        foreach value $values {
+            lappend result [list $name $value]
+        }
+    }
+    return $result
+}
+
+# The values of one figure in every sample's log, "" where a run printed none.
+# A measure's line may carry targ and trig after the value.
+proc asaro::mc400::figure_values {out bench corner setting figure seeds} {
+    set part $corner
+    if {$setting ne ""} {
+        lassign $setting name value
+        append part _${name}_$value
+    }
+    set values {}
+    foreach seed $seeds {
+        set log [file join $out spec $bench ${part}_sample_$seed run.log]
+        set found {}
+        if {[file readable $log]} {
+            set found [regexp -all -inline -line "^$figure\\s*=\\s*(\\S+)" [asaro::ngspice::read_text $log "cannot read $log"]]
+        }
+        if {[llength $found] > 2} {
+            error "$log prints $figure [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        lappend values [expr {[number $value] ? $value : ""}]
+    }
+    return $values
+}
+
+# The worst of the values that exist, the sample that gave it and their mean.
+# With sense max the worst is the greatest, with min the least.
+proc asaro::mc400::worst_of {values seeds sense} {
+    set worst ""
+    set where ""
+    set sum 0.0
+    set count 0
+    foreach value $values seed $seeds {
+        if {$value eq ""} {
+            continue
+        }
+        if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+            set worst $value
+            set where $seed
+        }
+        set sum [expr {$sum + $value}]
+        incr count
+    }
+    if {$count == 0} {
+        error "none of [llength $values] samples gave a value"
+    }
+    dict create samples [llength $values] samples_failed [expr {[llength $values] - $count}] \
+        worst $worst worst_seed $where mean [format %.6g [expr {$sum / $count}]]
+}
+
+# Every hot-corner figure of a kit on the extracted layout. Returns the table
+# with its header lines, or "" for a kit that has none.
+proc asaro::mc400::run_hot {root kit samples seed jobs made_by} {
+    set check [hot_check $kit]
+    if {$check eq ""} {
+        return ""
+    }
+    set corner [dict get $check corner]
+    set config signoff/threshold_comparator_$kit.toml
+    set sizes designs/threshold_comparator/$kit/sizes.tcl
+    set before [checksum [file join $root $sizes]]
+    set folder build/mc400/$kit
+    set seeds [seeds $seed $samples]
+    set commands {}
+    set rows {}
+    set here [pwd]
+    cd $root
+    try {
+        foreach bench [lsort -unique [lmap figure [dict get $check figures] {lindex $figure 0}]] {
+            set settings [settings $kit $bench]
+            set arguments [list $config $bench --samples $samples --seed $seed --corner $corner]
+            if {$jobs ne ""} {
+                lappend arguments -j $jobs
+            }
+            if {[llength $settings] > 0} {
+                set name [lindex $settings 0 0]
+                lappend arguments --at $name=[join [lmap setting $settings {lindex $setting 1}] ,]
+            } else {
+                set settings [list ""]
+            }
+            set out $folder/${corner}_$bench
+            lappend arguments --out $out
+            lappend commands [join [list signoff sim {*}$arguments]]
+            simulate $arguments $out.log
+            foreach figure [dict get $check figures] {
+                lassign $figure name_bench name sense
+                if {$name_bench ne $bench} {
+                    continue
+                }
+                foreach setting $settings {
+                    set row [worst_of [figure_values $out $bench $corner $setting $name $seeds] $seeds $sense]
+                    lappend rows [dict merge [dict create bench $bench figure $name at [join $setting =]] $row]
+                }
+            }
+        }
+    } finally {
+        cd $here
+    }
+    if {[checksum [file join $root $sizes]] ne $before} {
+        error "$sizes changed while the Monte Carlo ran"
+    }
+    dict create made_by $made_by signoff $commands seed "$seed, so the samples are numbered [lindex $seeds 0] to [lindex $seeds end]" \
+        corner $corner sizes $sizes sha256 $before rows $rows
+}
+
+proc asaro::mc400::write_hot {path table} {
+    variable hot_columns
+    set lines [list "# made by: [dict get $table made_by]"]
+    foreach command [dict get $table signoff] {
+        lappend lines "# signoff: $command"
+    }
+    lappend lines "# seed: [dict get $table seed]" "# corner: [dict get $table corner]" \
+        "# sizes: [dict get $table sizes] sha256 [dict get $table sha256]" [join $hot_columns ,]
+    foreach row [dict get $table rows] {
+        lappend lines [join [lmap column $hot_columns {dict get $row $column}] ,]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# The hot-corner table of a run on the sizes that SIZES_PATH holds now, as a dict
+# with corner, made_by, seed and rows (each a dict of the columns)
+proc asaro::mc400::read_hot {path sizes_path} {
+    variable hot_columns
+    if {![file readable $path]} {
+        error "cannot read $path: run make mc400 first" {} [list ASARO MC400 MISSING $path]
+    }
+    set header {}
+    set rows {}
+    set number 0
+    set columns ""
+    foreach line [split [string trim [asaro::ngspice::read_text $path "cannot read $path"]] \n] {
+        incr number
+        if {$columns eq "" && [regexp {^# ([a-z ]+): (.+)$} $line -> key value]} {
+            dict lappend header $key $value
+            continue
+        }
+        if {$columns eq ""} {
+            if {$line ne [join $hot_columns ,]} {
+                error "$path is not a hot-corner table of make mc400: its header must be [join $hot_columns ,]"
+            }
+            set columns $hot_columns
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $columns]"
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        if {![string is integer -strict [dict get $row samples]] || ![string is integer -strict [dict get $row samples_failed]]
+                || ![number [dict get $row worst]] || ![number [dict get $row mean]]} {
+            error "line $number of $path is garbled: $line"
+        }
+        lappend rows $row
+    }
+    foreach key {{made by} signoff seed corner sizes} {
+        if {![dict exists $header $key]} {
+            error "$path is not a hot-corner table of make mc400: it has no '# $key:' line"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    if {![regexp {^(\S+) sha256 ([0-9a-f]{64})$} [lindex [dict get $header sizes] 0] -> sizes sha256]} {
+        error "$path is not a hot-corner table of make mc400: its sizes line needs a path and a sha256"
+    }
+    set now [checksum $sizes_path]
+    if {$now ne $sha256} {
+        error "$path was run on other sizes than $sizes_path holds now (sha256 $sha256, now $now): run make mc400 again" \
+            {} [list ASARO MC400 SIZES $path]
+    }
+    dict create corner [lindex [dict get $header corner] 0] made_by [lindex [dict get $header {made by}] 0] \
+        seed [lindex [dict get $header seed] 0] rows $rows
 }

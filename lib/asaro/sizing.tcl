@@ -20,18 +20,43 @@ namespace eval asaro::sizing {
         mirror_widths {1 2 3 5 7.5 10}
         mirror_fingers {2 4 8 16}
         unit_sizes {{4 4} {4 6} {6 4} {8 4} {8 6}}
-        inverter {MN4 {0.5 1} MP4 {1 1}}
+        inverters {{MN4 {0.5 1} MP4 {1 1}}}
+        leakage_share 0.20
+        saturation_thermals 3
+        leakage_sigmas 4
         units {MT 4 MP3 2 ML 1}
         check_pairs 400
         check_temperature 25
+        slowdown 1.11368
     }
 
-    # Extracted worst delay of the feasibility sizes in sign-off (4.06 us at ss,
-    # -40 C and 0.9 V, make test) over this model's worst schematic delay for the
-    # same sizes (3.65 us at sf, -40 C). For those sizes the model lies 7 to 25
-    # percent above our own schematic bench runs at the cold corners and 0.9 V, so
-    # scaling it by the plan's 4.06/3.15 wiring slowdown as well would count twice.
-    variable slowdown [expr {4.0629 / 3.6482}]
+    # SKY130's slowdown is the extracted worst delay of the feasibility sizes in
+    # sign-off (4.06 us at ss, -40 C and 0.9 V, make test) over this model's worst
+    # schematic delay for the same sizes (3.65 us at sf, -40 C). For those sizes the
+    # model lies 7 to 25 percent above our own schematic bench runs at the cold
+    # corners and 0.9 V, so scaling it by the plan's 4.06/3.15 wiring slowdown as
+    # well would count twice.
+    #
+    # SG13G2 takes its own grid: fingers of at most 10 um, which its models cover,
+    # and the lengths of its tables. Its inverters are tried in this order, the
+    # first whose MN4 leaks little enough at the hot fast corner against ML.
+    variable kit_settings {
+        sg13g2 {
+            pair_lengths {0.13 0.18 0.25 0.35 0.5 0.75 1}
+            pair_widths {2 3 5 7.5 10}
+            pair_fingers {4 8 16 24 32}
+            mirror_lengths {1 2 3 4 6 8 10}
+            mirror_widths {1 2 3 5}
+            mirror_fingers {2 4 8}
+            unit_sizes {{1 4} {2 4} {2 6} {3 4} {2 8}}
+            inverters {{MN4 {0.3 0.5} MP4 {0.6 0.5}} {MN4 {0.3 1} MP4 {0.6 0.5}}
+                       {MN4 {0.3 2} MP4 {0.6 0.5}} {MN4 {0.3 4} MP4 {0.6 0.5}}}
+            slowdown 1.11368
+        }
+    }
+
+    # Kit of the run, whose settings override the common ones
+    variable current_kit sky130
 
     # Rows on which the 20 percent margin is sought, in this order, once every
     # binding row holds 10 percent
@@ -46,6 +71,11 @@ proc asaro::sizing::fail {message} {
 
 proc asaro::sizing::setting {name} {
     variable settings
+    variable kit_settings
+    variable current_kit
+    if {[dict exists $kit_settings $current_kit $name]} {
+        return [dict get $kit_settings $current_kit $name]
+    }
     return [dict get $settings $name]
 }
 
@@ -208,6 +238,15 @@ proc asaro::sizing::saturation {gm_id temperature} {
     return [expr {max(log(10.0) * [thermal $temperature], 0.68 * 2.0 / $gm_id)}]
 }
 
+# The mirror diode's VGS is also the drain voltage of MN1 and, at the trip point,
+# of MN2. Below a few UT their current still depends on it, while MN3's drain sits
+# at the inverter's threshold, so the trip point moves. At ff and 125 C on SG13G2
+# a 6/3 um mirror at 0.9 UT of VGS by the table tripped at -6.1 mV against the 5 mV
+# row, and the feasibility mirror of 4/10 um at 3.0 UT at +0.5 mV (schematic).
+proc asaro::sizing::mirror_saturated {vgs temperature} {
+    return [expr {$vgs >= [setting saturation_thermals] * [thermal $temperature]}]
+}
+
 # Time for a node that ramps through an exponential device to move a charge:
 # current I0 exp(t/tau) growing (sense 1) or I0 (1 - exp(-t/tau)) building up
 # (sense -1), less the steady I0 for the growing case
@@ -279,9 +318,8 @@ proc asaro::sizing::unit_figures {context option corner} {
     return [dict create gm_id [dict get $point gm_id] drain [expr {$w * [dict get $point cdd_w]}]]
 }
 
-# The output inverter at the pull-up current of ML
-proc asaro::sizing::inverter_figures {context corner} {
-    set inverter [setting inverter]
+# The output inverter {MN4 {w l} MP4 {w l}} at the pull-up current of ML
+proc asaro::sizing::inverter_figures {context inverter corner} {
     set current [expr {[dict get [setting units] ML] * [setting unit_current]}]
     lassign [dict get $inverter MN4] wn ln
     lassign [dict get $inverter MP4] wp lp
@@ -403,7 +441,7 @@ proc asaro::sizing::sizes {candidate} {
     lassign [dict get $candidate pair] pw pl pnf
     lassign [dict get $candidate mirror] mw ml mnf
     lassign [dict get $candidate unit] uw ul
-    set inverter [setting inverter]
+    set inverter [dict get $candidate inverter]
     set result [dict create device [dict create \
         MB [dict create nf 1 rows 1 w $uw l $ul] \
         MP [dict create nf $pnf rows [dict get $candidate rows] w [expr {$pw * $pnf}] l $pl] \
@@ -414,8 +452,8 @@ proc asaro::sizing::sizes {candidate} {
     return $result
 }
 
-proc asaro::sizing::footprint {candidate} {
-    lassign [asaro::layout::footprint [sizes $candidate]] width height
+proc asaro::sizing::footprint {kit candidate} {
+    lassign [asaro::layout::footprint [sizes $candidate] $kit] width height
     return [expr {$width * $height}]
 }
 
@@ -424,6 +462,7 @@ proc asaro::sizing::context {kit coefficient_path gmid_folder} {
     variable cache
     array unset cache
     set limits [asaro::limits::for_kit $kit]
+    variable current_kit $kit
     set context [dict create kit $kit limits $limits \
         coefficient_path $coefficient_path \
         coefficients [coefficients $coefficient_path $kit] \
@@ -437,7 +476,65 @@ proc asaro::sizing::context {kit coefficient_path gmid_folder} {
         dict set context limit $row [dict get [asaro::limits::spec $limits $row] $key]
     }
     dict set context limit offset_stretch [dict get [asaro::limits::spec $limits offset_sigma_stretch] max]
+    dict set context leakage [leakage_check $context]
+    dict set context inverter [dict get $context leakage inverter]
     return $context
+}
+
+# The fast corner at the highest temperature, where MN4 leaks most
+proc asaro::sizing::leakage_corner {context} {
+    set found ""
+    foreach corner [dict get $context corners] {
+        if {[dict get $corner process] eq "ff" && ($found eq "" || [dict get $corner temp] > [dict get $found temp])} {
+            set found $corner
+        }
+    }
+    if {$found eq ""} {
+        fail "the limits of [dict get $context kit] have no ff corner for the leakage of MN4"
+    }
+    return $found
+}
+
+# Off-state current of MN4 {w l} with its threshold leakage_sigmas device sigmas
+# low, read from the gm/ID table as the current at a gate that many sigmas above
+# its source. The table holds the drain at half the supply.
+proc asaro::sizing::leakage {context mn4 corner} {
+    lassign $mn4 w l
+    set law [coefficient [dict get $context coefficients] nmos A_VT [dict get $corner temp]]
+    if {$law eq ""} {
+        fail "the leakage of MN4 needs the A_VT of the nmos, which reads not modelled"
+    }
+    # pair-difference sigma in mV over sqrt(2) gives one device's, in V
+    set sigma [expr {[asaro::fit::law_sigma $law $w $l] / sqrt(2.0) / 1000.0}]
+    set shift [expr {[setting leakage_sigmas] * $sigma}]
+    return [list [asaro::gmid::current [dict get $context table] nmos [dict get $corner name] $w $l $shift] $shift]
+}
+
+# The leakage holds when MN4 takes at most leakage_share of the pull-up current
+proc asaro::sizing::leakage_holds {leak pullup} {
+    return [expr {$leak <= [setting leakage_share] * $pullup}]
+}
+
+# The first inverter of the kit's list whose MN4 leakage holds, with its figures
+proc asaro::sizing::leakage_check {context} {
+    set corner [leakage_corner $context]
+    set pullup [expr {[dict get [setting units] ML] * [setting unit_current]}]
+    set tried {}
+    foreach inverter [setting inverters] {
+        lassign [leakage $context [dict get $inverter MN4] $corner] leak shift
+        set record [dict create inverter $inverter corner [dict get $corner name] leak $leak shift $shift \
+            pullup $pullup nominal [asaro::gmid::off [dict get $context table] nmos [dict get $corner name] \
+                {*}[dict get $inverter MN4]]]
+        lappend tried $record
+        if {[leakage_holds $leak $pullup]} {
+            dict set record tried $tried
+            return $record
+        }
+    }
+    set last [lindex $tried end]
+    fail [format "no inverter of the grid holds the leakage of MN4 at %s to %.0f percent of ML: the last, MN4 %s um,\
+        leaks %.3g nA against %.3g nA" [dict get $corner name] [expr {100 * [setting leakage_share]}] \
+        [join [dict get $last inverter MN4] /] [expr {[dict get $last leak] * 1e9}] [expr {$pullup * 1e9}]]
 }
 
 # Margin of a predicted figure against a row's limit, as a fraction of the limit
@@ -476,7 +573,7 @@ proc asaro::sizing::predict {context candidate} {
         set pair [pair_figures $context [dict get $candidate pair] $name]
         set mirror [mirror_figures $context [dict get $candidate mirror] $name]
         set unit [unit_figures $context [dict get $candidate unit] $name]
-        set inverter [inverter_figures $context $name]
+        set inverter [inverter_figures $context [dict get $candidate inverter] $name]
 
         if {$name in [dict get $context monte_carlo]} {
             set pair_sigmas [device_sigmas $coefficients pmos [dict get $candidate pair] $temperature]
@@ -575,7 +672,7 @@ proc asaro::sizing::options {context} {
 }
 
 # Smallest footprint over the row counts that split the pair's fingers
-proc asaro::sizing::best_rows {candidate} {
+proc asaro::sizing::best_rows {kit candidate} {
     set best ""
     set nf [lindex [dict get $candidate pair] 2]
     foreach rows [setting pair_rows] {
@@ -583,7 +680,7 @@ proc asaro::sizing::best_rows {candidate} {
             continue
         }
         dict set candidate rows $rows
-        set area [footprint $candidate]
+        set area [footprint $kit $candidate]
         if {$best eq "" || $area < [lindex $best 1]} {
             set best [list $rows $area]
         }
@@ -625,9 +722,30 @@ proc asaro::sizing::search {context target} {
         }
         set $kind $kept
     }
+
+    # A mirror whose diode sits below saturation_thermals UT at some corner is
+    # dropped too
+    set kept {}
+    set unsaturated 0
+    foreach option $mirrors {
+        set low 0
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {![mirror_saturated [dict get $mirror_at($option,$name) vgs] [dict get $corner temp]]} {
+                set low 1
+            }
+        }
+        if {$low} {
+            incr unsaturated
+        } else {
+            lappend kept $option
+        }
+    }
+    set mirrors $kept
+
     foreach corner $corners {
         set name [dict get $corner name]
-        set inverter_at($name) [inverter_figures $context $name]
+        set inverter_at($name) [inverter_figures $context [dict get $context inverter] $name]
         set largest_unit($name) ""
         foreach option $units {
             if {$largest_unit($name) eq "" || [dict get $unit_at($option,$name) drain] > [dict get $largest_unit($name) drain]} {
@@ -672,7 +790,7 @@ proc asaro::sizing::search {context target} {
             set slowest ""
             if {$low_margin >= $binding} {
                 set slowest 0.0
-                set ceiling [expr {[dict get $context limit delay] * 1e-6 / $asaro::sizing::slowdown}]
+                set ceiling [expr {[dict get $context limit delay] * 1e-6 / [setting slowdown]}]
                 foreach corner $corners {
                     set name [dict get $corner name]
                     set slowest [expr {max($slowest, [worst_delay $context $pair_at($pair,$name) $mirror_at($mirror,$name) \
@@ -697,11 +815,12 @@ proc asaro::sizing::search {context target} {
                     common_mode_high [margin $context common_mode_high $high] \
                     common_mode_high_low_supply [margin $context common_mode_high $high_supply]]
                 if {$slowest ne "" && [slack $margins] >= 0} {
-                    dict set margins delay [margin $context delay [expr {$slowest * 1e6 * $asaro::sizing::slowdown}]]
+                    dict set margins delay [margin $context delay [expr {$slowest * 1e6 * [setting slowdown]}]]
                 }
-                set candidate [dict create pair $pair mirror $mirror unit $unit offset $offset margins $margins]
+                set candidate [dict create pair $pair mirror $mirror unit $unit inverter [dict get $context inverter] \
+                    offset $offset margins $margins]
                 if {[dict exists $margins delay] && [dict get $margins delay] >= $binding} {
-                    lassign [best_rows $candidate] rows area
+                    lassign [best_rows [dict get $context kit] $candidate] rows area
                     dict set candidate rows $rows
                     dict set candidate area $area
                     dict set candidate margins area [margin $context area $area]
@@ -718,7 +837,7 @@ proc asaro::sizing::search {context target} {
             }
         }
     }
-    return [dict create considered $considered dropped $dropped passed $passed nearest $nearest]
+    return [dict create considered $considered dropped $dropped unsaturated $unsaturated passed $passed nearest $nearest]
 }
 
 # Among the candidates that keep every binding margin, keep those with the
@@ -770,6 +889,7 @@ proc asaro::sizing::size {kit args} {
     }
     set search [search $context $target]
     set result [dict create kit $kit target $target considered [dict get $search considered] \
+        unsaturated [dict get $search unsaturated] \
         passed [llength [dict get $search passed]] coefficient_path [dict get $context coefficient_path]]
 
     if {[llength [dict get $search passed]] == 0} {
@@ -798,7 +918,7 @@ proc asaro::sizing::size {kit args} {
     dict set result predicted [predict $context $chosen]
     set margins [dict get $chosen margins]
     lassign [worst [dict get $result predicted delay] max] corner slowest
-    dict set margins delay [margin $context delay [expr {$slowest * $asaro::sizing::slowdown}]]
+    dict set margins delay [margin $context delay [expr {$slowest * [setting slowdown]}]]
     dict set result margins $margins
     dict set result binding [lindex [tightest $margins] 0]
     dict set result offset_slack [expr {($target - [dict get $chosen offset]) / $target}]
@@ -850,7 +970,7 @@ proc asaro::sizing::table {header rows} {
     return [join $lines \n]
 }
 
-proc asaro::sizing::report_text {result command attempts} {
+proc asaro::sizing::report_text {result command attempts {hot ""}} {
     set kit [dict get $result kit]
     set context [dict get $result context]
     set predicted [dict get $result predicted]
@@ -864,11 +984,13 @@ proc asaro::sizing::report_text {result command attempts} {
     lappend out "These sizes were chosen by ``$command`` from the coefficient table\
         ``[dict get $result coefficient_path_shown]`` and the gm/ID tables of ``make gmid``.\
         The tool walked [dict get $result considered] pair and mirror combinations, each with\
-        [llength [setting unit_sizes]] bias units, and [dict get $result passed] of them met the offset target of\
+        [llength [setting unit_sizes]] bias units, and [dict get $result passed] of those sizings met the offset target of\
         [dict get $result target] mV at every Monte Carlo corner with at least\
         [expr {int(100 * [setting margin_binding])}] percent predicted margin on every binding row.\
         Of those it took the smallest footprint, after keeping [expr {int(100 * [setting margin_wanted])}]\
-        percent on each row where any sizing still could." ""
+        percent on each row where any sizing still could. Before the walk it dropped\
+        [dict get $result unsaturated] mirror options whose diode sits below [setting saturation_thermals] UT of VGS\
+        at some corner, because there the drain voltages of the mirror and of ``MN3`` move the trip point." ""
 
     # Sizes
     lappend out "Sizes" "-----" ""
@@ -891,7 +1013,7 @@ proc asaro::sizing::report_text {result command attempts} {
     lassign [worst [dict get $predicted low] max] low_corner low_value
     lassign [worst [dict get $predicted high] min] high_corner high_value
     lassign [worst [dict get $predicted high_low_supply] min] supply_corner supply_value
-    set slowdown $asaro::sizing::slowdown
+    set slowdown [setting slowdown]
     set rows [list \
         [list "offset sigma" "at most [dict get $context limit offset_sigma] mV" "[fixed $offset_value 3] mV" $offset_corner \
             "[fixed [expr {100 * [margin $context offset_sigma $offset_value]}] 1] %"] \
@@ -924,6 +1046,13 @@ proc asaro::sizing::report_text {result command attempts} {
     lappend out "" "The tool does not predict the output levels, the systematic trip point or the trip-point shift\
         with the supply. ``MN3`` matches ``MN1`` in W/L and current density, which keeps the trip point near zero,\
         and sign-off judges these rows on the extracted layout." ""
+    set limit [dict get $context limit common_mode_high]
+    lappend out "At VDD - 10 percent the top of the range keeps [fixed [expr {1000 * ($supply_value - $limit)}] 0] mV\
+        above the row's $limit V at $supply_corner, by the model above." ""
+    lappend out {*}[leakage_text $result] ""
+    if {$hot ne ""} {
+        lappend out {*}$hot ""
+    }
     lappend out "With the tail doubled the output-high current is [fixed [dict get $predicted doubled_tail] 2] uA,\
         above the [dict get $context limit supply_current] uA row, so the planted tail fault still breaks it." ""
 
@@ -981,6 +1110,67 @@ proc asaro::sizing::report_text {result command attempts} {
         lappend out $attempts ""
     }
     return "[join $out \n]\n"
+}
+
+# The leakage of MN4 against the pull-up of ML, for each inverter tried
+proc asaro::sizing::leakage_text {result} {
+    set leakage [dict get $result context leakage]
+    set share [expr {int(100 * [setting leakage_share])}]
+    set rows {}
+    foreach record [dict get $leakage tried] {
+        set leak [dict get $record leak]
+        set pullup [dict get $record pullup]
+        lappend rows [list "[join [dict get $record inverter MN4] /]" [fixed [expr {[dict get $record nominal] * 1e9}] 2] \
+            [fixed [expr {1000 * [dict get $record shift]}] 1] [fixed [expr {$leak * 1e9}] 2] \
+            "[fixed [expr {100 * $leak / $pullup}] 1] %" [expr {[leakage_holds $leak $pullup] ? "holds" : "misses"}]]
+    }
+    set sigmas [setting leakage_sigmas]
+    return [list "Leakage of the output inverter" "------------------------------" "" \
+        "With ``out`` high, ``MN4`` is off and its leakage pulls against the one unit of ``ML``. At\
+        [dict get $leakage corner] the off-state current of ``MN4`` with its threshold $sigmas device sigmas low\
+        (by the kit's A_VT law) must stay at most $share percent of the\
+        [fixed [expr {[dict get $leakage pullup] * 1e9}] 0] nA of ``ML``. Both currents are read from the gm/ID\
+        tables, whose drain sits at half the supply. The tool tries the inverters of its list in order and takes\
+        the first that holds." "" \
+        [table {"MN4 W/L (um)" "Off-state (nA)" "Threshold shift (mV)" "Shifted (nA)" "Share of ML" Verdict} $rows]]
+}
+
+# The hot-corner figures of make mc400 on these sizes, where the kit has them
+proc asaro::sizing::hot_text {kit sizes_path context} {
+    set check [asaro::mc400::hot_check $kit]
+    if {$check eq ""} {
+        return ""
+    }
+    set corner [dict get $check corner]
+    set path [file join [asaro::kit::root] results mc400 ${kit}_$corner.csv]
+    set title "Output high and rising delay at $corner over 400 samples"
+    set out [list $title [string repeat - [string length $title]] ""]
+    if {[catch {asaro::mc400::read_hot $path $sizes_path} table options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {ASARO MC400}} {
+            fail "hot-corner table: $table"
+        }
+        lappend out "``make mc400`` has not run on these sizes yet, so the leakage of ``MN4`` at $corner\
+            is judged by the gm/ID tables above alone."
+        return $out
+    }
+    set rows {}
+    foreach row [dict get $table rows] {
+        set figure [dict get $row figure]
+        set scale [expr {$figure eq "tpd_rise" ? 1e6 : 1.0}]
+        set unit [expr {$figure eq "tpd_rise" ? "us" : "V"}]
+        lappend rows [list ``[dict get $row bench]`` ``$figure`` [expr {[dict get $row at] eq "" ? "" : [dict get $row at]}] \
+            "[format %.4g [expr {[dict get $row worst] * $scale}]] $unit" [dict get $row worst_seed] \
+            "[format %.4g [expr {[dict get $row mean] * $scale}]] $unit" \
+            "[dict get $row samples_failed] of [dict get $row samples]"]
+    }
+    lappend out "The leakage of ``MN4`` pulls against ``ML`` with ``out`` high, and it is worst in a part whose\
+        ``MN4`` threshold lies low. ``make mc400`` runs the supply and delay benches on the extracted layout at\
+        $corner over the same 400 samples as the offset (seed [dict get $table seed]), and the worst sample of\
+        each figure is given here. The output-high row asks for at least\
+        [dict get [asaro::limits::spec [dict get $context limits] output_high] min] V and the delay row for at\
+        most [dict get $context limit delay] us." "" \
+        [table {Bench Figure Setting Worst "Worst sample" Mean Failed} $rows]
+    return $out
 }
 
 # A law in words: its form and coefficients, an unresolved term at its bound
@@ -1060,6 +1250,10 @@ proc asaro::sizing::candidate {sizes} {
     }
     set unit [dict get $sizes device MB]
     dict set result unit [list [number [dict get $unit w]] [number [dict get $unit l]]]
+    foreach name {MN4 MP4} {
+        set device [dict get $sizes device $name]
+        dict set result inverter $name [list [number [dict get $device w]] [number [dict get $device l]]]
+    }
     dict set result rows [dict get $sizes device MP rows]
     return $result
 }
@@ -1131,8 +1325,9 @@ proc asaro::sizing::write {result command folder report} {
     close $channel
 
     set attempts [attempts_text [file join $root designs threshold_comparator [dict get $result kit] attempts.csv]]
+    set hot [hot_text [dict get $result kit] $sizes_path [dict get $result context]]
     set channel [open $report w]
-    puts -nonewline $channel [report_text $result $command $attempts]
+    puts -nonewline $channel [report_text $result $command $attempts $hot]
     close $channel
     return [list $sizes_path $report]
 }

@@ -81,8 +81,11 @@ fit-cache:
 matching-test:
 	$(TCLSH) tests/all.tcl matching.test
 
-# Sign-off and the tcltest suite both run, whichever fails first
-test: kits fit-cache
+# Sign-off and the tcltest suite both run, whichever fails first. The kits' views
+# and the fit cache are built side by side, because the cache's longest decks
+# leave most cores idle at its end.
+test:
+	$(MAKE) -j3 --output-sync=target $(addprefix kit-,$(KITS)) fit-cache
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	$(TCLSH) tests/all.tcl || status=1; \

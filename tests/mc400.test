@@ -140,24 +140,26 @@ test mc400-5.4 {a missing sign-off run fails} -body {
     asaro::mc400::signoff_sigma [file join $cases nokit_signoff]
 } -returnCodes error -match glob -result {cannot read */nokit_signoff/report.json: run signoff run (make test) first}
 
-# The committed run. It fails, and never skips, while results/mc400/sky130.csv is
+# The committed runs. They fail, and never skip, while results/mc400/KIT.csv is
 # missing or was run on other sizes than the committed ones.
 
-set committed [file join $root results mc400 sky130.csv]
-set design_sizes [file join $root designs threshold_comparator sky130 sizes.tcl]
+foreach kit {sky130 sg13g2} {
+    set committed [file join $root results mc400 $kit.csv]
+    set design_sizes [file join $root designs threshold_comparator $kit sizes.tcl]
 
-test mc400-6.1 {the committed run: the extracted layout's tt sigma agrees with the schematic's} -body {
-    verdict [asaro::mc400::layout_against_schematic [asaro::mc400::read $committed $design_sizes]]
-} -result holds
+    test mc400-6.1-$kit "$kit, the committed run: the extracted layout's tt sigma agrees with the schematic's" -body {
+        verdict [asaro::mc400::layout_against_schematic [asaro::mc400::read $committed $design_sizes]]
+    } -result holds
 
-test mc400-6.2 {the committed run: sign-off's 40-sample tt sigma agrees with the extracted layout's} -body {
-    verdict [asaro::mc400::signoff_against_mc400 [asaro::mc400::read $committed $design_sizes] \
-        [file join $root build signoff threshold_comparator_sky130]]
-} -result holds
+    test mc400-6.2-$kit "$kit, the committed run: sign-off's 40-sample tt sigma agrees with the extracted layout's" -body {
+        verdict [asaro::mc400::signoff_against_mc400 [asaro::mc400::read $committed $design_sizes] \
+            [file join $root build signoff threshold_comparator_$kit]]
+    } -result holds
+}
 
 # Hot-corner figures
 
-test mc400-6.1 {the worst of a max figure is the greatest and of a min figure the least, in both orders} -body {
+test mc400-7.1 {the worst of a max figure is the greatest and of a min figure the least, in both orders} -body {
     set seeds {10001 10002 10003}
     list [dict get [asaro::mc400::worst_of {7.5e-07 7.9e-07 7.6e-07} $seeds max] worst_seed] \
         [dict get [asaro::mc400::worst_of {7.9e-07 7.5e-07 7.6e-07} $seeds max] worst_seed] \
@@ -165,16 +167,16 @@ test mc400-6.1 {the worst of a max figure is the greatest and of a min figure th
         [dict get [asaro::mc400::worst_of {1.181 1.188 1.19} $seeds min] worst_seed]
 } -result {10002 10001 10002 10001}
 
-test mc400-6.2 {a sample without a value is counted as failed and left out of the worst and the mean} -body {
+test mc400-7.2 {a sample without a value is counted as failed and left out of the worst and the mean} -body {
     set row [asaro::mc400::worst_of {1.19 "" 1.17} {10001 10002 10003} min]
     list [dict get $row worst] [dict get $row samples_failed] [dict get $row mean]
 } -result {1.17 1 1.18}
 
-test mc400-6.3 {no sample with a value fails} -body {
+test mc400-7.3 {no sample with a value fails} -body {
     asaro::mc400::worst_of {"" ""} {10001 10002} max
 } -returnCodes error -result {none of 2 samples gave a value}
 
-test mc400-6.4 {each sample's figure is read from its own log, a measure line with targ and trig too} -setup {
+test mc400-7.4 {each sample's figure is read from its own log, a measure line with targ and trig too} -setup {
     set out [makeDirectory hot_out]
     foreach {part text} {
         ff_hot_vcm_0.2_sample_10001 "tpd_rise            =  7.663453e-07 targ=  8.713453e-07 trig=  1.050000e-07"
@@ -193,7 +195,7 @@ test mc400-6.4 {each sample's figure is read from its own log, a measure line wi
     removeDirectory hot_out
 } -result {{7.663453e-7 {} {}} 9e-7}
 
-test mc400-6.5 {a log that prints the figure twice fails} -setup {
+test mc400-7.5 {a log that prints the figure twice fails} -setup {
     set out [makeDirectory hot_twice]
     file mkdir [file join $out spec supply ff_hot_sample_10001]
     set channel [open [file join $out spec supply ff_hot_sample_10001 run.log] w]
@@ -205,12 +207,12 @@ test mc400-6.5 {a log that prints the figure twice fails} -setup {
     removeDirectory hot_twice
 } -returnCodes error -match glob -result {*run.log prints vout_high_v 2 times}
 
-test mc400-6.6 {the hot-corner table written for the test reads back with its rows} -body {
+test mc400-7.6 {the hot-corner table written for the test reads back with its rows} -body {
     set table [asaro::mc400::read_hot [file join $cases mc400_hot_nominal.csv] $sizes]
     list [dict get $table corner] [lmap row [dict get $table rows] {dict get $row worst}]
 } -result {ff_hot {1.1812 7.91e-07}}
 
-test mc400-6.7 {a garbled worst, a missing corner line and other sizes are refused} -body {
+test mc400-7.7 {a garbled worst, a missing corner line and other sizes are refused} -body {
     list [catch {asaro::mc400::read_hot [file join $cases mc400_hot_garbled.csv] $sizes} message] \
         [string match "line 8 of *mc400_hot_garbled.csv is garbled*" $message] \
         [catch {asaro::mc400::read_hot [file join $cases mc400_hot_no_corner.csv] $sizes} message] \
@@ -219,7 +221,7 @@ test mc400-6.7 {a garbled worst, a missing corner line and other sizes are refus
             message options] [lrange [dict get $options -errorcode] 0 2]
 } -result {1 1 1 1 1 {ASARO MC400 SIZES}}
 
-test mc400-6.8 {a written hot-corner table reads back the same} -setup {
+test mc400-7.8 {a written hot-corner table reads back the same} -setup {
     set out [makeDirectory hot_written]
 } -body {
     set table [asaro::mc400::read_hot [file join $cases mc400_hot_nominal.csv] $sizes]
@@ -231,7 +233,7 @@ test mc400-6.8 {a written hot-corner table reads back the same} -setup {
     removeDirectory hot_written
 } -result 1
 
-test mc400-6.9 {the delay bench's settings come from the limits, and a kit without hot figures has none} -body {
+test mc400-7.9 {the delay bench's settings come from the limits, and a kit without hot figures has none} -body {
     list [asaro::mc400::settings sg13g2 delay] [asaro::mc400::settings sg13g2 supply] [asaro::mc400::hot_check sky130]
 } -result {{{vcm 0.2} {vcm 0.4} {vcm 0.6}} {} {}}
 

@@ -271,4 +271,46 @@ test sizing-5.4 {the leakage figure against its own deck within 5 percent} -body
     set asaro::sizing::current_kit sky130
 } -result 1
 
+# The mirror diode's saturation and the offset target
+
+test sizing-6.1 {a mirror diode at 3 UT of VGS is kept, and just below it dropped, at two temperatures} -body {
+    # UT is 25.852 mV at 27 C and 34.309 mV at 125 C, so 3 UT is 77.56 and 102.93 mV
+    list [asaro::sizing::mirror_saturated 0.0776 27] [asaro::sizing::mirror_saturated 0.0775 27] \
+        [asaro::sizing::mirror_saturated 0.1030 125] [asaro::sizing::mirror_saturated 0.1029 125]
+} -result {1 0 1 0}
+
+test sizing-6.2 {by default the target is the stretch row's where a sizing of the grid meets it} -body {
+    set aimed [asaro::sizing::aimed_search [sg13g2_context] ""]
+    list [dict get $aimed aim] [dict get $aimed target] [expr {[llength [dict get $aimed search passed]] > 0}]
+} -cleanup {
+    set asaro::sizing::current_kit sky130
+} -result {stretch 0.8 1}
+
+test sizing-6.3 {where no sizing meets the stretch row the target falls back to the binding row's} -setup {
+    set saved $asaro::sizing::settings
+    dict set asaro::sizing::settings pair_widths {16}
+    dict set asaro::sizing::settings pair_lengths {0.18}
+    dict set asaro::sizing::settings pair_fingers {24}
+    dict set asaro::sizing::settings mirror_lengths {2}
+    dict set asaro::sizing::settings mirror_widths {5}
+    dict set asaro::sizing::settings mirror_fingers {4}
+    dict set asaro::sizing::settings unit_sizes {{4 4}}
+    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
+} -body {
+    set aimed [asaro::sizing::aimed_search $context ""]
+    list [dict get $aimed aim] [dict get $aimed stretch_target] [dict get $aimed target] \
+        [llength [dict get $aimed search passed]]
+} -cleanup {
+    set asaro::sizing::settings $saved
+} -result {binding 0.8 1.6 1}
+
+test sizing-6.4 {a given target is searched as given} -setup {
+    set context [asaro::sizing::context sg13g2 [file join $root results matching sg13g2.csv] [file join $root build gmid]]
+} -body {
+    set aimed [asaro::sizing::aimed_search $context 1.2]
+    list [dict get $aimed aim] [dict get $aimed target]
+} -cleanup {
+    set asaro::sizing::current_kit sky130
+} -result {given 1.2}
+
 cleanupTests

@@ -39,7 +39,10 @@ namespace eval asaro::sizing {
     #
     # SG13G2 takes its own grid: fingers of at most 10 um, which its models cover,
     # and the lengths of its tables. Its inverters are tried in this order, the
-    # first whose MN4 leaks little enough at the hot fast corner against ML.
+    # first whose MN4 leaks little enough at the hot fast corner against ML. Its
+    # slowdown is the extracted worst delay of the tool's own sizes in sign-off
+    # (2.864 us at fs, 125 C and 0.6 V) over this model's worst schematic delay for
+    # the same sizes (2.112 us at fs, 125 C); the SKY130 figure left it 18 percent low.
     variable kit_settings {
         sg13g2 {
             pair_lengths {0.13 0.18 0.25 0.35 0.5 0.75 1}
@@ -51,7 +54,7 @@ namespace eval asaro::sizing {
             unit_sizes {{1 4} {2 4} {2 6} {3 4} {2 8}}
             inverters {{MN4 {0.3 0.5} MP4 {0.6 0.5}} {MN4 {0.3 1} MP4 {0.6 0.5}}
                        {MN4 {0.3 2} MP4 {0.6 0.5}} {MN4 {0.3 4} MP4 {0.6 0.5}}}
-            slowdown 1.11368
+            slowdown 1.35608
         }
     }
 
@@ -869,8 +872,24 @@ proc asaro::sizing::choose {candidates} {
     return [list $best $missed]
 }
 
+# The search at a given target, or by default at the stretch row's limit less the
+# wanted margin where a sizing of the grid meets it, else at the binding row's
+proc asaro::sizing::aimed_search {context target} {
+    if {$target ne ""} {
+        return [dict create aim given target $target search [search $context $target]]
+    }
+    set wanted [expr {1.0 - [setting margin_wanted]}]
+    set stretch [expr {[dict get $context limit offset_stretch] * $wanted}]
+    set search [search $context $stretch]
+    if {[llength [dict get $search passed]] > 0} {
+        return [dict create aim stretch target $stretch search $search]
+    }
+    set target [expr {[dict get $context limit offset_sigma] * $wanted}]
+    return [dict create aim binding target $target stretch_target $stretch search [search $context $target]]
+}
+
 # Sizes the comparator of a kit for an offset target in mV, by default the
-# offset row's limit less the wanted margin
+# target of aimed_search
 proc asaro::sizing::size {kit args} {
     set options [dict create -offset-target "" -coefficients "" -gmid ""]
     foreach {option value} $args {
@@ -884,13 +903,16 @@ proc asaro::sizing::size {kit args} {
         fail "the offset target must be a positive number of mV, not '$target'"
     }
     set context [context $kit [dict get $options -coefficients] [dict get $options -gmid]]
-    if {$target eq ""} {
-        set target [expr {[dict get $context limit offset_sigma] * (1.0 - [setting margin_wanted])}]
-    }
-    set search [search $context $target]
-    set result [dict create kit $kit target $target considered [dict get $search considered] \
+    set aimed [aimed_search $context $target]
+    set search [dict get $aimed search]
+    set target [dict get $aimed target]
+    set aim [dict get $aimed aim]
+    set result [dict create kit $kit target $target aim $aim considered [dict get $search considered] \
         unsaturated [dict get $search unsaturated] \
         passed [llength [dict get $search passed]] coefficient_path [dict get $context coefficient_path]]
+    if {$aim eq "binding"} {
+        dict set result stretch_target [dict get $aimed stretch_target]
+    }
 
     if {[llength [dict get $search passed]] == 0} {
         set nearest [dict get $search nearest]
@@ -988,9 +1010,7 @@ proc asaro::sizing::report_text {result command attempts {hot ""}} {
         [dict get $result target] mV at every Monte Carlo corner with at least\
         [expr {int(100 * [setting margin_binding])}] percent predicted margin on every binding row.\
         Of those it took the smallest footprint, after keeping [expr {int(100 * [setting margin_wanted])}]\
-        percent on each row where any sizing still could. Before the walk it dropped\
-        [dict get $result unsaturated] mirror options whose diode sits below [setting saturation_thermals] UT of VGS\
-        at some corner, because there the drain voltages of the mirror and of ``MN3`` move the trip point." ""
+        percent on each row where any sizing still could. [aim_text $result $context] [saturation_text $result]" ""
 
     # Sizes
     lappend out "Sizes" "-----" ""
@@ -1112,6 +1132,36 @@ proc asaro::sizing::report_text {result command attempts {hot ""}} {
     return "[join $out \n]\n"
 }
 
+# The mirror options dropped for a diode below saturation
+proc asaro::sizing::saturation_text {result} {
+    set count [dict get $result unsaturated]
+    set thermals [setting saturation_thermals]
+    if {$count == 0} {
+        return "No mirror option of the grid has its diode below $thermals UT of VGS at any corner."
+    }
+    return "Before the walk it dropped $count mirror options whose diode sits below $thermals UT of VGS at some\
+        corner, because there the drain voltages of the mirror and of ``MN3`` move the trip point."
+}
+
+# Why the offset target is what it is
+proc asaro::sizing::aim_text {result context} {
+    set wanted [expr {int(100 * [setting margin_wanted])}]
+    switch [dict get $result aim] {
+        stretch {
+            return "The target is the stretch row's [dict get $context limit offset_stretch] mV less $wanted percent,\
+                because a sizing of the grid meets it."
+        }
+        binding {
+            return "No sizing of the grid meets the stretch row's [dict get $context limit offset_stretch] mV less\
+                $wanted percent ([dict get $result stretch_target] mV), so the target is the binding row's\
+                [dict get $context limit offset_sigma] mV less $wanted percent."
+        }
+        default {
+            return "The target was given on the command line."
+        }
+    }
+}
+
 # The leakage of MN4 against the pull-up of ML, for each inverter tried
 proc asaro::sizing::leakage_text {result} {
     set leakage [dict get $result context leakage]
@@ -1129,8 +1179,9 @@ proc asaro::sizing::leakage_text {result} {
         "With ``out`` high, ``MN4`` is off and its leakage pulls against the one unit of ``ML``. At\
         [dict get $leakage corner] the off-state current of ``MN4`` with its threshold $sigmas device sigmas low\
         (by the kit's A_VT law) must stay at most $share percent of the\
-        [fixed [expr {[dict get $leakage pullup] * 1e9}] 0] nA of ``ML``. Both currents are read from the gm/ID\
-        tables, whose drain sits at half the supply. The tool tries the inverters of its list in order and takes\
+        [fixed [expr {[dict get $leakage pullup] * 1e9}] 0] nA of one ``ML`` unit. The off-state current is read\
+        from the nmos gm/ID table, whose drain sits at half the supply, at a gate that many sigmas above the\
+        source. The tool tries the inverters of its list in order and takes\
         the first that holds." "" \
         [table {"MN4 W/L (um)" "Off-state (nA)" "Threshold shift (mV)" "Shifted (nA)" "Share of ML" Verdict} $rows]]
 }

@@ -2,7 +2,7 @@
 
 asaro-match is a Tcl tool for analog designers who want their own figures for a kit's mismatch. It learns the area-scaling matching coefficients of a PDK from the kit's own statistical models, sizes a micropower threshold comparator from them, and draws, signs off and hands over that comparator on SKY130 and SG13G2.
 
-The first block is the threshold comparator on SKY130, sized by the tool from the fitted coefficients and gm/ID tables of the kit (the report "Sizing of the threshold comparator on SKY130"). The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". Beside the thesis's area coefficient, each MOS coefficient gets the law that the kit's model text gives (the area law, the text's own geometry factors, or width and length terms), and that law is what the sizing tool predicts with. The SG13G2 block follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+The block is the threshold comparator, signed off on SKY130 and on SG13G2. On each kit it is sized by the tool from the fitted coefficients and the gm/ID tables of that kit (the reports "Sizing of the threshold comparator on SKY130" and "Sizing of the threshold comparator on SG13G2"), drawn by one Magic generator with a rules file for each kit, and judged by sign-off on the extracted layout at the nine corners of its limits file. The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". Beside the thesis's area coefficient, each MOS coefficient gets the law that the kit's model text gives (the area law, the text's own geometry factors, or width and length terms), and that law is what the sizing tool predicts with. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,12 +13,12 @@ The first block is the threshold comparator on SKY130, sized by the tool from th
 | `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry or multiplicity, and writes `results/matching/` and the matching report |
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 | `make gmid` | sweeps VGS of the kit's nmos and pmos at every drawn finger width and table length, at every corner of the kit's limits file, into `build/gmid/` (about 30 s a kit on 8 cores) |
-| `make size` | sizes the SKY130 comparator from `results/matching/sky130.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |
-| `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, into `results/mc400/sky130.csv`; it takes about half an hour on 8 cores and is not part of CI |
+| `make size` | sizes the comparator of one kit (`KIT=sky130`, the default, or `KIT=sg13g2`) from `results/matching/KIT.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |
+| `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, for each kit, into `results/mc400/KIT.csv`; on SG13G2 it also runs the supply and delay benches at ff and 125 C over the same samples, into `results/mc400/sg13g2_ff_hot.csv`; it is not part of CI (times below) |
 
 The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature, with the thesis's area coefficient and the kit's law), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
 
-The sizing tool can also aim at another offset, for example `tclsh bin/asaro-match size --kit sky130 --offset-target 1.2`, which prints the constraint that binds when no sizing of its grid meets the target. Smaller targets serve while working: `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/sky130/`, `make netlist` has xschem write `build/sky130/threshold_comparator.spice`, and `make layout` has Magic draw `build/sky130/threshold_comparator.gds`.
+The sizing tool can also aim at another offset, for example `tclsh bin/asaro-match size --kit sky130 --offset-target 1.2`, which prints the constraint that binds when no sizing of its grid meets the target. Smaller targets serve while working, each for `KIT` (sky130 unless given): `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/KIT/`, `make netlist` has xschem write `build/KIT/threshold_comparator.spice`, and `make layout` has Magic draw `build/KIT/threshold_comparator.gds` with the kit's own rc file. `make kits` builds the netlist, layout and rebuilt views of both kits side by side.
 
 ## Sign-off
 
@@ -49,10 +49,10 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 |---|---|
 | `bin/asaro-match` | command line |
 | `lib/asaro/` | the Tcl package: kit table, limits reader, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, fit and matching report, gm/ID tables, sizing tool and the 400-sample run |
-| `layout/` | Magic Tcl layout generator and its footprint procedure |
+| `layout/` | Magic Tcl layout generator, its footprint procedure, and one file of layers and rules for each kit |
 | `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
 | `results/matching/` | coefficient and sigma tables from `make fit`, and the speed figures from `make bench-fit` |
-| `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on |
+| `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on, and on SG13G2 the worst output-high level and rising delay at ff and 125 C |
 | `signoff/` | sign-off configurations, locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |
-| `doc/` | design review table, matching report and its plots, sizing report |
+| `doc/` | design review table, matching report and its plots, sizing reports of both kits |

@@ -36,11 +36,12 @@ rebuilt-views: gmid-$(KIT)
 	$(TCLSH) bin/asaro-match views --kit $(KIT) --out $(BUILD)/views
 	$(TCLSH) bin/asaro-match size --kit $(KIT) --out $(BUILD)/views
 
-# xschem needs a writable home with a .xschem folder, so it gets one of its own
+# xschem needs a writable home with a .xschem folder; each kit gets its own,
+# because both kits netlist side by side
 netlist:
-	mkdir -p $(BUILD) build/home/.xschem
+	mkdir -p $(BUILD) build/home/$(KIT)/.xschem
 	rm -f $(BUILD)/threshold_comparator.spice
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/home/$(KIT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(BUILD) -N threshold_comparator.spice $(DESIGN)/threshold_comparator.sch
 	test -s $(BUILD)/threshold_comparator.spice
@@ -130,8 +131,10 @@ bench-fit:
 	$(TCLSH) bin/asaro-match report
 
 # Offset at 400 samples on the extracted layout at the five Monte Carlo corners
-# and on the schematic at tt, into results/mc400. It took 32 minutes with JOBS=6,
-# so CI leaves it out. JOBS sets signoff's cores (default: all it may use).
+# and on the schematic at tt, for each kit, into results/mc400, and on SG13G2 the
+# output-high level and rising delay at ff and 125 C over the same samples. It took
+# 32 minutes on SKY130 with JOBS=6 and 25 minutes on SG13G2 with JOBS=7, so CI
+# leaves it out. JOBS sets signoff's cores (default: all it may use).
 MC400_SAMPLES ?= 400
 mc400: kits
 	for kit in $(KITS); do \

@@ -35,7 +35,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-5
      - The top of the range at ss, -40 C and VDD - 10 percent had no stated margin.
      - margin
-     - The sizing tool holds the top of the range at VDD - 10 percent at every corner, from the VSG of the pair and the source-drain voltage at which the tail unit keeps 90 percent of its current, and states its margin. For the committed SKY130 sizes it predicts 0.908 V at sf and -40 C against 0.9 V, a margin of 0.9 percent, and this constraint has the least slack of all (the report "Sizing of the threshold comparator on SKY130"). On SG13G2 the same constraint binds too, at 0.689 V at ss and -40 C against 0.6 V, 89 mV above the row where the feasibility run kept 8 mV (the report "Sizing of the threshold comparator on SG13G2").
+     - The sizing tool holds the top of the range at VDD - 10 percent at every corner, from the VSG of the pair and the source-drain voltage at which the tail unit keeps 90 percent of its current, and states its margin. For the committed SKY130 sizes it predicts 0.908 V at sf and -40 C against 0.9 V, a margin of 0.9 percent, and this constraint has the least slack of all (the report "Sizing of the threshold comparator on SKY130"). On SG13G2 the same constraint binds too, at 0.689 V at ss and -40 C against 0.6 V, 89 mV above the row, where the plan's feasibility run on SG13G2 kept 8 mV (the report "Sizing of the threshold comparator on SG13G2").
      - The sizing report, and ``tests/sizing.test`` (the constraint just past its limit, and the predicted top against the common-mode bench at sf and -40 C at nominal supply). The crossing itself is not simulated yet (``make crossings``, ``asaro:crossings``).
    * - DR-6
      - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
@@ -46,7 +46,7 @@ The plan was read before any design work by six readers who had only the require
      - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
      - serious for the stretch sizing
      - The sizing tool checks every sizing against the footprint, both ends of the range at every corner and the delay before it quotes a figure. At 1 mV it finds no sizing in its grid that keeps the delay row, and three stretch attempts were drawn and signed off (the sizing report, section "Stretch attempts").
-     - The sizing report, and the stretch row in sign-off (``asaro:stretch:offset_sigma``).
+     - The sizing report, and the stretch row in sign-off (``asaro:sky130:stretch:offset_sigma``).
    * - DR-8
      - A scan that reads comments or stops at the first ``.param`` misreads the nfet's mismatch term.
      - margin
@@ -61,21 +61,21 @@ The plan was read before any design work by six readers who had only the require
      - With ``ibias`` open, ``out`` is undefined.
      - minor
      - The inverter's pull-up runs through ``ML``, which the plan expected to pull ``out`` low without bias. The measurement says otherwise: ``out`` settles between 1.15 and 1.78 V at the nine corners, because leakage through the pair lifts ``n1``, ``MN3`` holds ``n2`` low and ``out`` floats on the off-state leakage of ``ML`` (``make no-bias``). The datasheet is to state that ``ibias`` must be present whenever ``out`` is used.
-     - The stretch row ``output_without_bias`` in sign-off, missed and listed (``asaro:stretch:output_without_bias``). The datasheet is not built yet (``asaro:views:datasheet``).
+     - The stretch row ``output_without_bias`` in sign-off, missed and listed (``asaro:sky130:stretch:output_without_bias`` and ``asaro:sg13g2:stretch:output_without_bias``). The datasheet is not built yet (``asaro:views:datasheet``).
    * - DR-11
      - A corner whose mismatch silently stays off, or an extractor that merges fingers, would not be caught.
      - margin
-     - ``make mc400`` runs sign-off's offset bench with 400 samples at the five Monte Carlo corners on the extracted layout and at tt on the schematic. The extracted tt sigma is compared with the schematic's, and sign-off's 40-sample tt sigma with the extracted 400-sample one, each within three standard errors of the two estimates. On the committed SKY130 sizes the extracted tt sigma is 1.251 mV against 1.199 mV on the schematic (ratio 1.04, bound 0.15), and sign-off's 40-sample tt sigma is 1.453 mV against the extracted 1.251 mV (ratio 1.16, bound 0.36), from ``make mc400`` (seed 1) and ``make test``. On SG13G2 the extracted tt sigma is 0.691 mV against 0.668 mV on the schematic (ratio 1.03), and sign-off's 40-sample tt sigma is 0.723 mV (ratio 1.05 to the extracted 400-sample figure), from ``bin/asaro-match mc400 --kit sg13g2`` (seed 1) and ``signoff run`` on the commit that added the SG13G2 block.
+     - ``make mc400`` runs sign-off's offset bench with 400 samples at the five Monte Carlo corners on the extracted layout and at tt on the schematic. The extracted tt sigma is compared with the schematic's, and sign-off's 40-sample tt sigma with the extracted 400-sample one, each within three standard errors of the two estimates. On the committed SKY130 sizes the extracted tt sigma is 1.251 mV against 1.199 mV on the schematic (ratio 1.04, bound 0.15), and sign-off's 40-sample tt sigma is 1.453 mV against the extracted 1.251 mV (ratio 1.16, bound 0.36), from ``make mc400`` (seed 1) and ``make test``. On the committed SG13G2 sizes the extracted tt sigma is 0.691 mV against 0.668 mV on the schematic (ratio 1.03), and sign-off's 40-sample tt sigma is 0.723 mV (ratio 1.05 to the extracted 400-sample figure), from ``bin/asaro-match mc400 --kit sg13g2`` (seed 1) and ``make test``.
      - ``tests/mc400.test`` on the committed run of each kit, which fails when that run was made on other sizes than the committed ones.
    * - DR-12
      - ``MN3`` scaled with the mirror's area takes the delay to 9.3 us.
      - serious for the sizing tool
-     - ``MN3`` takes the mirror's sizes. The sizing tool predicts the delay of both edges at the three common-mode levels at every corner from the steered pair current, the drain capacitances and the gate charge of ``MN3`` in the tables, and scales it by 1.114, the ratio of sign-off's extracted worst delay to the model's on the feasibility sizes. For the committed sizes it predicts 4.17 us at sf and -40 C, and sign-off measures 4.13 us at ss, -40 C and 0.9 V. On SG13G2 that ratio left the model 18 percent below sign-off's 2.86 us at fs, 125 C and 0.6 V, so SG13G2 takes its own ratio of 1.356 from that run on the tool's sizes. The delay row keeps 43 percent there.
-     - The delay row at three common-mode levels in sign-off, and ``tests/sizing.test`` (the model against our own schematic bench at ss, -40 C and 0.9 V, within 25 percent on both edges).
+     - ``MN3`` takes the mirror's sizes. The sizing tool predicts the delay of both edges at the three common-mode levels at every corner from the steered pair current, the drain capacitances and the gate charge of ``MN3`` in the tables, and scales it by 1.114, the ratio of sign-off's extracted worst delay to the model's on the feasibility sizes. For the committed sizes it predicts 4.17 us at sf and -40 C, and sign-off measures 4.13 us at ss, -40 C and 0.9 V. On SG13G2 that ratio left the model 18 percent below sign-off's 2.86 us at fs, 125 C and 0.6 V, so SG13G2 takes its own ratio of 1.356, fitted to that run on the tool's sizes with ``MN4`` at 0.3/2 um. On the committed sizes, which differ only in ``MN4`` (0.3/4 um), the model times 1.356 gives 2.90 us and sign-off 2.90 us, so this is a fit and no independent check. Against our own schematic bench at fs, 125 C and 0.6 V the model's falling edge is 13 percent low and its rising edge 27 percent low, outside the 25 percent of the test and listed (``asaro:sizing:delay:sg13g2:rise``). The delay row keeps 42 percent.
+     - The delay row at three common-mode levels in sign-off, and ``tests/sizing.test`` (the model against our own schematic bench within 25 percent on both edges, at ss, -40 C and 0.9 V on SKY130 and at fs, 125 C and 0.6 V on SG13G2).
    * - DR-13
      - The offset at ff and -40 C runs at 1.60 to 1.71 mV, with a few percent chance of a 40-sample miss.
      - margin
-     - The sizing tool predicts the offset at every Monte Carlo corner with that corner's gm/ID, and sizes for 1.6 mV at the worst (the limit less 20 percent), because no sizing of its grid reaches 1.5 mV with 10 percent margin on the delay and the range. For the committed sizes it predicts 1.30 mV at tt and 1.555 mV at ff and -40 C, and the 400-sample run gives 1.251 and 1.493 mV (``make mc400``), 3.9 and 4.1 percent below. Sign-off's 40 samples give 1.76 mV at ff and -40 C (``make test``), 18 percent above the 400-sample figure, which is the sampling spread this finding warned of. On SG13G2 a sizing of the grid meets the stretch row's 1 mV less 20 percent, so the tool sizes for 0.8 mV there. It predicts 0.713 mV at tt and 0.777 mV at ff and 125 C, and the 400-sample run gives 0.691 and 0.719 mV, 3.2 and 8.2 percent below the prediction. Sign-off's 40 samples give 0.762 mV at ff and 125 C, which meets the stretch row as well.
+     - The sizing tool predicts the offset at every Monte Carlo corner with that corner's gm/ID, and sizes for 1.6 mV at the worst (the limit less 20 percent), because no sizing of its grid reaches 1.5 mV with 10 percent margin on the delay and the range. For the committed sizes it predicts 1.30 mV at tt and 1.555 mV at ff and -40 C, and the 400-sample run gives 1.251 and 1.493 mV (``make mc400``), 3.9 and 4.1 percent below. Sign-off's 40 samples give 1.76 mV at ff and -40 C (``make test``), 18 percent above the 400-sample figure, which is the sampling spread this finding warned of. On SG13G2 a sizing of the grid meets the stretch row's 1 mV less 20 percent, so the tool sizes for 0.8 mV there. It predicts 0.713 mV at tt and 0.777 mV at ff and 125 C, and the 400-sample run gives 0.691 and 0.712 mV, 3.2 and 9.3 percent below the prediction. Sign-off's 40 samples give 0.768 mV at ff and 125 C (``make test``), which meets the stretch row as well.
      - The offset row in sign-off, and ``tests/sizing.test`` (the prediction against the 400-sample run within 25 percent, at tt and at ff and -40 C on SKY130 and at tt on SG13G2).
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
@@ -120,8 +120,8 @@ The plan was read before any design work by six readers who had only the require
    * - R2-1
      - On SG13G2, leakage of ``MN4`` at ff and 125 C could cancel the 100 nA pull-up of ``ML`` in a part 2.3 sigma off.
      - margin, smaller than stated
-     - One device at one corner was simulated first (``make mn4-leakage``). At ff and 125 C ``MN4`` at the plan's 0.3/0.5 um leaks 18.7 nA, not the 60 nA that scaling from 20/2 um gave, and 46.6 nA with its threshold 4 sigma (40 mV) low, against 101 nA from one ``ML`` unit at half the supply. On SKY130 ``MN4`` (0.5/1 um) leaks 0.02 nA there. The sizing tool now holds this as a constraint: at ff and 125 C the off-state current of ``MN4`` with its threshold 4 device sigmas low by the kit's A_VT law, read from the gm/ID table with the drain at half the supply, must stay at most 20 percent of one ``ML`` unit. On SG13G2 it refuses 0.3/0.5 um (35.4 nA) and 0.3/1 um (27.2 nA) and takes 0.3/2 um (17.0 nA, the same to 0.1 percent in a deck of its own). Over 400 samples at ff and 125 C on the extracted layout the worst output-high level is 1.187 V against the 1.08 V row and the worst rising delay 1.29 us against 5 us (``bin/asaro-match mc400 --kit sg13g2``, seed 1).
-     - ``tests/sizing.test`` (the constraint just past 20 percent both ways, the inverters tried in order, a list that never holds, and the table's figure against its own deck), the hot-corner table of ``make mc400`` in the report "Sizing of the threshold comparator on SG13G2", and the output-high and delay rows in sign-off at ff and 125 C.
+     - One device at one corner was simulated first (``make mn4-leakage``). At ff and 125 C ``MN4`` at the plan's 0.3/0.5 um leaks 18.7 nA, not the 60 nA that scaling from 20/2 um gave, and 46.6 nA with its threshold 4 sigma (40 mV) low, against 101 nA from one ``ML`` unit at half the supply. On SKY130 ``MN4`` (0.5/1 um) leaks 0.02 nA there. The sizing tool now holds this as a constraint: at ff and 125 C the off-state current of ``MN4`` with its threshold 4 device sigmas low by the kit's A_VT law must stay at most 20 percent of one ``ML`` unit. It is simulated with the drain at the full supply, as ``out`` high holds it, because the gm/ID tables hold the drain at half the supply, where drain-induced barrier lowering leaks less (17.0 against 20.1 nA at 0.3/2 um). On SG13G2 the tool refuses 0.3/0.5 um (46.2 nA), 0.3/1 um (33.7 nA) and 0.3/2 um (20.1 nA) and takes 0.3/4 um (11.3 nA). Its nominal figure at 0.3/0.5 um is the study's 18.72 nA. Over 400 samples at ff and 125 C on the extracted layout the worst output-high level is 1.193 V against the 1.08 V row and the worst rising delay 1.28 us against 5 us (``bin/asaro-match mc400 --kit sg13g2``, seed 1).
+     - ``tests/sizing.test`` (the constraint just past 20 percent both ways, the inverters tried in order, a list that never holds, and the leakage deck against the gm/ID table at half the supply), ``tests/mc400.test`` (the committed hot-corner run on the committed sizes, every sample within the output-high and delay rows), the report "Sizing of the threshold comparator on SG13G2", and the output-high and delay rows in sign-off at ff and 125 C.
    * - R3-2
      - An additive law sigma^2 = A^2/(W L) + B_W^2/W^2 + B_L^2/L^2 is not SKY130's form, and a term with nothing behind it fits negative in about half of all seeds.
      - serious

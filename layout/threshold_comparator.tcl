@@ -191,6 +191,7 @@ proc asaro::layout::draw::row {elements options} {
             switch [lsort -unique $sides] {
                 top     { set from [expr {-$short}] }
                 bottom  { set to [expr {$low + $short}] }
+                {}      { asaro::layout::fail "a $low um strip on [dict get $record net] has no gate beside it" }
                 default { asaro::layout::fail "a $low um strip on [dict get $record net] has gate heads on both sides, so its metal cannot grow to [rule strap_length] um" }
             }
         }
@@ -414,7 +415,10 @@ proc asaro::layout::draw::row {elements options} {
     foreach track $sorted {
         lappend levels [list $track]
     }
-    if {[catch {track_levels $levels $width} bands]} {
+    if {[catch {track_levels $levels $width} bands options]} {
+        if {![string match "layout: no room for the track levels*" $bands]} {
+            return -options $options $bands
+        }
         set levels [pack_tracks $sorted]
         set bands [track_levels $levels $width]
     }

@@ -3,8 +3,6 @@ namespace import ::tcltest::*
 package require asaro
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build sky130 threshold_comparator.spice]
-
 set bench_figures {
     supply       {idd_ua vout_high_v vout_low_v vout_nobias_v}
     offset       {vos_mv}
@@ -26,9 +24,9 @@ proc bench_write {path text} {
     close $channel
 }
 
-proc bench_decks {name} {
+proc bench_decks {name {kit sky130}} {
     set out [makeDirectory $name]
-    asaro::benches::write sky130 $out
+    asaro::benches::write $kit $out
     return $out
 }
 
@@ -37,9 +35,10 @@ proc bench_echoed {text} {
     lsort -unique [lmap {all name} [regexp -all -inline -line {^\s*echo "(\w+) = } $text] {set name}]
 }
 
-# Deck for ngspice alone: models, supply and temperature, the netlist, then the bench
-proc bench_run_deck {bench netlist folder} {
-    set kit [asaro::kit::get sky130]
+# Deck for ngspice alone: models, supply and temperature, the netlist, then the
+# bench. SG13G2 loads its models through the kit's start-up file.
+proc bench_run_deck {kit_name bench netlist folder} {
+    set kit [asaro::kit::get $kit_name]
     set section [dict get [dict get $kit sections] tt]
     set lines [split [bench_read [file join $folder $bench.sp]] \n]
     set text [join [list \
@@ -51,7 +50,11 @@ proc bench_run_deck {bench netlist folder} {
         {*}[lrange $lines 1 end]] \n]
     set deck [file join $folder $bench.run.sp]
     bench_write $deck $text
-    bench_write [file join $folder .spiceinit] "set num_threads=1\n"
+    set start ""
+    if {[dict exists $kit spiceinit]} {
+        set start [bench_read [dict get $kit spiceinit]]
+    }
+    bench_write [file join $folder .spiceinit] "${start}\nset num_threads=1\n"
     return $deck
 }
 
@@ -75,15 +78,16 @@ proc bench_parse {output messages} {
 
 # Offset and supply benches on a netlist, as {bench result ...}. The two benches
 # run at once, each in its own folder with its own start-up file.
-proc bench_sense_runs {label netlist} {
+proc bench_sense_runs {kit label netlist} {
     set saved [array get ::env SPICE_USERINIT_DIR]
     set pipes {}
     foreach bench {offset supply} {
-        set folder [bench_decks sense_${label}_$bench]
-        set deck [bench_run_deck $bench $netlist $folder]
+        set folder [bench_decks sense_${kit}_${label}_$bench $kit]
+        set deck [bench_run_deck $kit $bench $netlist $folder]
         set ::env(SPICE_USERINIT_DIR) $folder
         set messages [file join $folder stderr.log]
-        lappend pipes $bench [open |[list ngspice -b $deck 2> $messages] r] $messages
+        lappend pipes $bench [open |[list env PDK=[dict get [asaro::kit::get $kit] pdk] \
+            ngspice -b $deck 2> $messages] r] $messages
     }
     unset ::env(SPICE_USERINIT_DIR)
     array set ::env $saved
@@ -98,7 +102,7 @@ proc bench_sense_runs {label netlist} {
         set result [bench_parse $output [bench_read $messages]]
         dict set result status $status
         lappend runs $bench $result
-        removeDirectory sense_${label}_$bench
+        removeDirectory sense_${kit}_${label}_$bench
     }
     return $runs
 }
@@ -194,29 +198,37 @@ test benches-1.6 {an unknown kit fails before any deck is written} -setup {
     list $code [string match {unknown kit 'nokit'*} $message] [file exists $out]
 } -result {1 1 0}
 
-test benches-2.1 {the comparator as drawn trips within 5 mV and meets the output rows} -body {
-    set runs [bench_sense_runs plain $netlist]
-    set offset [dict get $runs offset]
-    set supply [dict get $runs supply]
-    set vos [bench_value $offset vos_mv]
-    set high [bench_value $supply vout_high_v]
-    set low [bench_value $supply vout_low_v]
-    list [bench_clean $offset] [bench_clean $supply] [expr {abs($vos) <= 5}] \
-        [llength [dict get $supply values idd_ua]] [expr {$high >= 1.62 && $low <= 0.18}]
-} -result {clean clean 1 3 1}
+# The output rows' limits of each kit's limits file
+foreach kit {sky130 sg13g2} {
+    set netlist [file join $root build $kit threshold_comparator.spice]
+    set limits [asaro::limits::for_kit $kit]
+    set high_limit [dict get [asaro::limits::spec $limits output_high] min]
+    set low_limit [dict get [asaro::limits::spec $limits output_low] max]
 
-test benches-2.2 {with inp and inn swapped there is no trip point and an output row fails} -setup {
-    set swapped [bench_swapped_netlist $netlist]
-} -body {
-    set runs [bench_sense_runs swapped $swapped]
-    set offset [dict get $runs offset]
-    set supply [dict get $runs supply]
-    set high [bench_value $supply vout_high_v]
-    set low [bench_value $supply vout_low_v]
-    list [bench_clean $offset] [dict get $offset failed] [dict exists $offset values vos_mv] \
-        [bench_clean $supply] [expr {$high < 1.62 || $low > 0.18}]
-} -cleanup {
-    removeFile swapped_threshold_comparator.spice
-} -result {clean trip_coarse 0 clean 1}
+    test benches-2.1-$kit "$kit: the comparator as drawn trips within 5 mV and meets the output rows" -body {
+        set runs [bench_sense_runs $kit plain $netlist]
+        set offset [dict get $runs offset]
+        set supply [dict get $runs supply]
+        set vos [bench_value $offset vos_mv]
+        set high [bench_value $supply vout_high_v]
+        set low [bench_value $supply vout_low_v]
+        list [bench_clean $offset] [bench_clean $supply] [expr {abs($vos) <= 5}] \
+            [llength [dict get $supply values idd_ua]] [expr {$high >= $high_limit && $low <= $low_limit}]
+    } -result {clean clean 1 3 1}
+
+    test benches-2.2-$kit "$kit: with inp and inn swapped there is no trip point and an output row fails" -setup {
+        set swapped [bench_swapped_netlist $netlist]
+    } -body {
+        set runs [bench_sense_runs $kit swapped $swapped]
+        set offset [dict get $runs offset]
+        set supply [dict get $runs supply]
+        set high [bench_value $supply vout_high_v]
+        set low [bench_value $supply vout_low_v]
+        list [bench_clean $offset] [dict get $offset failed] [dict exists $offset values vos_mv] \
+            [bench_clean $supply] [expr {$high < $high_limit || $low > $low_limit}]
+    } -cleanup {
+        removeFile swapped_threshold_comparator.spice
+    } -result {clean trip_coarse 0 clean 1}
+}
 
 cleanupTests

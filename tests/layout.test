@@ -8,10 +8,10 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 
-# Magic rc file of each kit
-set magicrc {
-    sky130 sky130A/libs.tech/magic/sky130A.magicrc
-    sg13g2 ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Magic rc file of each kit, from the kit table
+set magicrc [dict create]
+foreach kit {sky130 sg13g2} {
+    dict set magicrc $kit [dict get [asaro::kit::get $kit] magicrc]
 }
 
 proc design {kit} {
@@ -24,7 +24,7 @@ proc generate {kit rc gds} {
     global root
     set status [catch {
         exec env ASARO_KIT=$kit ASARO_SIZES=[design $kit] ASARO_GDS=$gds \
-            magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) $rc] \
+            magic -dnull -noconsole -rcfile $rc \
             [file join $root layout threshold_comparator.tcl] </dev/null 2>@1
     } output]
     return [list $status $output]
@@ -63,19 +63,19 @@ print("%.3f %.3f" % (box.width(), box.height()))
 }
 
 foreach kit [dict keys $magicrc] {
-    test layout-1.1.$kit "the drawn $kit box agrees with the footprint within 5 percent" -body {
+    test layout-1.1-$kit "the drawn $kit box agrees with the footprint within 5 percent" -body {
         lassign [asaro::layout::footprint [asaro::sizes::read [design $kit] $kit] $kit] width height
         lassign [gds_box [layout_gds $kit]] drawn_width drawn_height
         set errors [list [expr {abs($drawn_width - $width) / $width}] [expr {abs($drawn_height - $height) / $height}]]
         expr {[tcl::mathfunc::max {*}$errors] <= 0.05 ? "agrees" : "drawn $drawn_width x $drawn_height, footprint $width x $height"}
     } -result agrees
 
-    test layout-1.2.$kit "the $kit footprint stays under the 3000 um2 area row" -body {
+    test layout-1.2-$kit "the $kit footprint stays under the 3000 um2 area row" -body {
         lassign [asaro::layout::footprint [asaro::sizes::read [design $kit] $kit] $kit] width height
         expr {$width * $height < 3000}
     } -result 1
 
-    test layout-1.3.$kit "a garbled sizes dictionary fails with a clear error on $kit" -body {
+    test layout-1.3-$kit "a garbled sizes dictionary fails with a clear error on $kit" -body {
         asaro::layout::footprint {device MP} $kit
     } -returnCodes error -match glob -result {layout: footprint needs the sizes dictionary read by asaro::sizes::read*}
 }

@@ -237,4 +237,38 @@ test mc400-7.9 {the delay bench's settings come from the limits, and a kit witho
     list [asaro::mc400::settings sg13g2 delay] [asaro::mc400::settings sg13g2 supply] [asaro::mc400::hot_check sky130]
 } -result {{{vcm 0.2} {vcm 0.4} {vcm 0.6}} {} {}}
 
+test mc400-7.10 {a missing hot-corner table and one without rows are refused} -body {
+    list [catch {asaro::mc400::read_hot [file join $cases nokit_hot.csv] $sizes} message options] \
+        [lrange [dict get $options -errorcode] 0 2] \
+        [catch {asaro::mc400::read_hot [file join $cases mc400_hot_no_rows.csv] $sizes} message] \
+        [string match "*mc400_hot_no_rows.csv holds no rows" $message]
+} -result {1 {ASARO MC400 MISSING} 1 1}
+
+test mc400-7.11 {signoff's voided runs of one setting may not exceed the samples without a value} -body {
+    set printed [list "delay ff_hot vcm=0.2 mismatch: 2 of 400 runs failed: ngspice error" \
+        "delay ff_hot vcm=0.6 mismatch: 1 of 400 runs failed: ngspice error"]
+    list [catch {asaro::mc400::voided_check $printed delay ff_hot {vcm 0.2} {samples_failed 1} out} message] \
+        [string match "signoff voided 2 runs of delay at ff_hot vcm=0.2, but only 1 logs lack a value*" $message] \
+        [catch {asaro::mc400::voided_check $printed delay ff_hot {vcm 0.6} {samples_failed 1} out}] \
+        [catch {asaro::mc400::voided_check $printed delay ff_hot {vcm 0.4} {samples_failed 0} out}]
+} -result {1 1 0 0}
+
+# The committed hot-corner run of SG13G2: on the committed sizes, with no sample
+# lost, every figure within its row's limit
+test mc400-8.1 {sg13g2, the committed hot-corner run holds the output-high and delay rows at every sample} -body {
+    set table [asaro::mc400::read_hot [file join $root results mc400 sg13g2_ff_hot.csv] \
+        [file join $root designs threshold_comparator sg13g2 sizes.tcl]]
+    set limits [asaro::limits::for_kit sg13g2]
+    set high [dict get [asaro::limits::spec $limits output_high] min]
+    set delay [dict get [asaro::limits::spec $limits delay] max]
+    set found {}
+    foreach row [dict get $table rows] {
+        set figure [dict get $row figure]
+        set worst [dict get $row worst]
+        set holds [expr {$figure eq "vout_high_v" ? $worst >= $high : $worst * 1e6 <= $delay}]
+        lappend found [list $figure [dict get $row at] [dict get $row samples] [dict get $row samples_failed] $holds]
+    }
+    lsort $found
+} -result {{tpd_rise vcm=0.2 400 0 1} {tpd_rise vcm=0.4 400 0 1} {tpd_rise vcm=0.6 400 0 1} {vout_high_v {} 400 0 1}}
+
 cleanupTests

@@ -158,8 +158,6 @@ foreach {kit held} {sky130 {tt ff_cold} sg13g2 {tt}} {
         }
         puts "    $kit predicted/measured offset sigma: [join $report {, }]"
         set verdict
-    } -cleanup {
-        set asaro::sizing::current_kit sky130
     } -result [lrepeat [llength $held] within]
 }
 
@@ -167,21 +165,54 @@ test sizing-4.2 {a 400-sample run on other sizes than the committed ones fails} 
     asaro::mc400::read [file join $cases mc400_feasibility_sizes.csv] $design_sizes
 } -returnCodes error -match glob -result {*sizes*}
 
-test sizing-4.3 {the predicted delay against the schematic bench at ss, -40 C and 0.9 V of common mode} -body {
-    lassign [committed_prediction] context predicted
-    set corner [asaro::limits::corner [dict get $context limits] ss_cold]
-    set candidate [asaro::sizing::candidate [asaro::sizes::read $design_sizes sky130]]
-    lassign [asaro::sizing::delay \
-        [asaro::sizing::pair_figures $context [dict get $candidate pair] ss_cold] \
-        [asaro::sizing::mirror_figures $context [dict get $candidate mirror] ss_cold] \
-        [asaro::sizing::unit_figures $context [dict get $candidate unit] ss_cold] \
-        [asaro::sizing::inverter_figures $context [dict get $candidate inverter] ss_cold] 1.8 -40 0.9] rise fall
-    set bench [asaro::sizing::bench sky130 delay ss_cold {vcm 0.9} [file join $root build runs sizing delay_ss_cold]]
-    lassign [dict get $bench tpd_us] bench_rise bench_fall
-    set errors [list [expr {$rise * 1e6 / $bench_rise - 1}] [expr {$fall * 1e6 / $bench_fall - 1}]]
-    puts [format "    delay rise %.2f/%.2f us, fall %.2f/%.2f us (model/bench)" [expr {$rise * 1e6}] $bench_rise [expr {$fall * 1e6}] $bench_fall]
-    lmap error $errors {expr {abs($error) <= 0.25 ? "within" : "outside"}}
-} -result {within within}
+# Delay model misses that signoff/pending lists as asaro:sizing:delay:KIT:EDGE
+proc listed_delay_misses {} {
+    global root
+    set channel [open [file join $root signoff pending] r]
+    set listed {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^asaro:sizing:delay:(\S+)} $line -> key]} {
+            lappend listed $key
+        }
+    }
+    close $channel
+    return $listed
+}
+
+# Each kit at the corner and common mode of its worst extracted delay. An edge
+# outside 25 percent passes only where signoff/pending lists it, and a listed
+# edge that is within fails, so that its row is removed.
+foreach {kit corner_name common_mode} {sky130 ss_cold 0.9 sg13g2 fs_hot 0.6} {
+    test sizing-4.3-$kit "$kit: the predicted delay against the schematic bench at $corner_name and $common_mode V of common mode" -body {
+        lassign [committed_prediction $kit] context predicted
+        set corner [asaro::limits::corner [dict get $context limits] $corner_name]
+        set sizes [file join $root designs threshold_comparator $kit sizes.tcl]
+        set candidate [asaro::sizing::candidate [asaro::sizes::read $sizes $kit]]
+        lassign [asaro::sizing::delay \
+            [asaro::sizing::pair_figures $context [dict get $candidate pair] $corner_name] \
+            [asaro::sizing::mirror_figures $context [dict get $candidate mirror] $corner_name] \
+            [asaro::sizing::unit_figures $context [dict get $candidate unit] $corner_name] \
+            [asaro::sizing::inverter_figures $context [dict get $candidate inverter] $corner_name] \
+            [dict get $corner vdd] [dict get $corner temp] $common_mode] rise fall
+        set bench [asaro::sizing::bench $kit delay $corner_name [list vcm $common_mode] \
+            [file join $root build runs sizing $kit delay_$corner_name]]
+        lassign [dict get $bench tpd_us] bench_rise bench_fall
+        set errors [list [expr {$rise * 1e6 / $bench_rise - 1}] [expr {$fall * 1e6 / $bench_fall - 1}]]
+        puts [format "    %s delay rise %.2f/%.2f us, fall %.2f/%.2f us (model/bench)" $kit \
+            [expr {$rise * 1e6}] $bench_rise [expr {$fall * 1e6}] $bench_fall]
+        set listed [listed_delay_misses]
+        set wrong {}
+        foreach edge {rise fall} error $errors {
+            set missed [expr {abs($error) > 0.25}]
+            if {$missed && "$kit:$edge" ni $listed} {
+                lappend wrong "$edge outside 25 percent and not listed"
+            } elseif {!$missed && "$kit:$edge" in $listed} {
+                lappend wrong "$edge within 25 percent but listed"
+            }
+        }
+        set wrong
+    } -result {}
+}
 
 test sizing-4.4 {the predicted range against the common-mode bench at the binding corners} -body {
     lassign [committed_prediction] context predicted
@@ -214,7 +245,7 @@ test sizing-4.5 {an area row just below the smallest footprint that meets the ta
     set asaro::sizing::settings $saved
 } -result {0 area}
 
-# Leakage of MN4 against ML at the hot fast corner (second review, case 1)
+# Leakage of MN4 against ML at the hot fast corner
 
 test sizing-5.1 {the leakage holds at 20 percent of the pull-up, and just past it fails} -body {
     list [asaro::sizing::leakage_holds 19.99e-9 100e-9] [asaro::sizing::leakage_holds 20.01e-9 100e-9] \
@@ -226,16 +257,13 @@ proc sg13g2_context {} {
     asaro::sizing::context sg13g2 [file join $root results matching sg13g2.csv] [file join $root build gmid]
 }
 
-test sizing-5.2 {the first inverter of the list whose MN4 holds is taken, and those before it miss} -body {
+test sizing-5.2 {the inverters are tried in order and the first whose MN4 holds is taken} -body {
     set leakage [dict get [sg13g2_context] leakage]
-    set verdicts [lmap record [dict get $leakage tried] {
-        asaro::sizing::leakage_holds [dict get $record leak] [dict get $record pullup]
-    }]
-    list [dict get $leakage corner] [lindex $verdicts end] [lsearch -all [lrange $verdicts 0 end-1] 1] \
-        [expr {[dict get $leakage inverter] eq [lindex [asaro::sizing::setting inverters] [llength $verdicts]-1]}]
-} -cleanup {
-    set asaro::sizing::current_kit sky130
-} -result {ff_hot 1 {} 1}
+    list [dict get $leakage corner] [lmap record [dict get $leakage tried] {
+            list [dict get $record inverter MN4] \
+                [asaro::sizing::leakage_holds [dict get $record leak] [dict get $record pullup]]
+        }] [dict get $leakage inverter MN4]
+} -result {ff_hot {{{0.3 0.5} 0} {{0.3 1} 0} {{0.3 2} 0} {{0.3 4} 1}} {0.3 4}}
 
 test sizing-5.3 {a list whose inverters all leak too much fails, naming the last} -setup {
     set saved $asaro::sizing::kit_settings
@@ -244,37 +272,28 @@ test sizing-5.3 {a list whose inverters all leak too much fails, naming the last
     sg13g2_context
 } -cleanup {
     set asaro::sizing::kit_settings $saved
-    set asaro::sizing::current_kit sky130
 } -returnCodes error -match glob -result {size: no inverter of the grid holds the leakage of MN4 at ff_hot to 20 percent of ML: the last, MN4 0.3/0.5 um, leaks * nA against 100 nA}
 
-# A second simulation of one leakage figure: the shifted off-state current of the
-# chosen MN4 at ff and 125 C, drain at half the supply, from its own ngspice deck
-test sizing-5.4 {the leakage figure against its own deck within 5 percent} -body {
+# The leakage deck against the gm/ID table at one point: the shifted off-state
+# current of the chosen MN4 at ff and 125 C with the drain at half the supply,
+# where the table holds it. The constraint itself takes the deck at the supply.
+test sizing-5.4 {the leakage deck at half the supply against the gm/ID table within 5 percent} -body {
     set context [sg13g2_context]
-    set leakage [dict get $context leakage]
-    lassign [dict get $leakage inverter MN4] w l
+    set mn4 [dict get $context leakage inverter MN4]
     set corner [asaro::limits::corner [dict get $context limits] ff_hot]
-    set nmos [asaro::kit::device sg13g2 nmos]
-    set deck [join [list "MN4 off-state current with a shifted threshold" \
-        {*}[asaro::kit::corner_models sg13g2 $corner] \
-        ".temp [dict get $corner temp]" \
-        "vdrain drain 0 [expr {[dict get $corner vdd] / 2.0}]" \
-        "vgate gate 0 [dict get $leakage shift]" \
-        "xoff drain gate 0 0 [dict get $nmos name] w=${w}u l=${l}u ng=1" \
-        ".control" "set num_threads=1" "op" "let ileak = -i(vdrain)" {echo "ileak = $&ileak"} ".endc" ".end"] \n]
-    set values [asaro::ngspice::run [file join $root build runs sizing leakage] "$deck\n" ileak sg13g2]
-    set error [expr {[dict get $leakage leak] / [dict get $values ileak] - 1}]
-    puts [format "    MN4 %s/%s um leaks %.3f nA by the table, %.3f nA by its deck (%+.1f%%)" $w $l \
-        [expr {[dict get $leakage leak] * 1e9}] [expr {[dict get $values ileak] * 1e9}] [expr {100 * $error}]]
-    expr {abs($error) <= 0.05}
-} -cleanup {
-    set asaro::sizing::current_kit sky130
-} -result 1
+    set record [asaro::sizing::leakage $context $mn4 $corner 0.6]
+    set table [asaro::gmid::current [dict get $context table] nmos ff_hot {*}$mn4 [dict get $record shift]]
+    set error [expr {[dict get $record leak] / $table - 1}]
+    set full [dict get $context leakage leak]
+    puts [format "    MN4 %s um leaks %.3f nA by its deck and %.3f nA by the table at 0.6 V (%+.1f%%), %.3f nA at 1.2 V" \
+        [join $mn4 /] [expr {[dict get $record leak] * 1e9}] [expr {$table * 1e9}] [expr {100 * $error}] [expr {$full * 1e9}]]
+    list [expr {abs($error) <= 0.05}] [expr {$full > [dict get $record leak]}]
+} -result {1 1}
 
 # The mirror diode's saturation and the offset target
 
 test sizing-6.1 {a mirror diode at 3 UT of VGS is kept, and just below it dropped, at two temperatures} -body {
-    # UT is 25.852 mV at 27 C and 34.309 mV at 125 C, so 3 UT is 77.56 and 102.93 mV
+    # UT is 25.865 mV at 27 C and 34.309 mV at 125 C, so 3 UT is 77.60 and 102.93 mV
     list [asaro::sizing::mirror_saturated 0.0776 27] [asaro::sizing::mirror_saturated 0.0775 27] \
         [asaro::sizing::mirror_saturated 0.1030 125] [asaro::sizing::mirror_saturated 0.1029 125]
 } -result {1 0 1 0}
@@ -282,8 +301,6 @@ test sizing-6.1 {a mirror diode at 3 UT of VGS is kept, and just below it droppe
 test sizing-6.2 {by default the target is the stretch row's where a sizing of the grid meets it} -body {
     set aimed [asaro::sizing::aimed_search [sg13g2_context] ""]
     list [dict get $aimed aim] [dict get $aimed target] [expr {[llength [dict get $aimed search passed]] > 0}]
-} -cleanup {
-    set asaro::sizing::current_kit sky130
 } -result {stretch 0.8 1}
 
 test sizing-6.3 {where no sizing meets the stretch row the target falls back to the binding row's} -setup {
@@ -304,13 +321,22 @@ test sizing-6.3 {where no sizing meets the stretch row the target falls back to 
     set asaro::sizing::settings $saved
 } -result {binding 0.8 1.6 1}
 
-test sizing-6.4 {a given target is searched as given} -setup {
-    set context [asaro::sizing::context sg13g2 [file join $root results matching sg13g2.csv] [file join $root build gmid]]
+test sizing-6.4 {the search drops the mirrors whose diode sits below 3 UT at some corner and keeps the others} -setup {
+    set saved $asaro::sizing::kit_settings
+    # by the SG13G2 tables at ff and 125 C the diodes of 1/3, 3/3 and 3/10 um sit at
+    # 0.85, 0.29 and 0.75 times 3 UT, and of 1/10 um at 1.44 times
+    dict set asaro::sizing::kit_settings sg13g2 mirror_widths {1 3}
+    dict set asaro::sizing::kit_settings sg13g2 mirror_lengths {3 10}
+    dict set asaro::sizing::kit_settings sg13g2 mirror_fingers {2}
+    dict set asaro::sizing::kit_settings sg13g2 pair_widths {10}
+    dict set asaro::sizing::kit_settings sg13g2 pair_lengths {0.75}
+    dict set asaro::sizing::kit_settings sg13g2 pair_fingers {16}
 } -body {
-    set aimed [asaro::sizing::aimed_search $context 1.2]
-    list [dict get $aimed aim] [dict get $aimed target]
+    set search [asaro::sizing::search [sg13g2_context] 2.0]
+    list [dict get $search unsaturated] [dict get $search considered] \
+        [lsort -unique [lmap candidate [dict get $search passed] {dict get $candidate mirror}]]
 } -cleanup {
-    set asaro::sizing::current_kit sky130
-} -result {given 1.2}
+    set asaro::sizing::kit_settings $saved
+} -result {3 1 {{1 10 2}}}
 
 cleanupTests

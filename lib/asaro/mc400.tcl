@@ -14,7 +14,7 @@ namespace eval asaro::mc400 {
 
     # Figures of other benches over the same samples at one corner, each with the
     # sense of its worst. On SG13G2 the output-high level and the rising delay at
-    # ff and 125 C, where the leakage of MN4 pulls against ML (second review, case 1).
+    # ff and 125 C, where the leakage of MN4 pulls against ML.
     variable hot_checks {
         sg13g2 {corner ff_hot figures {{supply vout_high_v min} {delay tpd_rise max}}}
     }
@@ -189,14 +189,17 @@ proc asaro::mc400::run {root kit samples seed jobs made_by} {
         sizes $sizes sha256 $before rows $rows
 }
 
-proc asaro::mc400::write {path table} {
-    variable columns
+# A table with its '# key: value' lines; extra holds keys after the seed
+proc asaro::mc400::write_table {path table extra columns} {
     set lines [list "# made by: [dict get $table made_by]"]
     foreach command [dict get $table signoff] {
         lappend lines "# signoff: $command"
     }
-    lappend lines "# seed: [dict get $table seed]" \
-        "# sizes: [dict get $table sizes] sha256 [dict get $table sha256]" [join $columns ,]
+    lappend lines "# seed: [dict get $table seed]"
+    foreach key $extra {
+        lappend lines "# $key: [dict get $table $key]"
+    }
+    lappend lines "# sizes: [dict get $table sizes] sha256 [dict get $table sha256]" [join $columns ,]
     foreach row [dict get $table rows] {
         lappend lines [join [lmap column $columns {dict get $row $column}] ,]
     }
@@ -207,14 +210,20 @@ proc asaro::mc400::write {path table} {
     return $path
 }
 
+proc asaro::mc400::write {path table} {
+    variable columns
+    write_table $path $table {} $columns
+}
+
 # Reading
 
 # The table of a run on the sizes that SIZES_PATH holds now. Returns a dict with
 # made_by, seed, sizes, sha256 and rows, the rows as a dict of view and corner.
-proc asaro::mc400::read {path sizes_path} {
-    variable columns
+# The '# key: value' lines of a table, which must hold keys, and its other lines
+# as {number line}. Returns {header body sizes sha256}.
+proc asaro::mc400::read_lines {path keys columns what} {
     if {![file readable $path]} {
-        error "cannot read $path: run make mc400 first"
+        error "cannot read $path: run make mc400 first" {} [list ASARO MC400 MISSING $path]
     }
     set header {}
     set body {}
@@ -229,20 +238,35 @@ proc asaro::mc400::read {path sizes_path} {
             lappend body [list $number $line]
         }
     }
-    foreach key {{made by} signoff seed sizes} {
+    foreach key $keys {
         if {![dict exists $header $key]} {
-            error "$path is not a table of make mc400: it has no '# $key:' line"
+            error "$path is not $what: it has no '# $key:' line"
         }
     }
     if {![regexp {^(\S+) sha256 ([0-9a-f]{64})$} [lindex [dict get $header sizes] 0] -> sizes sha256]} {
-        error "$path is not a table of make mc400: its sizes line needs a path and a sha256"
+        error "$path is not $what: its sizes line needs a path and a sha256"
     }
     if {[lindex $body 0 1] ne [join $columns ,]} {
-        error "$path is not a table of make mc400: its header must be [join $columns ,]"
+        error "$path is not $what: its header must be [join $columns ,]"
     }
+    return [list $header [lrange $body 1 end] $sizes $sha256]
+}
+
+# A table must come from the sizes that SIZES_PATH holds now
+proc asaro::mc400::same_sizes {path sha256 sizes_path} {
+    set now [checksum $sizes_path]
+    if {$now ne $sha256} {
+        error "$path was run on other sizes than $sizes_path holds now\
+            (sha256 $sha256, now $now): run make mc400 again" {} [list ASARO MC400 SIZES $path]
+    }
+}
+
+proc asaro::mc400::read {path sizes_path} {
+    variable columns
+    lassign [read_lines $path {{made by} signoff seed sizes} $columns "a table of make mc400"] header body sizes sha256
 
     set rows {}
-    foreach entry [lrange $body 1 end] {
+    foreach entry $body {
         lassign $entry number line
         set fields [split $line ,]
         if {[llength $fields] != [llength $columns]} {
@@ -268,11 +292,7 @@ proc asaro::mc400::read {path sizes_path} {
         }
     }
 
-    set now [checksum $sizes_path]
-    if {$now ne $sha256} {
-        error "$path was run on other sizes than $sizes_path holds now\
-            (sha256 $sha256, now $now): run make mc400 again"
-    }
+    same_sizes $path $sha256 $sizes_path
     dict create made_by [lindex [dict get $header {made by}] 0] seed [lindex [dict get $header seed] 0] \
         sizes $sizes sha256 $sha256 rows $rows
 }
@@ -383,11 +403,15 @@ proc asaro::mc400::hot_check {kit} {
 # values and as the folder parts that it gives each setting
 proc asaro::mc400::settings {kit bench} {
     set limits [asaro::limits::for_kit $kit]
-    set found {}
+    set found ""
     foreach spec [dict get $limits specs] {
-        if {[lindex [split [dict get $spec figure] .] 0] eq $bench && [dict exists $spec at]} {
-            set found [dict get $spec at]
+        if {[lindex [split [dict get $spec figure] .] 0] ne $bench || ![dict exists $spec at]} {
+            continue
         }
+        if {$found ne "" && [dict get $spec at] ne $found} {
+            error "the $bench rows of $kit run at different settings, which the hot-corner run does not"
+        }
+        set found [dict get $spec at]
     }
     if {[dict size $found] > 1} {
         error "the $bench rows of $kit vary [join [dict keys $found] { and }], which the hot-corner run does not"
@@ -450,6 +474,25 @@ proc asaro::mc400::worst_of {values seeds sense} {
         worst $worst worst_seed $where mean [format %.6g [expr {$sum / $count}]]
 }
 
+# signoff's count of voided runs of one setting must not exceed the samples
+# that printed no value, as for the offset
+proc asaro::mc400::voided_check {printed bench corner setting row out} {
+    set where $corner
+    if {$setting ne ""} {
+        append where " [join $setting =]"
+    }
+    set voided 0
+    foreach line $printed {
+        if {[string first "$bench $where mismatch: " $line] == 0} {
+            regexp {mismatch: (\d+) of \d+ runs failed} $line -> voided
+        }
+    }
+    if {$voided > [dict get $row samples_failed]} {
+        error "signoff voided $voided runs of $bench at $where, but only [dict get $row samples_failed]\
+            logs lack a value: see [file join $out spec $bench]"
+    }
+}
+
 # Every hot-corner figure of a kit on the extracted layout. Returns the table
 # with its header lines, or "" for a kit that has none.
 proc asaro::mc400::run_hot {root kit samples seed jobs made_by} {
@@ -483,7 +526,7 @@ proc asaro::mc400::run_hot {root kit samples seed jobs made_by} {
             set out $folder/${corner}_$bench
             lappend arguments --out $out
             lappend commands [join [list signoff sim {*}$arguments]]
-            simulate $arguments $out.log
+            set printed [simulate $arguments $out.log]
             foreach figure [dict get $check figures] {
                 lassign $figure name_bench name sense
                 if {$name_bench ne $bench} {
@@ -491,6 +534,7 @@ proc asaro::mc400::run_hot {root kit samples seed jobs made_by} {
                 }
                 foreach setting $settings {
                     set row [worst_of [figure_values $out $bench $corner $setting $name $seeds] $seeds $sense]
+                    voided_check $printed $bench $corner $setting $row $out
                     lappend rows [dict merge [dict create bench $bench figure $name at [join $setting =]] $row]
                 }
             }
@@ -507,52 +551,24 @@ proc asaro::mc400::run_hot {root kit samples seed jobs made_by} {
 
 proc asaro::mc400::write_hot {path table} {
     variable hot_columns
-    set lines [list "# made by: [dict get $table made_by]"]
-    foreach command [dict get $table signoff] {
-        lappend lines "# signoff: $command"
-    }
-    lappend lines "# seed: [dict get $table seed]" "# corner: [dict get $table corner]" \
-        "# sizes: [dict get $table sizes] sha256 [dict get $table sha256]" [join $hot_columns ,]
-    foreach row [dict get $table rows] {
-        lappend lines [join [lmap column $hot_columns {dict get $row $column}] ,]
-    }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    write_table $path $table {corner} $hot_columns
 }
 
 # The hot-corner table of a run on the sizes that SIZES_PATH holds now, as a dict
 # with corner, made_by, seed and rows (each a dict of the columns)
 proc asaro::mc400::read_hot {path sizes_path} {
     variable hot_columns
-    if {![file readable $path]} {
-        error "cannot read $path: run make mc400 first" {} [list ASARO MC400 MISSING $path]
-    }
-    set header {}
+    lassign [read_lines $path {{made by} signoff seed corner sizes} $hot_columns \
+        "a hot-corner table of make mc400"] header body sizes sha256
     set rows {}
-    set number 0
-    set columns ""
-    foreach line [split [string trim [asaro::ngspice::read_text $path "cannot read $path"]] \n] {
-        incr number
-        if {$columns eq "" && [regexp {^# ([a-z ]+): (.+)$} $line -> key value]} {
-            dict lappend header $key $value
-            continue
-        }
-        if {$columns eq ""} {
-            if {$line ne [join $hot_columns ,]} {
-                error "$path is not a hot-corner table of make mc400: its header must be [join $hot_columns ,]"
-            }
-            set columns $hot_columns
-            continue
-        }
+    foreach entry $body {
+        lassign $entry number line
         set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "line $number of $path has [llength $fields] fields, not [llength $columns]"
+        if {[llength $fields] != [llength $hot_columns]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $hot_columns]"
         }
         set row [dict create]
-        foreach column $columns field $fields {
+        foreach column $hot_columns field $fields {
             dict set row $column $field
         }
         if {![string is integer -strict [dict get $row samples]] || ![string is integer -strict [dict get $row samples_failed]]
@@ -561,22 +577,10 @@ proc asaro::mc400::read_hot {path sizes_path} {
         }
         lappend rows $row
     }
-    foreach key {{made by} signoff seed corner sizes} {
-        if {![dict exists $header $key]} {
-            error "$path is not a hot-corner table of make mc400: it has no '# $key:' line"
-        }
-    }
     if {[llength $rows] == 0} {
         error "$path holds no rows"
     }
-    if {![regexp {^(\S+) sha256 ([0-9a-f]{64})$} [lindex [dict get $header sizes] 0] -> sizes sha256]} {
-        error "$path is not a hot-corner table of make mc400: its sizes line needs a path and a sha256"
-    }
-    set now [checksum $sizes_path]
-    if {$now ne $sha256} {
-        error "$path was run on other sizes than $sizes_path holds now (sha256 $sha256, now $now): run make mc400 again" \
-            {} [list ASARO MC400 SIZES $path]
-    }
+    same_sizes $path $sha256 $sizes_path
     dict create corner [lindex [dict get $header corner] 0] made_by [lindex [dict get $header {made by}] 0] \
         seed [lindex [dict get $header seed] 0] rows $rows
 }

@@ -40,9 +40,10 @@ namespace eval asaro::sizing {
     # SG13G2 takes its own grid: fingers of at most 10 um, which its models cover,
     # and the lengths of its tables. Its inverters are tried in this order, the
     # first whose MN4 leaks little enough at the hot fast corner against ML. Its
-    # slowdown is the extracted worst delay of the tool's own sizes in sign-off
-    # (2.864 us at fs, 125 C and 0.6 V) over this model's worst schematic delay for
-    # the same sizes (2.112 us at fs, 125 C); the SKY130 figure left it 18 percent low.
+    # slowdown is the extracted worst delay of the tool's own sizes, with MN4 at
+    # 0.3/2 um, in sign-off (2.864 us at fs, 125 C and 0.6 V) over this model's worst
+    # schematic delay for the same sizes (2.112 us at fs, 125 C); the SKY130 figure
+    # left it 18 percent low.
     variable kit_settings {
         sg13g2 {
             pair_lengths {0.13 0.18 0.25 0.35 0.5 0.75 1}
@@ -70,6 +71,11 @@ package require csv
 
 proc asaro::sizing::fail {message} {
     error "size: $message" {} [list ASARO SIZING]
+}
+
+# The kit of a context, whose settings every later call takes
+proc asaro::sizing::use {context} {
+    variable current_kit [dict get $context kit]
 }
 
 proc asaro::sizing::setting {name} {
@@ -244,8 +250,9 @@ proc asaro::sizing::saturation {gm_id temperature} {
 # The mirror diode's VGS is also the drain voltage of MN1 and, at the trip point,
 # of MN2. Below a few UT their current still depends on it, while MN3's drain sits
 # at the inverter's threshold, so the trip point moves. At ff and 125 C on SG13G2
-# a 6/3 um mirror at 0.9 UT of VGS by the table tripped at -6.1 mV against the 5 mV
-# row, and the feasibility mirror of 4/10 um at 3.0 UT at +0.5 mV (schematic).
+# the tool's first mirror, 6/3 um at 0.9 UT of VGS by the table, tripped at -6.1 mV
+# against the 5 mV row in sign-off, and the plan's 4/10 um at 3.0 UT at +0.5 mV on
+# the schematic.
 proc asaro::sizing::mirror_saturated {vgs temperature} {
     return [expr {$vgs >= [setting saturation_thermals] * [thermal $temperature]}]
 }
@@ -465,7 +472,6 @@ proc asaro::sizing::context {kit coefficient_path gmid_folder} {
     variable cache
     array unset cache
     set limits [asaro::limits::for_kit $kit]
-    variable current_kit $kit
     set context [dict create kit $kit limits $limits \
         coefficient_path $coefficient_path \
         coefficients [coefficients $coefficient_path $kit] \
@@ -498,10 +504,8 @@ proc asaro::sizing::leakage_corner {context} {
     return $found
 }
 
-# Off-state current of MN4 {w l} with its threshold leakage_sigmas device sigmas
-# low, read from the gm/ID table as the current at a gate that many sigmas above
-# its source. The table holds the drain at half the supply.
-proc asaro::sizing::leakage {context mn4 corner} {
+# Threshold shift in V of leakage_sigmas device sigmas of MN4 {w l}, by the law
+proc asaro::sizing::leakage_shift {context mn4 corner} {
     lassign $mn4 w l
     set law [coefficient [dict get $context coefficients] nmos A_VT [dict get $corner temp]]
     if {$law eq ""} {
@@ -509,8 +513,37 @@ proc asaro::sizing::leakage {context mn4 corner} {
     }
     # pair-difference sigma in mV over sqrt(2) gives one device's, in V
     set sigma [expr {[asaro::fit::law_sigma $law $w $l] / sqrt(2.0) / 1000.0}]
-    set shift [expr {[setting leakage_sigmas] * $sigma}]
-    return [list [asaro::gmid::current [dict get $context table] nmos [dict get $corner name] $w $l $shift] $shift]
+    return [expr {[setting leakage_sigmas] * $sigma}]
+}
+
+# Deck of MN4 {w l} off, and with its gate at shift volts, both drains at drain volts
+proc asaro::sizing::leakage_deck {kit corner mn4 shift drain} {
+    lassign $mn4 w l
+    set scale [dict get [asaro::kit::get $kit] scale]
+    set name [dict get [asaro::kit::device $kit nmos] name]
+    return "[join [list "MN4 off-state current at $w/$l um" {*}[asaro::kit::corner_models $kit $corner] \
+        ".temp [dict get $corner temp]" \
+        "voff off 0 $drain" "vlow low 0 $drain" "vgate gate 0 $shift" \
+        "xoff off 0 0 0 $name w=$w$scale l=$l$scale" \
+        "xlow low gate 0 0 $name w=$w$scale l=$l$scale" \
+        ".control" "set num_threads=1" "op" "let nominal = -i(voff)" "let shifted = -i(vlow)" \
+        {echo "nominal = $&nominal"} {echo "shifted = $&shifted"} ".endc" ".end"] \n]\n"
+}
+
+# Off-state current of MN4 {w l} at a corner, nominal and with its threshold
+# leakage_sigmas device sigmas low (its gate that far above its source). With out
+# high MN4 holds the whole supply, where its drain-induced barrier lowering leaks
+# more than the gm/ID tables show at half the supply (20.1 against 17.0 nA for
+# 0.3/2 um on SG13G2 at ff and 125 C), so it gets a deck of its own at the supply.
+proc asaro::sizing::leakage {context mn4 corner {drain ""}} {
+    set kit [dict get $context kit]
+    if {$drain eq ""} {
+        set drain [dict get $corner vdd]
+    }
+    set shift [leakage_shift $context $mn4 $corner]
+    set folder [file join [asaro::kit::root] build runs sizing leakage $kit [join $mn4 _]_$drain]
+    set values [asaro::ngspice::run $folder [leakage_deck $kit $corner $mn4 $shift $drain] {nominal shifted} $kit]
+    return [dict create leak [dict get $values shifted] nominal [dict get $values nominal] shift $shift drain $drain]
 }
 
 # The leakage holds when MN4 takes at most leakage_share of the pull-up current
@@ -520,14 +553,14 @@ proc asaro::sizing::leakage_holds {leak pullup} {
 
 # The first inverter of the kit's list whose MN4 leakage holds, with its figures
 proc asaro::sizing::leakage_check {context} {
+    use $context
     set corner [leakage_corner $context]
     set pullup [expr {[dict get [setting units] ML] * [setting unit_current]}]
     set tried {}
     foreach inverter [setting inverters] {
-        lassign [leakage $context [dict get $inverter MN4] $corner] leak shift
-        set record [dict create inverter $inverter corner [dict get $corner name] leak $leak shift $shift \
-            pullup $pullup nominal [asaro::gmid::off [dict get $context table] nmos [dict get $corner name] \
-                {*}[dict get $inverter MN4]]]
+        set record [dict merge [leakage $context [dict get $inverter MN4] $corner] \
+            [dict create inverter $inverter corner [dict get $corner name] pullup $pullup]]
+        set leak [dict get $record leak]
         lappend tried $record
         if {[leakage_holds $leak $pullup]} {
             dict set record tried $tried
@@ -567,6 +600,7 @@ proc asaro::sizing::worst {values sense} {
 
 # Every predicted figure of a candidate at every corner
 proc asaro::sizing::predict {context candidate} {
+    use $context
     set coefficients [dict get $context coefficients]
     set result {}
     foreach corner [dict get $context corners] {
@@ -694,6 +728,7 @@ proc asaro::sizing::best_rows {kit candidate} {
 # Walks the grid and returns the chosen candidate with its predictions, or an
 # infeasible verdict that names the constraint on which the nearest candidate fails
 proc asaro::sizing::search {context target} {
+    use $context
     lassign [options $context] pairs mirrors units
     set binding [setting margin_binding]
     set corners [dict get $context corners]
@@ -875,6 +910,7 @@ proc asaro::sizing::choose {candidates} {
 # The search at a given target, or by default at the stretch row's limit less the
 # wanted margin where a sizing of the grid meets it, else at the binding row's
 proc asaro::sizing::aimed_search {context target} {
+    use $context
     if {$target ne ""} {
         return [dict create aim given target $target search [search $context $target]]
     }
@@ -993,6 +1029,7 @@ proc asaro::sizing::table {header rows} {
 }
 
 proc asaro::sizing::report_text {result command attempts {hot ""}} {
+    use [dict get $result context]
     set kit [dict get $result kit]
     set context [dict get $result context]
     set predicted [dict get $result predicted]
@@ -1000,7 +1037,8 @@ proc asaro::sizing::report_text {result command attempts {hot ""}} {
     set chosen [dict get $result chosen]
     set margins [dict get $result margins]
     set title "Sizing of the threshold comparator on [string toupper $kit]"
-    set out [list ".. Generated by $command (lib/asaro/sizing.tcl) with the stretch attempts of the design folder." "" \
+    set source [expr {$attempts eq "" ? "" : " with the stretch attempts of the design folder"}]
+    set out [list ".. Generated by $command (lib/asaro/sizing.tcl)$source." "" \
         $title [string repeat = [string length $title]] ""]
 
     lappend out "These sizes were chosen by ``$command`` from the coefficient table\
@@ -1179,9 +1217,10 @@ proc asaro::sizing::leakage_text {result} {
         "With ``out`` high, ``MN4`` is off and its leakage pulls against the one unit of ``ML``. At\
         [dict get $leakage corner] the off-state current of ``MN4`` with its threshold $sigmas device sigmas low\
         (by the kit's A_VT law) must stay at most $share percent of the\
-        [fixed [expr {[dict get $leakage pullup] * 1e9}] 0] nA of one ``ML`` unit. The off-state current is read\
-        from the nmos gm/ID table, whose drain sits at half the supply, at a gate that many sigmas above the\
-        source. The tool tries the inverters of its list in order and takes\
+        [fixed [expr {[dict get $leakage pullup] * 1e9}] 0] nA of one ``ML`` unit. The off-state current is\
+        simulated with the drain at the full supply, as ``out`` holds it, and the gate that many sigmas above the\
+        source. The gm/ID tables hold the drain at half the supply, where drain-induced barrier lowering leaks\
+        less. The tool tries the inverters of its list in order and takes\
         the first that holds." "" \
         [table {"MN4 W/L (um)" "Off-state (nA)" "Threshold shift (mV)" "Shifted (nA)" "Share of ML" Verdict} $rows]]
 }
@@ -1194,7 +1233,7 @@ proc asaro::sizing::hot_text {kit sizes_path context} {
     }
     set corner [dict get $check corner]
     set path [file join [asaro::kit::root] results mc400 ${kit}_$corner.csv]
-    set title "Output high and rising delay at $corner over 400 samples"
+    set title "Output high and rising delay at $corner"
     set out [list $title [string repeat - [string length $title]] ""]
     if {[catch {asaro::mc400::read_hot $path $sizes_path} table options]} {
         if {[lrange [dict get $options -errorcode] 0 1] ne {ASARO MC400}} {
@@ -1207,16 +1246,19 @@ proc asaro::sizing::hot_text {kit sizes_path context} {
     set rows {}
     foreach row [dict get $table rows] {
         set figure [dict get $row figure]
-        set scale [expr {$figure eq "tpd_rise" ? 1e6 : 1.0}]
-        set unit [expr {$figure eq "tpd_rise" ? "us" : "V"}]
-        lappend rows [list ``[dict get $row bench]`` ``$figure`` [expr {[dict get $row at] eq "" ? "" : [dict get $row at]}] \
+        if {![dict exists {vout_high_v {V 1.0} tpd_rise {us 1e6}} $figure]} {
+            fail "hot-corner table $path holds $figure, which the report has no unit for"
+        }
+        lassign [dict get {vout_high_v {V 1.0} tpd_rise {us 1e6}} $figure] unit scale
+        lappend rows [list ``[dict get $row bench]`` ``$figure`` [dict get $row at] \
             "[format %.4g [expr {[dict get $row worst] * $scale}]] $unit" [dict get $row worst_seed] \
             "[format %.4g [expr {[dict get $row mean] * $scale}]] $unit" \
             "[dict get $row samples_failed] of [dict get $row samples]"]
     }
     lappend out "The leakage of ``MN4`` pulls against ``ML`` with ``out`` high, and it is worst in a part whose\
         ``MN4`` threshold lies low. ``make mc400`` runs the supply and delay benches on the extracted layout at\
-        $corner over the same 400 samples as the offset (seed [dict get $table seed]), and the worst sample of\
+        $corner over [dict get [lindex [dict get $table rows] 0] samples] samples, the same as the offset's\
+        (seed [dict get $table seed]), and the worst sample of\
         each figure is given here. The output-high row asks for at least\
         [dict get [asaro::limits::spec [dict get $context limits] output_high] min] V and the delay row for at\
         most [dict get $context limit delay] us." "" \
@@ -1243,6 +1285,7 @@ proc asaro::sizing::law_text {law} {
 # The decks draw with the fit's seed of their geometry moved up by 30000, beyond
 # every seed of the fit's MOS and bipolar decks, so that they share no draws.
 proc asaro::sizing::law_check {context chosen} {
+    use $context
     set kit [dict get $context kit]
     set pairs [setting check_pairs]
     set temperature [setting check_temperature]

@@ -3,7 +3,7 @@
 device MB  -w 1     -l 4
 device MP  -w 160   -l 0.75 -nf 16 -rows 8
 device MN  -w 4     -l 10   -nf 2
-device MN4 -w 0.3   -l 2
+device MN4 -w 0.3   -l 4
 device MP4 -w 0.6   -l 0.5
 
 units MT  4

@@ -5,10 +5,18 @@ package require asaro
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# Each kit's MOS symbols and the models its netlist may name
-set kits {
-    sky130 {symbols {sky130_fd_pr/[np]fet_01v8\.sym} models {sky130_fd_pr__[np]fet_01v8}}
-    sg13g2 {symbols {sg13g2_pr/sg13_lv_[np]mos\.sym} models {sg13_lv_[np]mos}}
+# Each kit's MOS symbols and the models its netlist may name, from the kit table
+set kits [dict create]
+foreach kit {sky130 sg13g2} {
+    set symbols {}
+    set models {}
+    foreach polarity {nmos pmos} {
+        set device [asaro::kit::device $kit $polarity]
+        lappend symbols [string map {. \\.} [dict get $device symbol]]
+        lappend models [dict get $device name]
+    }
+    dict set kits $kit symbols "([join $symbols |])"
+    dict set kits $kit models "([join $models |])"
 }
 
 proc read_text {path} {

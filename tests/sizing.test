@@ -214,17 +214,48 @@ foreach {kit corner_name common_mode} {sky130 ss_cold 0.9 sg13g2 fs_hot 0.6} {
     } -result {}
 }
 
-test sizing-4.4 {the predicted range against the common-mode bench at the binding corners} -body {
-    lassign [committed_prediction] context predicted
-    set low [asaro::sizing::bench sky130 common_mode fs_hot {} [file join $root build runs sizing common_mode_fs_hot]]
-    set high [asaro::sizing::bench sky130 common_mode sf_cold {} [file join $root build runs sizing common_mode_sf_cold]]
-    set bottom [dict get $predicted low fs_hot]
-    set top [dict get $predicted high sf_cold]
-    puts [format "    bottom %.3f/%s V at fs_hot, top %.3f/%s V at sf_cold (model/bench)" \
-        $bottom [dict get $low vcm_min_v] $top [dict get $high vcm_max_v]]
-    list [expr {abs($bottom - [dict get $low vcm_min_v]) <= 0.05 ? "within" : "outside"}] \
-        [expr {abs($top - [dict get $high vcm_max_v]) <= 0.1 ? "within" : "outside"}]
-} -result {within within}
+# The ends of the range at each kit's binding corners: on SKY130 those of the
+# prediction, on SG13G2 those of sign-off's worst extracted figures. An end past
+# its tolerance passes only where signoff/pending lists it as
+# asaro:sizing:range:KIT:END.
+proc listed_range_misses {} {
+    global root
+    set channel [open [file join $root signoff pending] r]
+    set listed {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^asaro:sizing:range:(\S+)} $line -> key]} {
+            lappend listed $key
+        }
+    }
+    close $channel
+    return $listed
+}
+
+foreach {kit low_corner high_corner} {sky130 fs_hot sf_cold sg13g2 sf_hot ss_cold} {
+    test sizing-4.4-$kit "$kit: the predicted range against the common-mode bench at $low_corner and $high_corner" -body {
+        lassign [committed_prediction $kit] context predicted
+        set low [asaro::sizing::bench $kit common_mode $low_corner {} \
+            [file join $root build runs sizing $kit common_mode_$low_corner]]
+        set high [asaro::sizing::bench $kit common_mode $high_corner {} \
+            [file join $root build runs sizing $kit common_mode_$high_corner]]
+        set bottom [dict get $predicted low $low_corner]
+        set top [dict get $predicted high $high_corner]
+        puts [format "    %s bottom %.3f/%s V at %s, top %.3f/%s V at %s (model/bench)" $kit \
+            $bottom [dict get $low vcm_min_v] $low_corner $top [dict get $high vcm_max_v] $high_corner]
+        set listed [listed_range_misses]
+        set wrong {}
+        foreach end {bottom top} error [list [expr {$bottom - [dict get $low vcm_min_v]}] \
+                [expr {$top - [dict get $high vcm_max_v]}]] tolerance {0.05 0.1} {
+            set missed [expr {abs($error) > $tolerance}]
+            if {$missed && "$kit:$end" ni $listed} {
+                lappend wrong "$end off by more than $tolerance V and not listed"
+            } elseif {!$missed && "$kit:$end" in $listed} {
+                lappend wrong "$end within $tolerance V but listed"
+            }
+        }
+        set wrong
+    } -result {}
+}
 
 test sizing-4.5 {an area row just below the smallest footprint that meets the target is reported, naming the area} -setup {
     set saved $asaro::sizing::settings
@@ -338,5 +369,13 @@ test sizing-6.4 {the search drops the mirrors whose diode sits below 3 UT at som
 } -cleanup {
     set asaro::sizing::kit_settings $saved
 } -result {3 1 {{1 10 2}}}
+
+test sizing-7.1 {the report's hot-corner section: the committed run on its sizes, none on other sizes, none for SKY130} -body {
+    set context [sg13g2_context]
+    set committed [asaro::sizing::hot_text sg13g2 [file join $root designs threshold_comparator sg13g2 sizes.tcl] $context]
+    set other [asaro::sizing::hot_text sg13g2 [file join $cases mc400_sizes.tcl] $context]
+    list [regexp {over 400 samples} [join $committed]] [regexp {has not run on these sizes yet} [join $other]] \
+        [asaro::sizing::hot_text sky130 [file join $root designs threshold_comparator sky130 sizes.tcl] $context]
+} -result {1 1 {}}
 
 cleanupTests

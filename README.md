@@ -14,7 +14,7 @@ The block is the threshold comparator, signed off on SKY130 and on SG13G2. On ea
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 | `make gmid` | sweeps VGS of the kit's nmos and pmos at every drawn finger width and table length, at every corner of the kit's limits file, into `build/gmid/` (about 30 s a kit on 8 cores) |
 | `make size` | sizes the comparator of one kit (`KIT=sky130`, the default, or `KIT=sg13g2`) from `results/matching/KIT.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |
-| `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, for each kit, into `results/mc400/KIT.csv`; on SG13G2 it also runs the supply and delay benches at ff and 125 C over the same samples, into `results/mc400/sg13g2_ff_hot.csv`; it is not part of CI (times below) |
+| `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, for each kit, into `results/mc400/KIT.csv`; on SG13G2 it also runs the supply and delay benches at ff and 125 C over the same samples, into `results/mc400/sg13g2_ff_hot.csv`; it is not part of CI (32 minutes on SKY130 with `JOBS=6`, 26 minutes on SG13G2 with `JOBS=7`) |
 
 The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature, with the thesis's area coefficient and the kit's law), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
 
@@ -24,7 +24,15 @@ The sizing tool can also aim at another offset, for example `tclsh bin/asaro-mat
 
 The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds the SKY130 gm/ID tables and reruns the sizing tool into `build/sky130/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. On a clean clone on this 8-core machine CI took 1479 s: the fit cache took 706 s (591 s on SKY130 and 115 s on SG13G2), the gm/ID tables 44 s, and sign-off's specification rows 449 s and its faults 51 s (the `CI time` line of the run on the commit that added the kit's law). The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. The same suite on a clean clone of the review mend, held to two cores of this machine with `taskset`, passed in 3391 s, with the fit cache at 1812 s and sign-off's specification rows at 1203 s. That is within the 60 minutes of CI but with little to spare. On six cores, run at the same time, it took 1567 s, because the longest decks of the fit cache set its time at 592 s whatever the core count.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds, side by side, each kit's gm/ID tables, netlist and layout, reruns the sizing tool into `build/KIT/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. It then runs `signoff run` on both kits and the tcltest suite. The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. Every figure below is the `CI time` line of `.ci/run` on a clean clone with an empty HOME.
+
+| Commit | Cores | CI time | Fit cache (SKY130, SG13G2) | Sign-off rows and faults (SKY130, SG13G2) |
+|---|---|---|---|---|
+| the one that added the stretch target on SG13G2 | 8 | 1350 s | 496 s, 95 s | 399 + 48 s, 143 + 10 s |
+| the review mend | 6 (`taskset`) | 1628 s | 623 s, 102 s | 464 + 52 s, 200 + 11 s |
+| the review mend | 2 (`taskset`) | CI_TWO | FIT_TWO | SIGN_TWO |
+
+The 6-core and 2-core runs ran at the same time on separate cores. The SKY130 fit cache sets the pace on every core count, because its longest decks run last. CI_TWO_NOTE
 
 The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
 

@@ -165,13 +165,13 @@ test sizing-4.2 {a 400-sample run on other sizes than the committed ones fails} 
     asaro::mc400::read [file join $cases mc400_feasibility_sizes.csv] $design_sizes
 } -returnCodes error -match glob -result {*sizes*}
 
-# Delay model misses that signoff/pending lists as asaro:sizing:delay:KIT:EDGE
-proc listed_delay_misses {} {
+# Model misses that signoff/pending lists as asaro:sizing:FIGURE:KIT:PART
+proc listed_misses {figure} {
     global root
     set channel [open [file join $root signoff pending] r]
     set listed {}
     foreach line [split [read $channel] \n] {
-        if {[regexp {^asaro:sizing:delay:(\S+)} $line -> key]} {
+        if {[regexp "^asaro:sizing:$figure:(\\S+)" $line -> key]} {
             lappend listed $key
         }
     }
@@ -200,7 +200,7 @@ foreach {kit corner_name common_mode} {sky130 ss_cold 0.9 sg13g2 fs_hot 0.6} {
         set errors [list [expr {$rise * 1e6 / $bench_rise - 1}] [expr {$fall * 1e6 / $bench_fall - 1}]]
         puts [format "    %s delay rise %.2f/%.2f us, fall %.2f/%.2f us (model/bench)" $kit \
             [expr {$rise * 1e6}] $bench_rise [expr {$fall * 1e6}] $bench_fall]
-        set listed [listed_delay_misses]
+        set listed [listed_misses delay]
         set wrong {}
         foreach edge {rise fall} error $errors {
             set missed [expr {abs($error) > 0.25}]
@@ -218,18 +218,6 @@ foreach {kit corner_name common_mode} {sky130 ss_cold 0.9 sg13g2 fs_hot 0.6} {
 # prediction, on SG13G2 those of sign-off's worst extracted figures. An end past
 # its tolerance passes only where signoff/pending lists it as
 # asaro:sizing:range:KIT:END.
-proc listed_range_misses {} {
-    global root
-    set channel [open [file join $root signoff pending] r]
-    set listed {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^asaro:sizing:range:(\S+)} $line -> key]} {
-            lappend listed $key
-        }
-    }
-    close $channel
-    return $listed
-}
 
 foreach {kit low_corner high_corner} {sky130 fs_hot sf_cold sg13g2 sf_hot ss_cold} {
     test sizing-4.4-$kit "$kit: the predicted range against the common-mode bench at $low_corner and $high_corner" -body {
@@ -242,7 +230,7 @@ foreach {kit low_corner high_corner} {sky130 fs_hot sf_cold sg13g2 sf_hot ss_col
         set top [dict get $predicted high $high_corner]
         puts [format "    %s bottom %.3f/%s V at %s, top %.3f/%s V at %s (model/bench)" $kit \
             $bottom [dict get $low vcm_min_v] $low_corner $top [dict get $high vcm_max_v] $high_corner]
-        set listed [listed_range_misses]
+        set listed [listed_misses range]
         set wrong {}
         foreach end {bottom top} error [list [expr {$bottom - [dict get $low vcm_min_v]}] \
                 [expr {$top - [dict get $high vcm_max_v]}]] tolerance {0.05 0.1} {

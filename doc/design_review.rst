@@ -130,5 +130,5 @@ The plan was read before any design work by six readers who had only the require
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
      - margin on 8 cores, serious on 2
-     - The project stays on 8 cores, and every CI change reports its measured time. On this machine CI took 1479 s on all 8 cores (``.ci/run`` on a clean clone of the commit that added the kit's law), 1567 s held to 6 cores and 3391 s held to 2 cores (both with ``taskset`` on a clean clone of the next commit, run side by side). The 2-core run is within 60 minutes by less than 4 minutes, so a further check or bench must come with a cut elsewhere before the project can leave 8 cores.
+     - The project stays on 8 cores, and every CI change reports its measured time. With the SKY130 block alone CI took 1479 s on all 8 cores of this machine, 1567 s held to 6 cores and 3391 s held to 2 cores. With the SG13G2 block beside it, and each kit's views built beside the fit cache, CI took 1350 s on 8 cores, 1628 s on 6 and 3601 s on 2 (``.ci/run`` on clean clones, the 6-core and 2-core runs side by side with ``taskset``). The 2-core run ended 1 s past 60 minutes, so this finding now holds: a further check or bench must come with a cut elsewhere before the project can leave 8 cores.
      - The measured CI time in the README and in each closing note.

@@ -24,15 +24,15 @@ The sizing tool can also aim at another offset, for example `tclsh bin/asaro-mat
 
 The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds, side by side, each kit's gm/ID tables, netlist and layout, reruns the sizing tool into `build/KIT/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. It then runs `signoff run` on both kits and the tcltest suite. The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. Every figure below is the `CI time` line of `.ci/run` on a clean clone with an empty HOME.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds, side by side, each kit's gm/ID tables, netlist and layout, reruns the sizing tool into `build/KIT/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. It then runs `signoff run` on both kits and the tcltest suite. The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. Every figure below comes from the log of `.ci/run` on a clean clone with an empty HOME.
 
 | Commit | Cores | CI time | Fit cache (SKY130, SG13G2) | Sign-off rows and faults (SKY130, SG13G2) |
 |---|---|---|---|---|
-| the one that added the stretch target on SG13G2 | 8 | 1350 s | 496 s, 95 s | 399 + 48 s, 143 + 10 s |
+| the one that made the SG13G2 sizing aim at the stretch offset | 8 | 1350 s | 496 s, 95 s | 399 + 48 s, 143 + 10 s |
 | the review mend | 6 (`taskset`) | 1628 s | 623 s, 102 s | 464 + 52 s, 200 + 11 s |
-| the review mend | 2 (`taskset`) | CI_TWO | FIT_TWO | SIGN_TWO |
+| the review mend | 2 (`taskset`) | 3601 s | 1547 s, 231 s | 1095 + 106 s, 445 + 18 s |
 
-The 6-core and 2-core runs ran at the same time on separate cores. The SKY130 fit cache sets the pace on every core count, because its longest decks run last. CI_TWO_NOTE
+The 6-core and 2-core runs ran at the same time on separate cores. The SKY130 fit cache sets the pace on every core count, because its longest decks run last. With both kits the suite no longer fits 60 minutes on two cores: it ended 1 s past them. CI therefore stays on eight cores, and a cut must come before it can move to fewer.
 
 The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
 

@@ -133,7 +133,7 @@ bench-fit:
 # Offset at 400 samples on the extracted layout at the five Monte Carlo corners
 # and on the schematic at tt, for each kit, into results/mc400, and on SG13G2 the
 # output-high level and rising delay at ff and 125 C over the same samples. It took
-# 32 minutes on SKY130 with JOBS=6 and 25 minutes on SG13G2 with JOBS=7, so CI
+# 32 minutes on SKY130 with JOBS=6 and 26 minutes on SG13G2 with JOBS=7, so CI
 # leaves it out. JOBS sets signoff's cores (default: all it may use).
 MC400_SAMPLES ?= 400
 mc400: kits

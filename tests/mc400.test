@@ -253,6 +253,13 @@ test mc400-7.11 {signoff's voided runs of one setting may not exceed the samples
         [catch {asaro::mc400::voided_check $printed delay ff_hot {vcm 0.4} {samples_failed 0} out}]
 } -result {1 1 0 0}
 
+test mc400-7.12 {a hot-corner row with more failed samples than samples, and a row given twice, are refused} -body {
+    list [catch {asaro::mc400::read_hot [file join $cases mc400_hot_failed_over.csv] $sizes} message] \
+        [string match "line 7 of *mc400_hot_failed_over.csv is garbled*" $message] \
+        [catch {asaro::mc400::read_hot [file join $cases mc400_hot_twice.csv] $sizes} message] \
+        [string match "*mc400_hot_twice.csv has two rows for delay tpd_rise vcm=0.2" $message]
+} -result {1 1 1 1}
+
 # The committed hot-corner run of SG13G2: on the committed sizes, with no sample
 # lost, every figure within its row's limit
 test mc400-8.1 {sg13g2, the committed hot-corner run holds the output-high and delay rows at every sample} -body {

@@ -219,8 +219,8 @@ proc asaro::mc400::write {path table} {
 
 # The table of a run on the sizes that SIZES_PATH holds now. Returns a dict with
 # made_by, seed, sizes, sha256 and rows, the rows as a dict of view and corner.
-# The '# key: value' lines of a table, which must hold keys, and its other lines
-# as {number line}. Returns {header body sizes sha256}.
+# The '# key: value' lines of a table, which must hold keys, and its rows as
+# {number line fields}, each with one field a column. Returns {header body sizes sha256}.
 proc asaro::mc400::read_lines {path keys columns what} {
     if {![file readable $path]} {
         error "cannot read $path: run make mc400 first" {} [list ASARO MC400 MISSING $path]
@@ -249,7 +249,16 @@ proc asaro::mc400::read_lines {path keys columns what} {
     if {[lindex $body 0 1] ne [join $columns ,]} {
         error "$path is not $what: its header must be [join $columns ,]"
     }
-    return [list $header [lrange $body 1 end] $sizes $sha256]
+    set rows {}
+    foreach entry [lrange $body 1 end] {
+        lassign $entry number line
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $columns]"
+        }
+        lappend rows [list $number $line $fields]
+    }
+    return [list $header $rows $sizes $sha256]
 }
 
 # A table must come from the sizes that SIZES_PATH holds now
@@ -267,11 +276,7 @@ proc asaro::mc400::read {path sizes_path} {
 
     set rows {}
     foreach entry $body {
-        lassign $entry number line
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "line $number of $path has [llength $fields] fields, not [llength $columns]"
-        }
+        lassign $entry number line fields
         lassign $fields view corner samples failed mean sigma
         if {![string is integer -strict $samples] || $samples < 2 || ![string is integer -strict $failed]
                 || $failed < 0 || $failed > $samples || ![number $mean] || ![number $sigma] || $sigma <= 0} {
@@ -561,20 +566,24 @@ proc asaro::mc400::read_hot {path sizes_path} {
     lassign [read_lines $path {{made by} signoff seed corner sizes} $hot_columns \
         "a hot-corner table of make mc400"] header body sizes sha256
     set rows {}
+    set seen {}
     foreach entry $body {
-        lassign $entry number line
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $hot_columns]} {
-            error "line $number of $path has [llength $fields] fields, not [llength $hot_columns]"
-        }
+        lassign $entry number line fields
         set row [dict create]
         foreach column $hot_columns field $fields {
             dict set row $column $field
         }
-        if {![string is integer -strict [dict get $row samples]] || ![string is integer -strict [dict get $row samples_failed]]
-                || ![number [dict get $row worst]] || ![number [dict get $row mean]]} {
+        set samples [dict get $row samples]
+        set failed [dict get $row samples_failed]
+        if {![string is integer -strict $samples] || $samples < 1 || ![string is integer -strict $failed]
+                || $failed < 0 || $failed > $samples || ![number [dict get $row worst]] || ![number [dict get $row mean]]} {
             error "line $number of $path is garbled: $line"
         }
+        set key [list [dict get $row bench] [dict get $row figure] [dict get $row at]]
+        if {$key in $seen} {
+            error "$path has two rows for [join $key { }]"
+        }
+        lappend seen $key
         lappend rows $row
     }
     if {[llength $rows] == 0} {

@@ -19,7 +19,7 @@ FIT_KITS := sky130 sg13g2
 FIT_TEMPS := 25,50,75,100
 
 .PHONY: all views rebuilt-views netlist layout kits signoff test tcltest pending clean mn4-leakage no-bias \
-	fit fit-cache matching-test bench-fit mc400 gmid size
+	fit fit-cache matching-test refit bench-fit mc400 gmid size
 
 all: signoff
 
@@ -113,6 +113,13 @@ fit:
 	for kit in $(FIT_KITS); do \
 	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps $(FIT_TEMPS) || exit 1; \
 	done
+	$(TCLSH) bin/asaro-match report
+
+# The second method for the intervals: SG13G2's MOS coefficients at 25 C fitted
+# again at four more seeds, their spread against the fits' own sampling errors
+REFIT_SEEDS ?= 1,1001,2001,3001,4001
+refit:
+	$(TCLSH) bin/asaro-match refit --kit sg13g2 --temp 25 --pairs 400 --seeds $(REFIT_SEEDS)
 	$(TCLSH) bin/asaro-match report
 
 # gm/ID tables of one kit, and of both kits, at every corner of their limits files, into build/gmid

@@ -125,8 +125,8 @@ The plan was read before any design work by six readers who had only the require
    * - R3-2
      - An additive law sigma^2 = A^2/(W L) + B_W^2/W^2 + B_L^2/L^2 is not SKY130's form, and a term with nothing behind it fits negative in about half of all seeds.
      - serious
-     - Each coefficient takes the form that its model text gives, chosen by the model scan: additive where the kit draws W or L of each instance (SG13G2), the text's own geometry factors where the area term carries them (the SKY130 nfet), the area law where the term is a plain area constant (the SKY130 pfet). The law is fitted to four edge geometries (0.5 x 2, 0.5 x 8, 16 x 0.15 and 16 x 0.35 um) beside the six of the area fit, with every square held at zero or above, and a term whose 95 percent interval includes zero reads "not resolved" with its upper bound. In ``make fit`` the law predicts every held-out geometry of both kits within -9.4 to +5.8 percent at all four temperatures, where the area law misses by up to 23 percent on the SKY130 nfet and the SG13G2 nmos threshold at 8 x 0.18 um, and by up to 65 percent on the SG13G2 current factor. At 25 C the width term of both SG13G2 thresholds is not resolved (below 1.10 and 0.41 mV um), and the SG13G2 current factor comes out at A = 0.718 and 0.485 %um, B_W = 0.568 and 0.495 %um and B_L = 0.221 and 0.282 %um (nmos and pmos), against 0.707, 0.467, 0.566 and 0.283 %um from the kit's constants. The sizing tool predicts with the law, one instance a finger as the extracted layout holds the devices.
-     - ``tests/matching.test``: the held-out test of the law at 3 x 3, 12 x 6, 1 x 4, 8 x 0.18 and 16 x 3 um on both kits, the regression against a hand calculation, a case whose unconstrained square is negative, the grid of aspect ratios 1 and 2 refused, a condition number just past its limit, and the law's terms against the kits' constants by hand.
+     - Each coefficient takes the form that its model text gives, chosen by the model scan: additive where the kit draws W or L of each instance (SG13G2), the text's own geometry factors where the area term carries them (the SKY130 nfet), the area law where the term is a plain area constant (the SKY130 pfet). The law is fitted to four edge geometries (0.5 x 2, 0.5 x 8, 16 x 0.15 and 16 x 0.35 um) beside the six of the area fit, with every square held at zero or above, and a term whose 95 percent interval includes zero reads "not resolved" with its upper bound. In ``make fit`` the law predicts every held-out geometry of both kits within -9.4 to +5.8 percent at all four temperatures, where the area law misses by up to 23 percent on the SKY130 nfet and the SG13G2 nmos threshold at 8 x 0.18 um, and by up to 65 percent on the SG13G2 current factor. At 25 C the width term of both SG13G2 thresholds is not resolved (below 1.10 and 0.41 mV um), and the SG13G2 current factor comes out at A = 0.718 and 0.485 %um, B_W = 0.568 and 0.495 %um and B_L = 0.221 and 0.282 %um (nmos and pmos), against 0.707, 0.467, 0.566 and 0.283 %um from the kit's constants. The sizing tool predicts with the law, one instance a finger as the extracted layout holds the devices. Every term carries a 95 percent interval from the sampling error of its sigmas, widened by the residuals where they pass a chi-square test at 5 percent. Refits of SG13G2 at 25 C at four more seeds (``make refit``) give a spread of 1.27 times the fits' sampling error, pooled over the four area coefficients, and 1.30 over the law's four area terms, inside the band of 0.66 to 1.34 that 16 degrees of freedom allow.
+     - ``tests/matching.test``: the held-out test of the law at 3 x 3, 12 x 6, 1 x 4, 8 x 0.18 and 16 x 3 um on both kits, the regression against a hand calculation, a case whose unconstrained square is negative, the grid of aspect ratios 1 and 2 refused, a condition number just past its limit, and the law's terms against the kits' constants by hand. ``tests/intervals.test``: the intervals of both regressions against hand calculations with equal and unequal counts of pairs and with residuals past the chi-square test, an edge term whose interval includes zero, and the committed refits rebuilt from their sigmas, which an error off by a factor of 2 either way would take outside the band.
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
      - margin on 8 cores, serious on 2

@@ -62,24 +62,24 @@ proc listed_misses {} {
 # By hand for (1 um2, 1.0), (4 um2, 0.6) and (16 um2, 0.3): x/s = 1, 0.8333 and 0.8333,
 # A = 2.6667 / 2.3889 = 1.11628.
 test matching-1.1 {the weighted fit agrees with a hand calculation} -body {
-    format %.5f [asaro::fit::regress {{1 1.0} {4 0.6} {16 0.3}}]
+    format %.5f [dict get [asaro::fit::area_fit {{1 1.0 400} {4 0.6 400} {16 0.3 400}}] value]
 } -result 1.11628
 
 test matching-1.2 {points on the area law give their coefficient exactly} -body {
-    format %.9f [asaro::fit::regress {{4 1.0} {16 0.5} {64 0.25}}]
+    format %.9f [dict get [asaro::fit::area_fit {{4 1.0 400} {16 0.5 400} {64 0.25 400}}] value]
 } -result 2.000000000
 
 test matching-1.3 {a fit of two geometries is refused} -body {
-    asaro::fit::regress {{4 1.0} {16 0.5}}
+    asaro::fit::area_fit {{4 1.0 400} {16 0.5 400}}
 } -returnCodes error -result {a fit needs at least 3 geometries, not 2}
 
 test matching-1.4 {a sigma of zero is refused} -body {
-    asaro::fit::regress {{4 1.0} {16 0} {64 0.25}}
-} -returnCodes error -result {a fit point needs a positive area and sigma, not '16 0'}
+    asaro::fit::area_fit {{4 1.0 400} {16 0 400} {64 0.25 400}}
+} -returnCodes error -result {a fit point needs a positive area and sigma, not '16 0 400'}
 
 test matching-1.5 {a garbled point is refused} -body {
-    asaro::fit::regress {{4 1.0} {16 half} {64 0.25}}
-} -returnCodes error -result {a fit point needs a positive area and sigma, not '16 half'}
+    asaro::fit::area_fit {{4 1.0 400} {16 half 400} {64 0.25 400}}
+} -returnCodes error -result {a fit point needs a positive area and sigma, not '16 half 400'}
 
 # A = 2 predicts 1.0 at 4 um2: a residual is measured less predicted over predicted,
 # a held-out error predicted less measured over measured
@@ -101,9 +101,11 @@ test matching-1.7 {the diagnostic line finds its intercept and slope} -body {
 # 1.96875/1.828125 = 14/13 and 1.875/1.828125 = 40/39. The residual sum is 2/39
 # on 2 degrees of freedom, and the diagonal of the inverse is 0.717949 and
 # 0.820513, so the standard errors are 0.13568 and 0.14505, and with t = 4.3027
-# both lower bounds stay above zero.
+# both lower bounds stay above zero. At 401 pairs a row the sampling variance of
+# a scaled row is 2/400, so the residuals give a chi-square of 10.26 on 2
+# degrees of freedom, past its 5 percent point of 5.99: they set the errors.
 test matching-1.8 {the weighted fit of two terms agrees with a hand calculation} -body {
-    set fit [asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1} {4 2 1}}]
+    set fit [asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1} {4 2 1}} {401 401 401 401}]
     list [lmap value [dict get $fit values] {format %.5f $value}] \
         [lmap value [dict get $fit errors] {format %.5f $value}] [dict get $fit resolved]
 } -result {{1.07692 1.02564} {0.13568 0.14505} {1 1}}
@@ -111,7 +113,7 @@ test matching-1.8 {the weighted fit of two terms agrees with a hand calculation}
 # Unconstrained, these rows give 1.0117 and -0.2113. Held at zero, the second
 # term drops out, and the first is sum(z)/sum(z^2) = 4.25/4.5625 = 0.93151.
 test matching-1.9 {a term whose unconstrained square is negative comes out zero and not resolved} -body {
-    set fit [asaro::fit::regress_terms {{1 1 0.1} {2 2 0.1} {0.8 1 1} {5 5 0.1}}]
+    set fit [asaro::fit::regress_terms {{1 1 0.1} {2 2 0.1} {0.8 1 1} {5 5 0.1}} {401 401 401 401}]
     list [lmap value [dict get $fit values] {format %.5f $value}] [dict get $fit resolved] \
         [expr {[lindex [dict get $fit upper] 1] > 0}]
 } -result {{0.93151 0.00000} {1 0} 1}
@@ -122,7 +124,7 @@ test matching-1.10 {geometries of aspect ratios 1 and 2 alone cannot separate th
         lassign $geometry w l
         lappend rows [list [expr {2.0 / ($w * $l)}] {*}[asaro::fit::law_terms {form additive edges {width length}} $w $l]]
     }
-    asaro::fit::regress_terms $rows
+    asaro::fit::regress_terms $rows [lrepeat [llength $rows] 400]
 } -returnCodes error -match glob -result {the geometries cannot separate the 3 terms: the condition number is *, over 1000}
 
 # Two columns (1, 1, 1, 1) and (1, 1 + d, 1, 1) have a condition number of 1000
@@ -132,17 +134,20 @@ test matching-1.11 {a condition number just past 1000 is refused, and just below
     foreach d {0.00460 0.00465} {
         set rows [list {1 1 1} [list 1 1 [expr {1 + $d}]] {1 1 1} {1 1 1}]
         lappend found [format %.0f [asaro::fit::condition [lmap row $rows {lrange $row 1 end}]]] \
-            [catch {asaro::fit::regress_terms $rows}]
+            [catch {asaro::fit::regress_terms $rows {400 400 400 400}}]
     }
     set found
 } -result {1005 1 994 0}
 
 test matching-1.12 {negative, garbled and missing regression inputs are refused} -body {
-    list [catch {asaro::fit::regress_terms {{1 1 0} {-1 0 1} {2 1 1} {4 2 1}}} message] $message \
-        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 one} {2 1 1} {4 2 1}}} message] $message \
-        [catch {asaro::fit::regress_terms {{1 1 0} {1 0} {2 1 1} {4 2 1}}} message] $message \
-        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1}}} message] $message
-} -result {1 {a regression row needs a positive variance, not '-1 0 1'} 1 {a regression row needs terms of zero or above, not '1 0 one'} 1 {a regression row needs a variance and 2 terms, not '1 0'} 1 {a fit of 2 terms needs at least 4 geometries, not 3}}
+    set counts {400 400 400 400}
+    list [catch {asaro::fit::regress_terms {{1 1 0} {-1 0 1} {2 1 1} {4 2 1}} $counts} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 one} {2 1 1} {4 2 1}} $counts} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0} {2 1 1} {4 2 1}} $counts} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1}} $counts} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1} {4 2 1}} {400 400 400}} message] $message \
+        [catch {asaro::fit::regress_terms {{1 1 0} {1 0 1} {2 1 1} {4 2 1}} {400 400 1 400}} message] $message
+} -result {1 {a regression row needs a positive variance, not '-1 0 1'} 1 {a regression row needs terms of zero or above, not '1 0 one'} 1 {a regression row needs a variance and 2 terms, not '1 0'} 1 {a fit of 2 terms needs at least 4 geometries, not 3} 1 {a regression of 4 rows needs 4 counts of pairs, not 3} 1 {a sigma needs at least 2 pairs behind it, not '1'}}
 
 # The law's rows come from measured sigmas, which must be positive numbers
 test matching-1.13 {a negative, garbled or missing sigma is refused before the law is fitted} -body {
@@ -151,7 +156,7 @@ test matching-1.13 {a negative, garbled or missing sigma is refused before the l
     foreach sigma {-1.5 1.5x ""} {
         set rows {}
         foreach geometry {{2 2} {4 2} {4 4} {0.5 8}} {
-            lappend rows [dict create group fit geometry $geometry sigma_dvt_mv 1.0]
+            lappend rows [dict create group fit geometry $geometry sigma_dvt_mv 1.0 pairs 400]
         }
         if {$sigma eq ""} {
             lset rows 3 [dict remove [lindex $rows 3] sigma_dvt_mv]

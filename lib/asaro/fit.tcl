@@ -1,7 +1,9 @@
 # Area-scaling fit of the MOS and bipolar matching coefficients. The sigmas at each
 # fit size are regressed on sigma = A / sqrt(area), weighted by 1/sigma^2 and through
-# the origin, and the held-out sizes measure the prediction. Sigmas are cached under
-# build/fit, so a change to the regression reruns in seconds.
+# the origin, and the held-out sizes measure the prediction. Each coefficient gets a
+# 95 percent interval from the sampling error of its sigmas, and the plain area law
+# its validity range over all the sizes. Sigmas are cached under build/fit, so a
+# change to the regression reruns in seconds.
 
 package require math::statistics
 package require math::linearalgebra
@@ -41,6 +43,14 @@ namespace eval asaro::fit {
     # condition number cannot tell its terms apart
     variable condition_limit 1000.0
 
+    # Intervals are two-sided at this confidence. The residuals widen one only
+    # where they exceed the sampling error at this level of the chi-square test.
+    variable confidence 0.95
+    variable misfit_level 0.05
+
+    # Prediction error of the plain area law, in percent, inside its validity range
+    variable validity_limit 15.0
+
     # The kit's law, by its form: the reason given in the report. The threshold
     # takes the additive form too where the kit draws W and L, although the text
     # does not say how VT follows those draws; the fit then reads how much it does.
@@ -60,35 +70,108 @@ proc asaro::fit::predict {coefficient area} {
     return [expr {$coefficient * [law $area]}]
 }
 
-proc asaro::fit::check_points {points} {
+# Points of a fit: {area sigma}, and where counted {area sigma pairs}
+proc asaro::fit::check_points {points {counted 0}} {
     # linear-model wants a degree of freedom left over
     if {[llength $points] < 3} {
         error "a fit needs at least 3 geometries, not [llength $points]"
     }
+    set size [expr {$counted ? 3 : 2}]
     foreach point $points {
-        if {[llength $point] != 2} {
-            error "a fit point is an area and a sigma, not '$point'"
+        if {[llength $point] != $size} {
+            error "a fit point is [expr {$counted ? "an area, a sigma and its pairs" : "an area and a sigma"}],\
+                not '$point'"
         }
-        lassign $point area sigma
+        lassign $point area sigma pairs
         if {![string is double -strict $area] || $area <= 0 ||
             ![string is double -strict $sigma] || $sigma <= 0} {
             error "a fit point needs a positive area and sigma, not '$point'"
         }
+        if {$counted} {
+            sampling_error $pairs
+        }
     }
 }
 
-# Every sigma from N pairs has the same relative standard error, so each point is
-# weighted by 1/sigma^2: a regression of 1 against law(area)/sigma through the origin
-proc asaro::fit::regress {points} {
-    check_points $points
-    set scaled {}
-    set ones {}
-    foreach point $points {
-        lassign $point area sigma
-        lappend scaled [expr {[law $area] / $sigma}]
-        lappend ones 1.0
+# Relative standard error of a sigma from a count of pairs, 1/sqrt(2(N - 1))
+proc asaro::fit::sampling_error {pairs} {
+    if {![string is integer -strict $pairs] || $pairs < 2} {
+        error "a sigma needs at least 2 pairs behind it, not '$pairs'"
     }
-    return [lindex [math::statistics::linear-model $scaled $ones 0] 1]
+    return [expr {1.0 / sqrt(2.0 * ($pairs - 1))}]
+}
+
+# Quantile of the chi-square distribution, by bisection of tcllib's distribution
+# function, whose own normal quantile is off in the fourth digit
+proc asaro::fit::chi_square_quantile {freedom probability} {
+    if {![string is integer -strict $freedom] || $freedom < 1} {
+        error "a chi-square quantile needs at least one degree of freedom, not '$freedom'"
+    }
+    if {![string is double -strict $probability] || $probability <= 0 || $probability >= 1} {
+        error "a quantile needs a probability between 0 and 1, not '$probability'"
+    }
+    set low 0.0
+    set high [expr {$freedom + 40.0 * sqrt(2.0 * $freedom) + 40.0}]
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[math::statistics::cdf-chisquare $freedom $middle] < $probability} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# How an interval is taken from a fit whose residuals, scaled to unit sampling
+# variance, sum to chi_square over freedom degrees. Where that sum passes the
+# chi-square test at misfit_level, the law misses by more than sampling explains:
+# the errors are scaled by chi_square/freedom and the quantile is Student's.
+# Otherwise the sampling error alone sets them, with the normal quantile.
+proc asaro::fit::interval_scale {chi_square freedom} {
+    variable confidence
+    variable misfit_level
+    set scatter [expr {$chi_square / $freedom}]
+    if {$chi_square > [chi_square_quantile $freedom [expr {1.0 - $misfit_level}]]} {
+        return [dict create scatter $scatter scale $scatter inflated 1 \
+            quantile [math::statistics::tstat $freedom [expr {1.0 - $confidence}]]]
+    }
+    return [dict create scatter $scatter scale 1.0 inflated 0 \
+        quantile [expr {sqrt([chi_square_quantile 1 $confidence])}]]
+}
+
+# The thesis's area coefficient through the origin, with its interval. Each
+# point {area sigma pairs} is weighted by the inverse of its sampling variance,
+# (r sigma)^2 with r from its pairs, so 1/r is regressed on law(area)/(r sigma);
+# at equal counts that is the 1/sigma^2 weighting. Returns a dict of value,
+# error (the standard error of the interval), sampling (that of sampling alone),
+# lower, upper, scatter (the residuals' chi-square per degree of freedom) and
+# inflated (1 where the residuals set the interval).
+proc asaro::fit::area_fit {points} {
+    check_points $points 1
+    set ys {}
+    set zs {}
+    foreach point $points {
+        lassign $point area sigma pairs
+        set r [sampling_error $pairs]
+        lappend ys [expr {1.0 / $r}]
+        lappend zs [expr {[law $area] / ($sigma * $r)}]
+    }
+    set value [lindex [math::statistics::linear-model $zs $ys 0] 1]
+
+    set squares 0.0
+    set chi_square 0.0
+    foreach y $ys z $zs {
+        set squares [expr {$squares + $z ** 2}]
+        set chi_square [expr {$chi_square + ($y - $value * $z) ** 2}]
+    }
+    set how [interval_scale $chi_square [expr {[llength $points] - 1}]]
+    set sampling [expr {1.0 / sqrt($squares)}]
+    set standard [expr {$sampling * sqrt([dict get $how scale])}]
+    set half [expr {[dict get $how quantile] * $standard}]
+    return [dict create value $value error $standard sampling $sampling \
+        lower [expr {$value - $half}] upper [expr {$value + $half}] \
+        scatter [dict get $how scatter] inflated [dict get $how inflated]]
 }
 
 # Unweighted least-squares line with intercept, printed as a diagnostic only
@@ -105,15 +188,17 @@ proc asaro::fit::diagnostic {points} {
 }
 
 # Weighted least squares of variances on their terms, through the origin and
-# with every term held at zero or above. Each row is {variance x1 x2 ...}. Every
-# variance from N pairs has the same relative standard error, so each row is
-# divided by its variance and 1 is regressed on the scaled terms. Every subset of
-# terms is solved, and the least residual among the solutions with no negative
-# term is the constrained fit. The standard errors come from that residual and
-# the whole design. Returns a dict of lists, one entry a term: values, errors,
-# lower and upper (95 percent bounds), resolved (1 where the lower bound is above
-# zero); and the condition number of the design.
-proc asaro::fit::regress_terms {rows} {
+# with every term held at zero or above. Each row is {variance x1 x2 ...}, and
+# counts holds the pairs behind each. A variance from N pairs has the relative
+# standard error s = sqrt(2/(N - 1)), so each row is divided by its variance
+# times s and 1/s is regressed on the scaled terms. Every subset of terms is
+# solved, and the least residual among the solutions with no negative term is
+# the constrained fit. The standard errors come from the whole design, scaled as
+# interval_scale says. Returns a dict of lists, one entry a term: values, errors,
+# sampling (the errors of sampling alone), lower and upper (the bounds at the
+# confidence), resolved (1 where the lower bound is above zero); and the
+# condition number of the design, scatter and inflated.
+proc asaro::fit::regress_terms {rows counts} {
     variable condition_limit
     set count [llength $rows]
     set terms [expr {[llength [lindex $rows 0]] - 1}]
@@ -123,8 +208,12 @@ proc asaro::fit::regress_terms {rows} {
     if {$count < $terms + 2} {
         error "a fit of $terms terms needs at least [expr {$terms + 2}] geometries, not $count"
     }
+    if {[llength $counts] != $count} {
+        error "a regression of $count rows needs $count counts of pairs, not [llength $counts]"
+    }
     set design {}
-    foreach row $rows {
+    set target {}
+    foreach row $rows pairs $counts {
         if {[llength $row] != $terms + 1} {
             error "a regression row needs a variance and $terms terms, not '$row'"
         }
@@ -137,7 +226,9 @@ proc asaro::fit::regress_terms {rows} {
                 error "a regression row needs terms of zero or above, not '$row'"
             }
         }
-        lappend design [lmap x [lrange $row 1 end] {expr {double($x) / $variance}}]
+        set relative [expr {2.0 * [sampling_error $pairs]}]
+        lappend design [lmap x [lrange $row 1 end] {expr {double($x) / ($variance * $relative)}}]
+        lappend target [expr {1.0 / $relative}]
     }
 
     set condition [condition $design]
@@ -154,7 +245,7 @@ proc asaro::fit::regress_terms {rows} {
                 lappend columns $j
             }
         }
-        set solution [least_squares [lmap row $design {lmap j $columns {lindex $row $j}}]]
+        set solution [least_squares [lmap row $design {lmap j $columns {lindex $row $j}}] $target]
         if {[tcl::mathfunc::min {*}$solution] < 0} {
             continue
         }
@@ -162,25 +253,27 @@ proc asaro::fit::regress_terms {rows} {
         foreach j $columns value $solution {
             lset values $j $value
         }
-        set residual [residual_sum $design $values]
+        set residual [residual_sum $design $values $target]
         if {$best eq "" || $residual < [lindex $best 1]} {
             set best [list $values $residual]
         }
     }
     lassign $best values residual
 
-    set freedom [expr {$count - $terms}]
-    set spread [expr {$residual / $freedom}]
+    set how [interval_scale $residual [expr {$count - $terms}]]
     set inverse [math::linearalgebra::solveGauss [normal $design] [math::linearalgebra::mkIdentity $terms]]
-    set t [math::statistics::tstat $freedom 0.05]
-    set result [dict create condition $condition values $values errors {} lower {} upper {} resolved {}]
+    set result [dict create condition $condition values $values errors {} sampling {} lower {} upper {} \
+        resolved {} scatter [dict get $how scatter] inflated [dict get $how inflated]]
     for {set j 0} {$j < $terms} {incr j} {
-        set standard [expr {sqrt($spread * max([lindex $inverse $j $j], 0.0))}]
+        set sampling [expr {sqrt(max([lindex $inverse $j $j], 0.0))}]
+        set standard [expr {$sampling * sqrt([dict get $how scale])}]
+        set half [expr {[dict get $how quantile] * $standard}]
         set value [lindex $values $j]
         dict lappend result errors $standard
-        dict lappend result lower [expr {$value - $t * $standard}]
-        dict lappend result upper [expr {$value + $t * $standard}]
-        dict lappend result resolved [expr {$value - $t * $standard > 0}]
+        dict lappend result sampling $sampling
+        dict lappend result lower [expr {$value - $half}]
+        dict lappend result upper [expr {$value + $half}]
+        dict lappend result resolved [expr {$value - $half > 0}]
     }
     return $result
 }
@@ -203,28 +296,28 @@ proc asaro::fit::normal {design} {
     return $matrix
 }
 
-# Least squares of 1 on the columns of a design, through the origin
-proc asaro::fit::least_squares {design} {
+# Least squares of the target on the columns of a design, through the origin
+proc asaro::fit::least_squares {design target} {
     set right {}
     set terms [llength [lindex $design 0]]
     for {set j 0} {$j < $terms} {incr j} {
         set sum 0.0
-        foreach row $design {
-            set sum [expr {$sum + [lindex $row $j]}]
+        foreach row $design y $target {
+            set sum [expr {$sum + [lindex $row $j] * $y}]
         }
         lappend right $sum
     }
     return [math::linearalgebra::solveGauss [normal $design] $right]
 }
 
-proc asaro::fit::residual_sum {design values} {
+proc asaro::fit::residual_sum {design values target} {
     set sum 0.0
-    foreach row $design {
+    foreach row $design y $target {
         set fitted 0.0
         foreach x $row value $values {
             set fitted [expr {$fitted + $x * $value}]
         }
-        set sum [expr {$sum + (1.0 - $fitted) ** 2}]
+        set sum [expr {$sum + ($y - $fitted) ** 2}]
     }
     return $sum
 }
@@ -365,21 +458,32 @@ proc asaro::fit::judge_law {scan class key rows} {
     }
 
     set fitted {}
+    set counts {}
     foreach row $rows {
         if {[dict get $row group] in {fit edge}} {
             lappend fitted [list [expr {[measured $row $key] ** 2}] {*}[law_terms $law {*}[shape $row]]]
+            lappend counts [count_of $row]
         }
     }
-    set regression [regress_terms $fitted]
+    set regression [regress_terms $fitted $counts]
 
+    # Each term is the square root of its fitted square, and so are its bounds;
+    # the square and its errors stay beside it for the refits
     set terms {}
-    foreach name [concat area [dict get $law edges]] value [dict get $regression values] \
-            upper [dict get $regression upper] resolved [dict get $regression resolved] {
-        dict set law coefficients $name [expr {sqrt($value)}]
-        dict set terms $name [dict create value [expr {sqrt($value)}] upper [expr {sqrt(max($upper, 0.0))}] \
-            resolved $resolved]
+    set index 0
+    foreach name [concat area [dict get $law edges]] {
+        set square [lindex [dict get $regression values] $index]
+        set lower [lindex [dict get $regression lower] $index]
+        set upper [lindex [dict get $regression upper] $index]
+        dict set law coefficients $name [expr {sqrt($square)}]
+        dict set terms $name [dict create value [expr {sqrt($square)}] lower [expr {sqrt(max($lower, 0.0))}] \
+            upper [expr {sqrt(max($upper, 0.0))}] resolved [lindex [dict get $regression resolved] $index] \
+            square $square square_error [lindex [dict get $regression errors] $index] \
+            square_sampling [lindex [dict get $regression sampling] $index]]
+        incr index
     }
-    set outcome [dict create form $form condition [dict get $regression condition] terms $terms]
+    set outcome [dict create form $form condition [dict get $regression condition] terms $terms \
+        scatter [dict get $regression scatter] inflated [dict get $regression inflated]]
     foreach row $rows {
         set group [dict get $row group]
         if {$group in {fit edge}} {
@@ -405,6 +509,13 @@ proc asaro::fit::measured {row key} {
     return $sigma
 }
 
+proc asaro::fit::count_of {row} {
+    if {![dict exists $row pairs]} {
+        error "the row of [label [dict get $row geometry]] um has no count of pairs"
+    }
+    return [dict get $row pairs]
+}
+
 # Residual of a reported geometry: measured less predicted, in percent of the prediction
 proc asaro::fit::residual {coefficient area sigma} {
     return [residual_of [predict $coefficient $area] $sigma]
@@ -421,6 +532,59 @@ proc asaro::fit::prediction_error {coefficient area sigma} {
 
 proc asaro::fit::error_of {predicted measured} {
     return [expr {100.0 * ($predicted - $measured) / $measured}]
+}
+
+# Where the plain area law holds: the geometry of least area (the narrower of
+# two equal areas) at which it, and every geometry at least as wide and as long,
+# predicts within validity_limit percent. Each row is a dict with w_um, l_um and
+# error_pct and may carry more. Returns a dict of found (0 where no geometry
+# qualifies), w_um, l_um, row (the row picked), inside (the geometries at least
+# as wide and as long) and count (all geometries).
+proc asaro::fit::validity {rows} {
+    variable validity_limit
+    if {[llength $rows] == 0} {
+        error "no geometries to find the validity range in"
+    }
+    set number 0
+    foreach row $rows {
+        incr number
+        foreach column {w_um l_um error_pct} {
+            if {![dict exists $row $column]} {
+                error "geometry $number has no column $column"
+            }
+            set value [dict get $row $column]
+            if {![string is double -strict $value] || ($column ne "error_pct" && $value <= 0)} {
+                error "geometry $number has $column '$value', not [expr {$column eq "error_pct" ?
+                    "a number" : "a positive number"}]"
+            }
+        }
+    }
+
+    set best ""
+    foreach row $rows {
+        set w [dict get $row w_um]
+        set l [dict get $row l_um]
+        set inside 0
+        set holds 1
+        foreach other $rows {
+            if {[dict get $other w_um] >= $w && [dict get $other l_um] >= $l} {
+                incr inside
+                if {abs([dict get $other error_pct]) > $validity_limit} {
+                    set holds 0
+                }
+            }
+        }
+        if {!$holds} {
+            continue
+        }
+        if {$best eq "" || [compare [list $w $l] [list [dict get $best w_um] [dict get $best l_um]]] < 0} {
+            set best [dict create found 1 w_um $w l_um $l row $row inside $inside]
+        }
+    }
+    if {$best eq ""} {
+        return [dict create found 0 w_um "" l_um "" row "" inside 0 count [llength $rows]]
+    }
+    return [dict replace $best count [llength $rows]]
 }
 
 # The geometry of least area, the narrower one where two areas are equal
@@ -497,13 +661,38 @@ proc asaro::fit::place {kit polarity geometry temperature pairs seed} {
     return [list $cache $folder]
 }
 
+# A record is stored as its text and a last line "check CRC" of that text, so
+# that a file cut short by a killed write or garbled is not read. Records written
+# before the check line are read only with every key that extract gave them then,
+# because a record cut at a space between two keys still parses as a dict.
 proc asaro::fit::read_cache {path crc} {
     if {![file readable $path]} {
         return ""
     }
     set channel [open $path r]
-    set record [read $channel]
+    set text [read $channel]
     close $channel
+    if {[regexp -indices {\ncheck (\d+)\n$} $text line sum]} {
+        set record [string range $text 0 [lindex $line 0]-1]
+        if {[zlib crc32 $record] != [string range $text {*}$sum]} {
+            return ""
+        }
+    } elseif {[regexp {^([^\n]+)\n$} $text -> record]} {
+        if {[catch {dict get $record polarity} polarity]} {
+            return ""
+        }
+        set keys {crc kit polarity geometry temperature pairs seed}
+        if {$polarity in {nmos pmos}} {
+            lappend keys sigma_dvt_mv sigma_dbeta_pct vt_v dvt_mv dbeta_pct
+        } else {
+            lappend keys seeds sweep_vbe_v sweep_ic_a sweep_sigma_pct
+        }
+        if {[dict keys $record] ne $keys} {
+            return ""
+        }
+    } else {
+        return ""
+    }
     if {[catch {dict get $record crc} stored] || $stored != $crc} {
         return ""
     }
@@ -526,10 +715,16 @@ proc asaro::fit::decks {item} {
 
 # Measures every pair deck of the list that the cache does not hold yet. Each
 # item is {kit device geometry temperature pairs seed}, the device being nmos,
-# pmos or the name of a bipolar device; returns the records in order.
+# pmos or the name of a bipolar device; returns the records in order. An item is
+# cached as soon as its last deck has ended, so that a fit stopped part way
+# resumes from there. An item whose tables cannot be read fails the fit once the
+# pool has stopped, and the first such error is raised ahead of the pool's own.
 proc asaro::fit::measure {items {progress ""}} {
+    variable pending
+    array unset pending
     set runs {}
-    set places {}
+    set records {}
+    set index 0
     foreach item $items {
         set decks [decks $item]
         set texts [lmap deck $decks {lindex $deck 1}]
@@ -540,41 +735,76 @@ proc asaro::fit::measure {items {progress ""}} {
             set folders [lmap deck $decks {file join $folder seed[lindex $deck 0]}]
         }
         set record [read_cache $cache $crc]
-        lappend places [list $cache $folders $crc $record [lmap deck $decks {lindex $deck 0}]]
+        lappend records $record
         if {$record eq ""} {
+            set pending($index) [dict create item $item cache $cache folders $folders crc $crc \
+                seeds [lmap deck $decks {lindex $deck 0}] left [llength $folders]]
             foreach run $folders text $texts {
                 file delete [file join $run pairs.txt]
+                set pending(folder,$run) $index
                 lappend runs [list $run $text [lindex $item 0]]
             }
         }
+        incr index
     }
+
+    set pending(records) $records
+    set pending(errors) {}
+    set code 0
     if {[llength $runs] > 0} {
-        asaro::ngspice::pool $runs $progress
+        set code [catch {asaro::ngspice::pool $runs $progress "" [namespace current]::ended} message options]
     }
-
-    set records {}
-    foreach item $items place $places {
-        lassign $place cache folders crc record seeds
-        if {$record eq ""} {
-            if {[lindex $item 1] in {nmos pmos}} {
-                set record [extract $item [lindex $folders 0] $crc]
-            } else {
-                set record [extract_bipolar $item $folders $crc $seeds]
-            }
-            file mkdir [file dirname $cache]
-            set channel [open $cache.new w]
-            puts $channel $record
-            close $channel
-            file rename -force $cache.new $cache
-
-            # The table is several MB, and the cache now holds all that the fit reads of it
-            foreach folder $folders {
-                file delete [file join $folder pairs.txt]
-            }
-        }
-        lappend records $record
+    set records $pending(records)
+    set errors $pending(errors)
+    array unset pending
+    if {[llength $errors] > 0} {
+        lassign [lindex $errors 0] message options
+        return -options $options $message
+    }
+    if {$code} {
+        return -options $options $message
     }
     return $records
+}
+
+# The pool's finished command of measure: one deck of a pending item has ended
+proc asaro::fit::ended {folder} {
+    variable pending
+    set index $pending(folder,$folder)
+    dict incr pending($index) left -1
+    if {[dict get $pending($index) left] == 0} {
+        store $index
+    }
+}
+
+# Extracts a pending item whose decks have all ended and caches its record. A
+# table that cannot be read is kept with its error, and the pool goes on.
+proc asaro::fit::store {index} {
+    variable pending
+    dict with pending($index) {}
+    if {[lindex $item 1] in {nmos pmos}} {
+        set command [list extract $item [lindex $folders 0] $crc]
+    } else {
+        set command [list extract_bipolar $item $folders $crc $seeds]
+    }
+    if {[catch $command result options]} {
+        lappend pending(errors) [list $result $options]
+        return
+    }
+    set record $result
+
+    file mkdir [file dirname $cache]
+    set channel [open $cache.new w]
+    puts $channel $record
+    puts $channel "check [zlib crc32 $record]"
+    close $channel
+    file rename -force $cache.new $cache
+    lset pending(records) $index $record
+
+    # The table is several MB, and the cache now holds all that the fit reads of it
+    foreach folder $folders {
+        file delete [file join $folder pairs.txt]
+    }
 }
 
 proc asaro::fit::extract {item folder crc} {
@@ -620,16 +850,19 @@ proc asaro::fit::extract_bipolar {item folders crc seeds} {
         sweep_vbe_v $vbe sweep_ic_a $currents sweep_sigma_pct $sigmas]
 }
 
-# Fits one kit. Options: -temperatures, -pairs, -seed, -groups, -progress.
-# Returns a dict with the scan, the coefficient of each device, class and
-# temperature, and the sigma of every geometry.
+# Fits one kit. Options: -temperatures, -pairs, -seed, -groups, -devices (nmos,
+# pmos and the kit's bipolar devices, all by default) and -progress. Returns a
+# dict with the scan, the coefficient of each device, class and temperature,
+# and the sigma of every geometry.
 proc asaro::fit::kit {kit args} {
     variable groups
-    variable coefficients
-    set options [dict merge {-temperatures 25 -pairs 400 -seed 1 -groups {reported fit edge heldout study}
-        -progress ""} $args]
+    set entry [asaro::kit::get $kit]
+    set bipolar [dict get $entry bipolar]
+    set options [dict merge [dict create -temperatures 25 -pairs 400 -seed 1 \
+        -groups {reported fit edge heldout study} -devices [concat nmos pmos [dict keys $bipolar]] \
+        -progress ""] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-temperatures -pairs -seed -groups -progress}} {
+        if {$key ni {-temperatures -pairs -seed -groups -devices -progress}} {
             error "unknown fit option $key"
         }
     }
@@ -637,6 +870,7 @@ proc asaro::fit::kit {kit args} {
     set pairs [dict get $options -pairs]
     set seed [dict get $options -seed]
     set wanted [dict get $options -groups]
+    set devices [dict get $options -devices]
     asaro::kit::check_temperatures $kit $temperatures
     if {![string is integer -strict $pairs] || $pairs < 2} {
         error "pairs must be a whole number of at least 2, not '$pairs'"
@@ -654,12 +888,23 @@ proc asaro::fit::kit {kit args} {
             error "unknown geometry group '$group'"
         }
     }
+    if {[llength $devices] == 0} {
+        error "a fit needs at least one device"
+    }
+    foreach device $devices {
+        if {$device ni {nmos pmos} && ![dict exists $bipolar $device]} {
+            error "$kit has no device '$device' to fit: nmos, pmos or one of [join [dict keys $bipolar] {, }]"
+        }
+    }
 
     # Every geometry is checked against the kit before anything runs
     set items {}
     set memberships {}
     set scans {}
     foreach polarity {nmos pmos} {
+        if {$polarity ni $devices} {
+            continue
+        }
         dict set scans $polarity [scan $kit $polarity]
         foreach group $wanted {
             foreach geometry [dict get $groups $group] {
@@ -676,13 +921,14 @@ proc asaro::fit::kit {kit args} {
     # Bipolar pairs by multiplicity, and the Nx study where the device has Nx
     variable multiplicities
     variable nx_study
-    set entry [asaro::kit::get $kit]
-    set bipolar [dict get $entry bipolar]
     set scanned {}
     foreach name [concat [dict keys $bipolar] [dict get $entry bipolar_scanned]] {
         dict set scanned $name [bipolar_scan $kit $name]
     }
     dict for {name device} $bipolar {
+        if {$name ni $devices} {
+            continue
+        }
         set geometries {}
         foreach group $wanted {
             if {$group eq "study"} {
@@ -708,8 +954,6 @@ proc asaro::fit::kit {kit args} {
     set records [measure $items [dict get $options -progress]]
 
     set sigmas {}
-    set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans \
-        bipolar_scans $scanned]
     foreach record $records group $memberships {
         set record [dict replace $record group $group]
         if {[dict get $record polarity] ni {nmos pmos}} {
@@ -717,39 +961,59 @@ proc asaro::fit::kit {kit args} {
         }
         lappend sigmas $record
     }
-    dict set result sigmas $sigmas
+    set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans \
+        bipolar_scans $scanned sigmas $sigmas devices {}]
+    dict set result devices [judge_all $scans $scanned $sigmas $temperatures]
+    return $result
+}
 
+# The coefficients of every device, class and temperature that the sigmas hold,
+# from the MOS scans by polarity and the bipolar scans by name
+proc asaro::fit::judge_all {scans bipolar_scans sigmas temperatures} {
+    variable coefficients
+    variable bipolar_coefficient
+    set devices {}
     foreach polarity {nmos pmos} {
+        if {![dict exists $scans $polarity]} {
+            continue
+        }
         set scan [dict get $scans $polarity]
         foreach temperature $temperatures {
+            set rows [rows_of $sigmas $polarity $temperature]
             dict for {class coefficient} $coefficients {
-                set rows {}
-                foreach record $sigmas {
-                    if {[dict get $record polarity] eq $polarity &&
-                        [dict get $record temperature] == $temperature} {
-                        lappend rows $record
-                    }
-                }
-                set outcome [judge $scan $class $coefficient $rows]
-                dict set result devices $polarity $temperature $class $outcome
+                dict set devices $polarity $temperature $class [judge $scan $class $coefficient $rows]
             }
         }
     }
 
-    variable bipolar_coefficient
-    foreach name [dict keys $bipolar] {
-        foreach temperature $temperatures {
-            set rows {}
-            foreach record $sigmas {
-                if {[dict get $record polarity] eq $name && [dict get $record temperature] == $temperature} {
-                    lappend rows $record
-                }
-            }
-            set outcome [judge [dict get $scanned $name] bipolar $bipolar_coefficient $rows]
-            dict set result devices $name $temperature bipolar $outcome
+    set names {}
+    foreach record $sigmas {
+        set name [dict get $record polarity]
+        if {$name ni {nmos pmos} && $name ni $names} {
+            lappend names $name
         }
     }
-    return $result
+    foreach name $names {
+        foreach temperature $temperatures {
+            set rows [rows_of $sigmas $name $temperature]
+            dict set devices $name $temperature bipolar \
+                [judge [dict get $bipolar_scans $name] bipolar $bipolar_coefficient $rows]
+        }
+    }
+    return $devices
+}
+
+proc asaro::fit::rows_of {sigmas device temperature} {
+    set rows {}
+    foreach record $sigmas {
+        if {[dict get $record polarity] eq $device && [dict get $record temperature] == $temperature} {
+            lappend rows $record
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "no sigmas of $device at $temperature C"
+    }
+    return $rows
 }
 
 # A bipolar record with its emitter shape, its ideal region and its figures at
@@ -795,11 +1059,26 @@ proc asaro::fit::judge {scan class coefficient rows} {
     set points {}
     foreach row $rows {
         if {[dict get $row group] eq "fit"} {
-            lappend points [list [tcl::mathop::* {*}[shape $row]] [dict get $row $key]]
+            lappend points [list [tcl::mathop::* {*}[shape $row]] [dict get $row $key] [count_of $row]]
         }
     }
-    set value [regress $points]
-    set outcome [dict create value $value diagnostic [diagnostic $points]]
+    set area [area_fit $points]
+    set value [dict get $area value]
+    set outcome [dict merge $area [dict create diagnostic [diagnostic [lmap point $points {lrange $point 0 1}]]]]
+
+    # The plain area law at every geometry, the fitted ones too, for its validity
+    # range. The bipolar Nx study is another device and stays out of that range.
+    set errors {}
+    foreach row $rows {
+        if {[lindex [dict get $row geometry] 0] eq "nx"} {
+            continue
+        }
+        lassign [shape $row] w l
+        set error [prediction_error $value [expr {$w * $l}] [dict get $row $key]]
+        dict set outcome area_law [label [dict get $row geometry]] $error
+        lappend errors [dict create w_um $w l_um $l error_pct $error geometry [dict get $row geometry]]
+    }
+    dict set outcome validity [validity $errors]
 
     foreach row $rows {
         set group [dict get $row group]
@@ -850,7 +1129,8 @@ proc asaro::fit::write {result folder command} {
     set kit [dict get $result kit]
     file mkdir $folder
 
-    set columns {kit device coefficient unit temperature_c value pairs seed}
+    set columns {kit device coefficient unit temperature_c value value_lower value_upper value_scatter
+        value_widened pairs seed valid_w_um valid_l_um valid_inside valid_count}
     foreach geometry [dict get $groups heldout] {
         lappend columns heldout_[label $geometry]_pct
     }
@@ -862,7 +1142,8 @@ proc asaro::fit::write {result folder command} {
         lappend columns study_[label $geometry]_pct
     }
     lappend columns kit_pair_constant ratio_to_kit unweighted_intercept unweighted_slope
-    lappend columns law law_a law_a_upper law_b_w law_b_w_upper law_b_l law_b_l_upper law_condition
+    lappend columns law law_a law_a_lower law_a_upper law_b_w law_b_w_lower law_b_w_upper \
+        law_b_l law_b_l_lower law_b_l_upper law_condition law_scatter law_widened
     foreach geometry [dict get $groups heldout] {
         lappend columns law_heldout_[label $geometry]_pct
     }
@@ -885,7 +1166,8 @@ proc asaro::fit::write {result folder command} {
                     lappend lines [unmodelled $row $result $columns]
                     continue
                 }
-                lappend row [number $value] [dict get $result pairs] [dict get $result seed]
+                lappend row {*}[interval_cells $outcome] [dict get $result pairs] [dict get $result seed] \
+                    {*}[validity_cells [dict get $outcome validity]]
                 foreach geometry [dict get $groups heldout] {
                     lappend row [number [lookup $outcome heldout [label $geometry]] 3]
                 }
@@ -915,18 +1197,25 @@ proc asaro::fit::write {result folder command} {
     set coefficients_path [file join $folder $kit.csv]
     write_lines $coefficients_path $lines
 
-    set lines [list "# made by: $command" \
-        "kit,device,group,w_um,l_um,temperature_c,pairs,seed,sigma_dvt_mv,sigma_dbeta_pct,vt_v"]
+    set lines [list "# made by: $command" [join {kit device group w_um l_um temperature_c pairs seed
+        sigma_dvt_mv sigma_dbeta_pct vt_v area_law_dvt_pct area_law_dbeta_pct} ,]]
     foreach record [dict get $result sigmas] {
-        if {[dict get $record polarity] ni {nmos pmos}} {
+        set polarity [dict get $record polarity]
+        if {$polarity ni {nmos pmos}} {
             continue
         }
-        set name [dict get [asaro::kit::device $kit [dict get $record polarity]] name]
+        set name [dict get [asaro::kit::device $kit $polarity] name]
+        set temperature [dict get $record temperature]
         lassign [dict get $record geometry] w l
+        set errors {}
+        foreach class {threshold current_factor} {
+            lappend errors [number [lookup [dict get $result devices $polarity $temperature $class] \
+                area_law [label [dict get $record geometry]]] 3]
+        }
         lappend lines [join [list $kit $name [dict get $record group] $w $l \
-            [dict get $record temperature] [dict get $record pairs] [dict get $record seed] \
+            $temperature [dict get $record pairs] [dict get $record seed] \
             [number [dict get $record sigma_dvt_mv] 5] [number [dict get $record sigma_dbeta_pct] 5] \
-            [number [dict get $record vt_v] 5]] ,]
+            [number [dict get $record vt_v] 5] {*}$errors] ,]
     }
     set sigmas_path [file join $folder ${kit}_sigmas.csv]
     write_lines $sigmas_path $lines
@@ -947,7 +1236,8 @@ proc asaro::fit::write_bipolar {result folder command} {
     file mkdir $folder
     set written {}
 
-    set columns {kit device coefficient unit temperature_c value pairs seed vbe_v emitter_um2}
+    set columns {kit device coefficient unit temperature_c value value_lower value_upper value_scatter
+        value_widened pairs seed vbe_v emitter_um2 valid_k valid_inside valid_count}
     foreach k [dict get $multiplicities heldout] {
         lappend columns heldout_k${k}_pct
     }
@@ -968,8 +1258,14 @@ proc asaro::fit::write_bipolar {result folder command} {
                 lappend lines [unmodelled $row $result $columns]
                 continue
             }
-            lappend row [number $value] [dict get $result pairs] [dict get $result seed] \
-                [dict get $device vbe] [number $emitter]
+            set validity [dict get $outcome validity]
+            set least none
+            if {[dict get $validity found]} {
+                set least [lindex [dict get $validity row geometry] 1]
+            }
+            lappend row {*}[interval_cells $outcome] [dict get $result pairs] [dict get $result seed] \
+                [dict get $device vbe] [number $emitter] $least [dict get $validity inside] \
+                [dict get $validity count]
             foreach k [dict get $multiplicities heldout] {
                 lappend row [number [lookup $outcome heldout k$k] 3]
             }
@@ -987,7 +1283,8 @@ proc asaro::fit::write_bipolar {result folder command} {
     write_lines [lindex $written end] $lines
 
     set lines [list "# made by: $command" [join {kit device group geometry emitter_um2 temperature_c
-        pairs seeds vbe_v ic_a sigma_dic_pct region_low_v region_high_v ideality least_ideality} ,]]
+        pairs seeds vbe_v ic_a sigma_dic_pct region_low_v region_high_v ideality least_ideality
+        area_law_dic_pct} ,]]
     set sweeps [list "# made by: $command" \
         "kit,device,k,temperature_c,vbe_v,ic_a,sigma_dic_pct,ideality"]
     foreach record [dict get $result sigmas] {
@@ -1002,7 +1299,8 @@ proc asaro::fit::write_bipolar {result folder command} {
             [join [dict get $record seeds] " "] [dict get $record vbe_v] [number [dict get $record ic_a]] \
             [number [dict get $record sigma_dic_pct] 5] [dict get $record region_low_v] \
             [dict get $record region_high_v] [number [dict get $record ideality] 5] \
-            [number [dict get $record least_ideality] 5]] ,]
+            [number [dict get $record least_ideality] 5] \
+            [number [lookup [dict get $result devices $name $temperature bipolar] area_law [label $geometry]] 3]] ,]
         if {$geometry ne [list k $sweep_multiplicity]} {
             continue
         }
@@ -1040,22 +1338,39 @@ proc asaro::fit::write_bipolar {result folder command} {
 }
 
 # The law's cells of a table line: its form, then the area, width and length
-# terms, each as its value and its upper 95 percent bound. A term whose interval
-# includes zero reads "not resolved" beside its bound, and a term without model
-# text "not modelled".
+# terms, each as its value and its lower and upper bounds, then the condition
+# number, the scatter and whether the residuals widened the intervals. A term whose interval includes zero reads "not
+# resolved" beside its bounds, and a term without model text "not modelled".
 proc asaro::fit::law_cells {law} {
     set cells [list [dict get $law form]]
     foreach name {area width length} {
         if {![dict exists $law terms $name]} {
-            lappend cells "not modelled" ""
+            lappend cells "not modelled" "" ""
             continue
         }
         set term [dict get $law terms $name]
         lappend cells [expr {[dict get $term resolved] ? [number [dict get $term value]] : "not resolved"}] \
-            [number [dict get $term upper]]
+            [number [dict get $term lower]] [number [dict get $term upper]]
     }
-    lappend cells [number [dict get $law condition] 3]
+    lappend cells [number [dict get $law condition] 3] [number [dict get $law scatter] 3] [dict get $law inflated]
     return $cells
+}
+
+# The area coefficient's cells: its value, its bounds, its scatter and whether
+# the residuals widened its interval
+proc asaro::fit::interval_cells {outcome} {
+    return [list [number [dict get $outcome value]] [number [dict get $outcome lower]] \
+        [number [dict get $outcome upper]] [number [dict get $outcome scatter] 3] [dict get $outcome inflated]]
+}
+
+# The validity range's cells: the W and L picked, or "none" where no geometry
+# qualifies, then the geometries inside the range and all of them
+proc asaro::fit::validity_cells {validity} {
+    if {![dict get $validity found]} {
+        return [list none none 0 [dict get $validity count]]
+    }
+    return [list [dict get $validity w_um] [dict get $validity l_um] [dict get $validity inside] \
+        [dict get $validity count]]
 }
 
 # A table line of a coefficient without a term: the row so far, "not modelled",

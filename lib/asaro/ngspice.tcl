@@ -60,10 +60,14 @@ proc asaro::ngspice::prepare {folder deck kit} {
 }
 
 # Runs every {folder deck kit} of runs, at most jobs at a time, and waits for
-# all of them. progress, when given, is called with the count done and the total.
-# A run that ngspice ends with an error fails the pool once all have stopped,
-# naming the folder of the first failure and counting the rest.
-proc asaro::ngspice::pool {runs {progress ""} {jobs ""}} {
+# all of them. progress, when given, is called with the count done and the total;
+# finished, when given, with the folder of each run that ngspice ended without
+# error, ahead of that run's progress. A run that ngspice ends with an error fails
+# the pool once all have stopped, naming the folder of the first failure and
+# counting the rest. An error of either command starts no further run: the runs
+# still going are waited for and handed to finished, and then the first error of
+# a run or a command is raised.
+proc asaro::ngspice::pool {runs {progress ""} {jobs ""} {finished ""}} {
     variable state
     if {$jobs eq ""} {
         set jobs [jobs]
@@ -76,21 +80,51 @@ proc asaro::ngspice::pool {runs {progress ""} {jobs ""}} {
 
     array unset state
     set state(running) 0
-    set state(done) 0
-    set state(failures) {}
+    set state(ended) {}
     set total [llength $queue]
-    while {[llength $queue] > 0 || $state(running) > 0} {
-        while {$state(running) < $jobs && [llength $queue] > 0} {
+    set done 0
+    set failures {}
+    set first ""
+    set stopped 0
+    while {$state(running) > 0 || (!$stopped && [llength $queue] > 0)} {
+        while {!$stopped && $state(running) < $jobs && [llength $queue] > 0} {
             set queue [lassign $queue next]
             start {*}$next
         }
-        vwait [namespace current]::state(done)
-        if {$progress ne ""} {
-            {*}$progress $state(done) $total
+        if {[llength $state(ended)] == 0} {
+            vwait [namespace current]::state(ended)
+        }
+
+        # The commands run here and not in the file handler, so that an error
+        # of theirs reaches this loop
+        while {[llength $state(ended)] > 0} {
+            set state(ended) [lassign $state(ended) end]
+            lassign $end folder failure
+            incr done
+            if {$failure ne ""} {
+                lappend failures [list $folder $failure]
+                if {$first eq ""} {
+                    set first ngspice
+                }
+            } elseif {$finished ne "" && [catch {{*}$finished $folder} message options]} {
+                if {$first eq ""} {
+                    set first [list $message $options]
+                }
+                set stopped 1
+            }
+            if {$progress ne "" && !$stopped && [catch {{*}$progress $done $total} message options]} {
+                if {$first eq ""} {
+                    set first [list $message $options]
+                }
+                set stopped 1
+            }
         }
     }
 
-    set failures $state(failures)
+    if {$first ne "" && $first ne "ngspice"} {
+        lassign $first message options
+        return -options $options $message
+    }
     if {[llength $failures] > 0} {
         lassign [lindex $failures 0] folder message
         set others [expr {[llength $failures] - 1}]
@@ -112,6 +146,7 @@ proc asaro::ngspice::start {folder environment} {
     incr state(running)
 }
 
+# Records the end of one run for the pool's loop, with its failure or ""
 proc asaro::ngspice::finish {channel folder} {
     variable state
     append state(output,$channel) [read $channel]
@@ -121,15 +156,16 @@ proc asaro::ngspice::finish {channel folder} {
     set output $state(output,$channel)
     unset state(output,$channel)
     fconfigure $channel -blocking 1
+    set failure ""
     if {[catch {close $channel} message]} {
-        lappend state(failures) [list $folder $message]
+        set failure $message
     } elseif {![regexp {ngspice status (\d+)} $output -> status]} {
-        lappend state(failures) [list $folder "no exit status: [string trim $output]"]
+        set failure "no exit status: [string trim $output]"
     } elseif {$status != 0} {
-        lappend state(failures) [list $folder "exit status $status, see run.out"]
+        set failure "exit status $status, see run.out"
     }
     incr state(running) -1
-    incr state(done)
+    lappend state(ended) [list $folder $failure]
 }
 
 # Runs deck in folder and returns a dict of the named values

@@ -196,6 +196,15 @@ proc asaro::report::value {row} {
     return [format %.3f $value]
 }
 
+# A coefficient with its interval, as "4.814 (4.441 to 5.188)"
+proc asaro::report::bounded {row} {
+    set value [dict get $row value]
+    if {$value eq "not modelled"} {
+        return "not modelled"
+    }
+    return [format "%.3f (%.3f to %.3f)" $value [dict get $row value_lower] [dict get $row value_upper]]
+}
+
 proc asaro::report::optional {row column format} {
     if {![dict exists $row $column] || [dict get $row $column] eq ""} {
         return ""
@@ -274,11 +283,11 @@ proc asaro::report::matching {root kits} {
         set rows {}
         foreach row [select $coefficients temperature_c 25] {
             lappend rows [list [dict get $row device] "[dict get $row coefficient] ([dict get $row unit])" \
-                [value $row] [optional $row kit_pair_constant %.3f] [optional $row ratio_to_kit %.3f] \
+                [bounded $row] [optional $row kit_pair_constant %.3f] [optional $row ratio_to_kit %.3f] \
                 [percent [dict get $row heldout_3x3_pct]] [percent [dict get $row heldout_12x6_pct]]]
         }
-        lappend text [table {26 14 12 12 10 13 13} \
-            {Device Coefficient Fitted "Kit x sqrt(2)" Ratio "3 x 3 (%)" "12 x 6 (%)"} $rows] ""
+        lappend text [table {24 13 19 11 9 12 12} \
+            {Device Coefficient "Fitted (95 % interval)" "Kit x sqrt(2)" Ratio "3 x 3 (%)" "12 x 6 (%)"} $rows] ""
 
         set rows {}
         foreach row [select $coefficients temperature_c 25] {
@@ -308,6 +317,7 @@ proc asaro::report::matching {root kits} {
     }
 
     lappend text {*}[law_section $tables $kits]
+    lappend text {*}[interval_section $results $tables $kits]
     lappend text "Reading the tables" "------------------" "" [join [findings $tables $kits] "\n\n"] ""
 
     set bipolar {}
@@ -412,7 +422,7 @@ proc asaro::report::term {row column} {
         return [format "not resolved (below %.3f)" [dict get $row ${column}_upper]]
     }
     if {[string is double -strict $value]} {
-        return [format "%.3f (up to %.3f)" $value [dict get $row ${column}_upper]]
+        return [format "%.3f (%.3f to %.3f)" $value [dict get $row ${column}_lower] [dict get $row ${column}_upper]]
     }
     return $value
 }
@@ -433,12 +443,12 @@ proc asaro::report::law_section {tables kits} {
         "form too, and its fit shows how much of each edge term there is."
     }] "" [join {
         "The law is fitted to the fit and edge geometries together, by weighted least squares of the variance"
-        "(each point divided by its own variance, whose relative standard error is the same at every geometry),"
-        "with every squared term held at zero or above. A term whose 95 percent interval from the regression's"
-        "own standard errors includes zero reads \"not resolved\", with its upper bound. The condition number is"
-        "that of the weighted design with its columns scaled to unit length, and the fit refuses one above 1000."
-        "Geometries of aspect ratios 1 and 2 alone give an infinite one, because there 1/(W L) equals"
-        "(2/3)/W^2 + (1/3)/L^2 exactly. Every term is given with its upper 95 percent bound."
+        "(each point divided by its own variance times its relative standard error, sqrt(2/(N - 1))),"
+        "with every squared term held at zero or above. Each term is given with its 95 percent interval"
+        "(the section below), and a term whose interval includes zero reads \"not resolved\", with its upper"
+        "bound. The condition number is that of the weighted design with its columns scaled to unit length, and"
+        "the fit refuses one above 1000. Geometries of aspect ratios 1 and 2 alone give an infinite one, because"
+        "there 1/(W L) equals (2/3)/W^2 + (1/3)/L^2 exactly."
     }] ""]
     set reasons {}
     foreach kit $kits {
@@ -458,8 +468,8 @@ proc asaro::report::law_section {tables kits} {
                 dict set reasons $form "[dict get $row device] on [string toupper $kit]"
             }
         }
-        lappend text "[string toupper $kit] at 25 C:" "" \
-            [table {24 12 9 16 16 16 7} {Device Coefficient Law A "B_W" "B_L" Condition} $rows] ""
+        lappend text "[string toupper $kit] at 25 C, each term with its 95 percent interval:" "" \
+            [table {20 11 8 18 18 18 7} {Device Coefficient Law A "B_W" "B_L" Condition} $rows] ""
 
         lappend text "Held-out errors on [string toupper $kit] at 25 C, in percent, of the kit's law and of the area law:" "" \
             [geometry_table $coefficients heldout {format "%s / %s" [percent [dict get $row law_heldout_${label}_pct]] \
@@ -474,6 +484,136 @@ proc asaro::report::law_section {tables kits} {
     }
     lappend text "The forms found: [join $lines {; }]." ""
     return $text
+}
+
+# The intervals, their check against refits at other seeds, and where the plain
+# area law holds
+proc asaro::report::interval_section {results tables kits} {
+    set text [list "Confidence intervals" "--------------------" "" [join {
+        "A sigma from N pairs carries the relative standard error 1/sqrt(2(N - 1)), so every coefficient's"
+        "interval follows from the design of its regression with that error on each point. The residuals are"
+        "checked against the same error: where their chi-square passes its 5 percent point on n - p degrees of"
+        "freedom (n geometries, p terms), the law misses by more than sampling explains. The standard errors are"
+        "then scaled by the chi-square per degree of freedom (the scatter columns of the tables) and taken with"
+        "Student's t, where otherwise the normal quantile is used. Every interval is two-sided at 95 percent. The"
+        "bounds of a term of the kit's law are the square roots of the bounds of its fitted square, and a lower"
+        "bound below zero reads 0."
+    }] ""]
+
+    set widened {}
+    foreach kit $kits {
+        foreach row [select [lindex [dict get $tables $kit] 0] temperature_c 25] {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            if {[dict get $row value_widened]} {
+                lappend widened [format "the area coefficient %s of %s (scatter %.2f)" \
+                    [dict get $row coefficient] [dict get $row device] [dict get $row value_scatter]]
+            }
+            if {[dict get $row law_widened]} {
+                lappend widened [format "the kit's law of %s of %s (%.2f)" \
+                    [dict get $row coefficient] [dict get $row device] [dict get $row law_scatter]]
+            }
+        }
+    }
+    if {[llength $widened] > 0} {
+        lappend text "At 25 C the residuals widen the intervals of [series $widened]." ""
+    }
+
+    set found 0
+    foreach kit $kits {
+        set path [file join $results ${kit}_refit.csv]
+        if {![file exists $path]} {
+            continue
+        }
+        incr found
+        lassign [read_csv $path] command rows
+        lassign [read_csv [file join $results ${kit}_refit_pools.csv]] pools_command pools
+        set fits [dict get [lindex $rows 0] fits]
+        lappend text [format [join {
+            "The intervals were checked on %s at 25 C by a second method: both MOS devices were fitted again over"
+            "the fit and edge geometries at %d more seeds (make refit, which ran ``%s``), with no two decks of the"
+            "%d fits drawing with the same seed. For each coefficient the table gives the mean of the %d fits, the"
+            "spread (their standard deviation), the root mean square of the fits' own sampling errors and the ratio"
+            "of the two, which should lie near 1. The interval's error is the root mean square of the errors that the"
+            "intervals use, wider than sampling where the residuals widened them. Where it is wider than the spread"
+            "too, the widening comes from a misfit that is the same at every seed. The terms of the kit's law are"
+            "compared as the squares that its regression fits. Two pools, each of four coefficients drawn"
+            "independently (two devices, two classes), judge the errors."
+        }] [string toupper $kit] [expr {$fits - 1}] $command $fits $fits] ""
+        set names {A A law_A "law A^2" law_B_W "law B_W^2" law_B_L "law B_L^2"}
+        set cells {}
+        foreach row $rows {
+            lappend cells [list [dict get $row device] [dict get $row coefficient] \
+                [dict get $names [dict get $row term]] \
+                [format %.4g [dict get $row mean]] [format %.3g [dict get $row spread]] \
+                [format %.3g [dict get $row sampling_error]] [format %.2f [dict get $row ratio]] \
+                [format %.3g [dict get $row reported_error]] [expr {[dict get $row resolved] ? "yes" : "no"}]]
+        }
+        lappend text [table {16 10 11 12 11 11 9 11 9} \
+            {Device Coefficient Term Mean Spread "Sampling error" Ratio "Interval's error" Resolved} $cells] ""
+        set titles {area_coefficient "the thesis's area coefficients" law_area_term "the area terms of the kit's law"}
+        set sentences {}
+        foreach pool $pools {
+            lappend sentences [format [join {
+                "Pooled over %s (%d coefficients), the ratio is %.3f on %d degrees of freedom, %s the band of %.3f"
+                "to %.3f that holds 95 percent of such pools when the errors are right."
+            }] [dict get $titles [dict get $pool pool]] [llength [split [dict get $pool members] ";"]] \
+                [dict get $pool ratio] [dict get $pool freedom] \
+                [expr {[dict get $pool passes] ? "inside" : "outside"}] [dict get $pool low] [dict get $pool high]]
+        }
+        lappend text "[join $sentences] An error off by a factor of 2 would put a pool near 0.5 or 2." ""
+    }
+    if {$found == 0} {
+        lappend text "The refits at other seeds (make refit) have not been run yet." ""
+    }
+
+    lappend text "Where the area law holds" "------------------------" "" [join {
+        "The thesis's single coefficient predicts a device only where its mismatch is a plain area term. For every"
+        "coefficient and temperature the table gives the smallest geometry of the fit's own set (all five groups)"
+        "at which the plain area law, sigma = A/sqrt(W L), predicts the Monte Carlo within 15 percent, and so does"
+        "every geometry of the set at least as wide and as long. Of two such geometries of equal area the narrower"
+        "is given, and the count is the geometries inside that range out of the set. Outside it, the kit's law of"
+        "the section above should be used. The range is read at the sizes that the set holds, so between them it"
+        "is an interpolation, and nothing beyond them was simulated. A geometry outside the range can still lie"
+        "within 15 percent. The error of every geometry is in the sigma tables (area_law_dvt_pct and"
+        "area_law_dbeta_pct of KIT_sigmas.csv, area_law_dic_pct of KIT_bipolar_sigmas.csv)."
+    }] ""
+    foreach kit $kits {
+        set rows {}
+        set coefficients [lindex [dict get $tables $kit] 0]
+        foreach row [select $coefficients temperature_c 25] {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            set cells [list [dict get $row device] [dict get $row coefficient]]
+            foreach temperature [values $coefficients temperature_c] {
+                set found [select $coefficients device [dict get $row device] \
+                    coefficient [dict get $row coefficient] temperature_c $temperature]
+                lappend cells [range_cell [lindex $found 0]]
+            }
+            lappend rows $cells
+        }
+        set temperatures [values $coefficients temperature_c]
+        lappend text "[string toupper $kit]:" "" [table [concat {24 10} [lrepeat [llength $temperatures] 16]] \
+            [concat {Device Coefficient} [lmap temperature $temperatures {format "%s C" $temperature}]] $rows] ""
+    }
+    return $text
+}
+
+# The validity range of one table row, as "2 x 2 um (7 of 19)"
+proc asaro::report::range_cell {row} {
+    set inside "([dict get $row valid_inside] of [dict get $row valid_count])"
+    if {[dict exists $row valid_k]} {
+        if {[dict get $row valid_k] eq "none"} {
+            return "none $inside"
+        }
+        return "k = [dict get $row valid_k] $inside"
+    }
+    if {[dict get $row valid_w_um] eq "none"} {
+        return "none $inside"
+    }
+    return "[dict get $row valid_w_um] x [dict get $row valid_l_um] um $inside"
 }
 
 # A table of one cell a coefficient and geometry of the given groups; the cell
@@ -625,17 +765,43 @@ proc asaro::report::bipolar_section {bipolar kits doc} {
     set rows {}
     foreach kit $kits {
         foreach row [select [lindex [dict get $bipolar $kit] 0] temperature_c 25] {
-            lappend rows [list [dict get $row device] [value $row] [dict get $row vbe_v] \
+            lappend rows [list [dict get $row device] [bounded $row] [dict get $row vbe_v] \
                 [optional $row kit_pair_constant %.3f] [optional $row ratio_to_kit %.3f] \
                 [percent [dict get $row heldout_k6_pct]] [percent [dict get $row heldout_k24_pct]] \
                 [percent [dict get $row smallest_residual_pct]]]
         }
     }
     lappend text [join {
-        "The A-factor of every fitted device at 25 C, with the kit's spread of one device times the square root of"
-        "its emitter area and of 2 (Kit x sqrt(2)), the held-out errors and the residual of k = 1:"
-    }] "" [table {30 11 8 11 8 11 11 10} \
+        "The A-factor of every fitted device at 25 C with its 95 percent interval, the kit's spread of one device"
+        "times the square root of its emitter area and of 2 (Kit x sqrt(2)), the held-out errors and the residual"
+        "of k = 1:"
+    }] "" [table {28 19 7 10 7 10 10 9} \
         {Device "A_dIc (%um)" "VBE (V)" "Kit x sqrt(2)" Ratio "k = 6 (%)" "k = 24 (%)" "k = 1 (%)"} $rows] ""
+
+    # Where the area law holds, over the multiplicities only
+    set rows {}
+    set temperatures {}
+    foreach kit $kits {
+        set coefficients [lindex [dict get $bipolar $kit] 0]
+        set temperatures [values $coefficients temperature_c]
+        foreach row [select $coefficients temperature_c 25] {
+            if {[dict get $row value] eq "not modelled"} {
+                continue
+            }
+            set cells [list [dict get $row device]]
+            foreach temperature $temperatures {
+                lappend cells [range_cell [lindex [select $coefficients device [dict get $row device] \
+                    temperature_c $temperature] 0]]
+            }
+            lappend rows $cells
+        }
+    }
+    lappend text [join {
+        "The smallest multiplicity at which the plain area law predicts within 15 percent, with every larger one"
+        "(the section on the MOS devices explains the reading), counted over the multiplicities without the Nx"
+        "study:"
+    }] "" [table [concat {32} [lrepeat [llength $temperatures] 17]] \
+        [concat {Device} [lmap temperature $temperatures {format "%s C" $temperature}]] $rows] ""
     foreach kit $kits {
         lassign [dict get $bipolar $kit] coefficients sigmas
         set name matching/${kit}_a_dic.svg

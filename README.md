@@ -11,12 +11,13 @@ The block is the threshold comparator, signed off on SKY130 and on SG13G2. On ea
 | `make` | builds the views and the layout from `sizes.tcl` and signs off the comparator |
 | `make test` | builds every netlist and layout from source, runs `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
 | `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry or multiplicity, and writes `results/matching/` and the matching report |
+| `make refit` | fits SG13G2's MOS coefficients at 25 C again at four more seeds, writes `results/matching/sg13g2_refit*.csv` with the spread of the five fits against their sampling errors, and rewrites the matching report (about 3 minutes on 8 cores) |
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 | `make gmid` | sweeps VGS of the kit's nmos and pmos at every drawn finger width and table length, at every corner of the kit's limits file, into `build/gmid/` (about 30 s a kit on 8 cores) |
 | `make size` | sizes the comparator of one kit (`KIT=sky130`, the default, or `KIT=sg13g2`) from `results/matching/KIT.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |
 | `make mc400` | runs sign-off's offset bench with 400 samples (seed 1) at the five Monte Carlo corners on the extracted layout and at tt on the schematic, for each kit, into `results/mc400/KIT.csv`; on SG13G2 it also runs the supply and delay benches at ff and 125 C over the same samples, into `results/mc400/sg13g2_ff_hot.csv`; it is not part of CI (32 minutes on SKY130 with `JOBS=6`, 26 minutes on SG13G2 with `JOBS=7`) |
 
-The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature, with the thesis's area coefficient and the kit's law), `KIT_sigmas.csv` (one row per geometry), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
+The fit can also run for one kit, for example `tclsh bin/asaro-match fit --kit sg13g2 --temps 25 --pairs 200 --seed 3`, which prints its progress on stderr and writes `KIT.csv` (one row per MOS device, coefficient and temperature, with the thesis's area coefficient, its 95 percent interval and the smallest geometry at which it holds within 15 percent, and the kit's law with the interval of each term), `KIT_sigmas.csv` (one row per geometry, with the error of the plain area law there), `KIT_bipolar.csv` (one row per bipolar device and temperature), `KIT_bipolar_sigmas.csv` (one row per multiplicity, with its ideal region), `KIT_bipolar_sweeps.csv` (the VBE sweeps at k = 4) and `KIT_bipolar_scan.csv` (the scan of every bipolar device of the kit). The sigma of each geometry is cached under `build/fit/`, keyed by kit, device, geometry, temperature, pairs and seed, so a change to the regression alone reruns in seconds. Each deck is cached as soon as it ends, so a fit that is stopped resumes from the decks that had finished, and a cache file cut short by a killed write is not trusted. The simulations run in a pool of `ASARO_JOBS` workers, else `OMP_NUM_THREADS`, else one a core.
 
 The sizing tool can also aim at another offset, for example `tclsh bin/asaro-match size --kit sky130 --offset-target 1.2`, which prints the constraint that binds when no sizing of its grid meets the target. Smaller targets serve while working, each for `KIT` (sky130 unless given): `make views` writes the schematic, symbol and benches into `designs/threshold_comparator/KIT/`, `make netlist` has xschem write `build/KIT/threshold_comparator.spice`, and `make layout` has Magic draw `build/KIT/threshold_comparator.gds` with the kit's own rc file. `make kits` builds the netlist, layout and rebuilt views of both kits side by side.
 
@@ -59,7 +60,7 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 | `lib/asaro/` | the Tcl package: kit table, limits reader, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, fit and matching report, gm/ID tables, sizing tool and the 400-sample run |
 | `layout/` | Magic Tcl layout generator, its footprint procedure, and one file of layers and rules for each kit |
 | `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
-| `results/matching/` | coefficient and sigma tables from `make fit`, and the speed figures from `make bench-fit` |
+| `results/matching/` | coefficient and sigma tables from `make fit`, the refits at other seeds from `make refit`, and the speed figures from `make bench-fit` |
 | `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on, and on SG13G2 the worst output-high level and rising delay at ff and 125 C |
 | `signoff/` | sign-off configurations, locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |

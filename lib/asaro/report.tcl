@@ -537,9 +537,9 @@ proc asaro::report::interval_section {results tables kits} {
             "spread (their standard deviation), the root mean square of the fits' own sampling errors and the ratio"
             "of the two, which should lie near 1. The interval's error is the root mean square of the errors that the"
             "intervals use, wider than sampling where the residuals widened them. Where it is wider than the spread"
-            "too, the widening comes from a misfit that is the same at every seed. The terms of the kit's law are"
-            "compared as the squares that its regression fits. Two pools, each of four coefficients drawn"
-            "independently (two devices, two classes), judge the errors."
+            "as well, the seeds do not reproduce the widening, as a misfit of the law that is the same at every seed"
+            "would not. The terms of the kit's law are compared as the squares that its regression fits. Two pools"
+            "judge the errors, each of coefficients drawn independently of one another (one a device and class)."
         }] [string toupper $kit] [expr {$fits - 1}] $command $fits $fits] ""
         set names {A A law_A "law A^2" law_B_W "law B_W^2" law_B_L "law B_L^2"}
         set cells {}
@@ -588,9 +588,9 @@ proc asaro::report::interval_section {results tables kits} {
             }
             set cells [list [dict get $row device] [dict get $row coefficient]]
             foreach temperature [values $coefficients temperature_c] {
-                set found [select $coefficients device [dict get $row device] \
+                set matches [select $coefficients device [dict get $row device] \
                     coefficient [dict get $row coefficient] temperature_c $temperature]
-                lappend cells [range_cell [lindex $found 0]]
+                lappend cells [range_cell [lindex $matches 0]]
             }
             lappend rows $cells
         }

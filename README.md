@@ -11,7 +11,7 @@ The block is the threshold comparator, signed off on SKY130 and on SG13G2. On ea
 | `make` | builds the views and the layout from `sizes.tcl` and signs off the comparator |
 | `make test` | builds every netlist and layout from source, runs `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
 | `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry or multiplicity, and writes `results/matching/` and the matching report |
-| `make refit` | fits SG13G2's MOS coefficients at 25 C again at four more seeds, writes `results/matching/sg13g2_refit*.csv` with the spread of the five fits against their sampling errors, and rewrites the matching report (about 3 minutes on 8 cores) |
+| `make refit` | fits SG13G2's MOS coefficients at 25 C again at four more seeds, writes `results/matching/sg13g2_refit*.csv` with the spread of the five fits against their sampling errors, and rewrites the matching report (198 s for the committed run with `ASARO_JOBS=5`) |
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 | `make gmid` | sweeps VGS of the kit's nmos and pmos at every drawn finger width and table length, at every corner of the kit's limits file, into `build/gmid/` (about 30 s a kit on 8 cores) |
 | `make size` | sizes the comparator of one kit (`KIT=sky130`, the default, or `KIT=sg13g2`) from `results/matching/KIT.csv` and the gm/ID tables, and writes `sizes.tcl` and the sizing report |

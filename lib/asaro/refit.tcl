@@ -100,17 +100,13 @@ proc asaro::refit::compare {kit fits} {
 }
 
 # One row of the comparison from the {value sampling error resolved} of each fit.
-# The spread is the standard deviation over the fits, and each error is the
-# root mean square of the fits' own.
+# The spread is the sample standard deviation over the fits, and each error is
+# the root mean square of the fits' own.
 proc asaro::refit::row {device coefficient term figures} {
     set count [llength $figures]
     set values [lmap figure $figures {lindex $figure 0}]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    set spread [expr {sqrt($squares / ($count - 1))}]
+    set mean [math::statistics::mean $values]
+    set spread [math::statistics::stdev $values]
     set sampling [root_mean_square [lmap figure $figures {lindex $figure 1}]]
     set reported [root_mean_square [lmap figure $figures {lindex $figure 2}]]
     set resolved [expr {[lsearch -exact [lmap figure $figures {lindex $figure 3}] 0] < 0}]

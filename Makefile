@@ -19,7 +19,7 @@ FIT_KITS := sky130 sg13g2
 FIT_TEMPS := 25,50,75,100
 
 .PHONY: all views rebuilt-views netlist layout kits signoff test tcltest pending clean mn4-leakage no-bias \
-	fit fit-cache matching-test refit bench-fit mc400 gmid size
+	fit fit-spots matching-test refit bench-fit mc400 gmid size
 
 all: signoff
 
@@ -61,7 +61,7 @@ kits:
 kit-%:
 	$(MAKE) KIT=$* netlist layout rebuilt-views
 
-signoff: kits fit-cache
+signoff: kits fit-spots
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 tcltest: kits
@@ -71,23 +71,25 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The sigmas of the held-out test at 25 C, cached in build/fit. Sign-off's 1/area
-# fault runs the test in copies of the project, which find them there.
-fit-cache:
+# The spot list of each kit simulated again at 25 C and the seeds of make fit,
+# every sigma within 0.05 percent of the committed tables. The records stay in
+# build/fit, where the tests and sign-off's copies of the project find them.
+fit-spots:
+	@status=0; \
 	for kit in $(FIT_KITS); do \
-	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps 25 --groups fit,edge,heldout --out build/fit/tables || exit 1; \
-	done
+	  $(TCLSH) bin/asaro-match spots --kit $$kit || status=1; \
+	done; \
+	exit $$status
 
-# The held-out test on its own
+# The held-out test on the committed sigmas
 matching-test:
 	$(TCLSH) tests/all.tcl matching.test
 
-# Sign-off and the tcltest suite both run, whichever fails first. The kits' views
-# and the fit cache are built side by side, because the cache's longest decks
-# leave most cores idle at its end.
+# The spot check, sign-off and the tcltest suite all run, whichever fails first.
+# The kits' views and the spots are built side by side.
 test:
-	$(MAKE) -j3 --output-sync=target $(addprefix kit-,$(KITS)) fit-cache
 	@status=0; \
+	$(MAKE) -k -j3 --output-sync=target $(addprefix kit-,$(KITS)) fit-spots || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

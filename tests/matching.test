@@ -5,11 +5,12 @@ package require asaro
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 
-# One fit of each kit at 25 C over the fit and held-out geometries, shared by the tests below
+# One fit of each kit at 25 C over the fit, edge and held-out geometries, from
+# the sigmas that make fit committed, shared by the tests below
 proc fitted {kit} {
-    global fits
+    global fits root
     if {![info exists fits($kit)]} {
-        set fits($kit) [asaro::fit::kit $kit -temperatures 25 -pairs 400 -seed 1 -groups {fit edge heldout}]
+        set fits($kit) [asaro::fit::from_tables $kit [file join $root results matching] 25]
     }
     return $fits($kit)
 }
@@ -25,6 +26,16 @@ proc record {kit polarity geometry} {
         }
     }
     error "no record of $kit $polarity $geometry"
+}
+
+# The record of a spot with its pairs, from the cache that make fit-spots left
+proc spot_record {kit polarity geometry} {
+    foreach {spot record} [asaro::spots::measure $kit] {
+        if {[lindex $spot 1] eq $polarity && [lindex $spot 2] eq $geometry} {
+            return $record
+        }
+    }
+    error "no spot of $kit $polarity $geometry"
 }
 
 proc correlation {first second} {
@@ -306,8 +317,8 @@ test matching-4.3 {a rerun with the same seed draws the same pairs} -setup {
 } -result 1
 
 test matching-4.4 {two geometries draw uncorrelated pairs} -body {
-    set small [dict get [record sky130 nmos {3 3}] dvt_mv]
-    set large [dict get [record sky130 nmos {12 6}] dvt_mv]
+    set small [dict get [spot_record sky130 nmos {3 3}] dvt_mv]
+    set large [dict get [spot_record sky130 nmos {8 0.18}] dvt_mv]
     expr {abs([correlation $small $large]) < 0.2}
 } -result 1
 
@@ -510,7 +521,7 @@ test matching-8.12 {every fitted A-factor lies within 10 percent of the kit's co
 } -result {1 1 1 1 1 1}
 
 test matching-8.13 {the fixed VBE of npn13G2 lies inside the region of its sweep, and 10 mV above it does not} -body {
-    set record [record sg13g2 npn13G2 {k 4}]
+    set record [spot_record sg13g2 npn13G2 {k 2}]
     set region [asaro::bipolar::region [dict get $record sweep_vbe_v] [dict get $record sweep_ic_a] \
         [dict get $record sweep_sigma_pct] 25]
     set above [expr {[dict get $region high] + 0.01}]
@@ -523,8 +534,8 @@ test matching-8.14 {a bipolar class the scan did not find reads not modelled} -b
     asaro::fit::judge {bipolar {not modelled} constant_bipolar ""} bipolar $asaro::fit::bipolar_coefficient {}
 } -result {value {not modelled}}
 
-# Held-out acceptance: the kit's law of every fitted coefficient predicts the
-# 400-pair sigma at every held-out geometry, and every bipolar A-factor at k = 6
+# Held-out acceptance, on the sigmas that make fit committed: the kit's law of
+# every fitted coefficient predicts the 400-pair sigma at every held-out geometry, and every bipolar A-factor at k = 6
 # and 24, within 15 percent. A miss passes only where signoff/pending lists it,
 # and a listed row that no longer misses fails, so that it is removed. The plain
 # area law's errors are printed beside the law's.

@@ -1438,3 +1438,124 @@ proc asaro::fit::write_speed {run path command} {
     set columns [dict keys $run]
     write_lines $path [list "# made by: $command" [join $columns ,] [join [dict values $run] ,]]
 }
+
+# The sigma records of one kit from the tables that make fit committed in
+# folder, KIT_sigmas.csv and KIT_bipolar_sigmas.csv, in the form that measure
+# gives them, each with its group. A table that is missing, garbled or of
+# another kit is refused with its line.
+proc asaro::fit::committed {kit folder} {
+    variable groups
+    variable multiplicities
+    set entry [asaro::kit::get $kit]
+    set names {}
+    foreach polarity {nmos pmos} {
+        dict set names [dict get [asaro::kit::device $kit $polarity] name] $polarity
+    }
+    set bipolar [dict get $entry bipolar]
+
+    set records {}
+    foreach {file columns} {
+        sigmas {group w_um l_um temperature_c pairs seed sigma_dvt_mv sigma_dbeta_pct vt_v}
+        bipolar_sigmas {group geometry temperature_c pairs seeds sigma_dic_pct}
+    } {
+        set path [file join $folder ${kit}_$file.csv]
+        if {[catch {asaro::report::read_csv $path} table]} {
+            error "committed sigmas: $table"
+        }
+        set number 2
+        foreach row [lindex $table 1] {
+            incr number
+            set where "line $number of $path"
+            foreach column [concat kit device $columns] {
+                if {![dict exists $row $column]} {
+                    error "$where has no column $column"
+                }
+            }
+            if {[dict get $row kit] ne $kit} {
+                error "$where holds kit '[dict get $row kit]', not $kit"
+            }
+            set device [dict get $row device]
+            foreach column $columns {
+                set value [dict get $row $column]
+                switch -- $column {
+                    group {
+                        set known [expr {[dict exists $names $device] ? $groups : $multiplicities}]
+                        set ok [expr {[dict exists $known $value] || $value eq "study"}]
+                    }
+                    geometry {
+                        set ok [regexp {^(k|nx)([1-9][0-9]*)$} $value]
+                    }
+                    pairs - seed {
+                        set ok [expr {[string is integer -strict $value] && $value > 0}]
+                    }
+                    seeds {
+                        set ok [expr {[llength $value] > 0
+                            && [llength [lsearch -all -not -regexp $value {^[1-9][0-9]*$}]] == 0}]
+                    }
+                    temperature_c {
+                        set ok [string is double -strict $value]
+                    }
+                    default {
+                        set ok [expr {[string is double -strict $value] && $value > 0}]
+                    }
+                }
+                if {!$ok} {
+                    error "$where has $column '$value', which is not a valid value there"
+                }
+            }
+
+            set common [dict create group [dict get $row group] temperature [dict get $row temperature_c] \
+                pairs [dict get $row pairs]]
+            if {[dict exists $names $device]} {
+                if {$file ne "sigmas"} {
+                    error "$where names the MOS device $device in the bipolar table"
+                }
+                lappend records [dict merge $common [dict create polarity [dict get $names $device] \
+                    geometry [list [dict get $row w_um] [dict get $row l_um]] seed [dict get $row seed] \
+                    sigma_dvt_mv [dict get $row sigma_dvt_mv] sigma_dbeta_pct [dict get $row sigma_dbeta_pct] \
+                    vt_v [dict get $row vt_v]]]
+            } elseif {[dict exists $bipolar $device] && $file eq "bipolar_sigmas"} {
+                regexp {^(k|nx)(\d+)$} [dict get $row geometry] -> what value
+                lassign [dict get [dict get $bipolar $device] emitter] width length
+                lappend records [dict merge $common [dict create polarity $device geometry [list $what $value] \
+                    seeds [dict get $row seeds] shape [list $width [expr {$value * $length}]] \
+                    sigma_dic_pct [dict get $row sigma_dic_pct]]]
+            } else {
+                error "$where names device '$device', which $kit has not in that table"
+            }
+        }
+    }
+    return $records
+}
+
+# The fit of one kit from its committed sigmas, without a deck, in the form that
+# kit returns: the temperatures and groups given, every device of the tables
+proc asaro::fit::from_tables {kit folder temperatures {wanted {fit edge heldout}}} {
+    asaro::kit::check_temperatures $kit $temperatures
+    set sigmas {}
+    foreach record [committed $kit $folder] {
+        if {[dict get $record group] in $wanted
+                && [lsearch -exact -real $temperatures [dict get $record temperature]] >= 0} {
+            lappend sigmas $record
+        }
+    }
+
+    set scans {}
+    foreach polarity {nmos pmos} {
+        dict set scans $polarity [scan $kit $polarity]
+    }
+    set bipolar_scans {}
+    set entry [asaro::kit::get $kit]
+    foreach name [concat [dict keys [dict get $entry bipolar]] [dict get $entry bipolar_scanned]] {
+        dict set bipolar_scans $name [bipolar_scan $kit $name]
+    }
+    foreach temperature $temperatures {
+        foreach device [concat nmos pmos [dict keys [dict get $entry bipolar]]] {
+            rows_of $sigmas $device $temperature
+        }
+    }
+    set result [dict create kit $kit temperatures $temperatures scans $scans bipolar_scans $bipolar_scans \
+        sigmas $sigmas]
+    dict set result devices [judge_all $scans $bipolar_scans $sigmas $temperatures]
+    return $result
+}

@@ -54,37 +54,55 @@ proc asaro::benches::declare {names} {
     return [join [lmap name $names {set name "let $name = 0"}] \n]
 }
 
-proc asaro::benches::coarse {} {
-    return "dc vdiff -100m 100m 1m"
-}
-
-# Trip point from the coarse sweep just run. The crossing of vdiff (inp - inn)
-# lands in trip_fine, and the lines of body run only when both sweeps find it.
-proc asaro::benches::search {edge body {span 2m}} {
+# Trip point of vdiff (inp - inn) where out crosses half the supply on the given
+# edge, within 100 mV of inn and to 10 uV, into trip_fine; the lines of body run
+# only when every sweep finds it. Under the HSPICE compatibility that signoff
+# sets on SKY130, ngspice solves every point of a DC sweep as a fresh operating
+# point, and those points cost far more than the models take to load, so the
+# search narrows a 10 mV sweep in decades of step. Each finer sweep spans the
+# step that holds the crossing, with a finer step to spare below and two above,
+# because a sweep's last point can be lost to rounding: 63 points in all, where
+# a 1 mV sweep and a 10 uV one around its crossing took 602.
+proc asaro::benches::search {edge body} {
     set text {
 * meas leaves a vector alone when it finds nothing, so a value outside the sweep marks a miss
+dc vdiff -100m 100m 10m
 let trip_coarse = 1
 meas dc trip_coarse when v(out)=$&half %EDGE%=1
 if trip_coarse lt 0.5
-  let start = trip_coarse - %SPAN%
-  let stop = trip_coarse + %SPAN%
-  dc vdiff $&start $&stop 10u
-  let trip_fine = 1
-  meas dc trip_fine when v(out)=$&half %EDGE%=1
-  if trip_fine lt 0.5
+  let trip_fine = trip_coarse
+  let start = -100m
+  let step = 10m
+  let found = 1
+  while found and step gt 15u
+    let low = start + floor((trip_fine - start)/step)*step
+    let step = step/10
+    let start = low - step
+    let stop = low + 12*step
+    dc vdiff $&start $&stop $&step
+    let trip_fine = 1
+    meas dc trip_fine when v(out)=$&half %EDGE%=1
+    let found = trip_fine lt 0.5
+  end
+  if found
 %BODY%
   end
 else
   echo "out never crosses half the supply within 100 mV of inn"
 end
 }
-    return [string map [list %EDGE% $edge %SPAN% $span %BODY% [indent $body 4]] [string trim $text \n]]
+    return [string map [list %EDGE% $edge %BODY% [indent $body 4]] [string trim $text \n]]
+}
+
+# Vectors of the search, declared with the deck's own
+proc asaro::benches::search_vectors {} {
+    return {trip_coarse trip_fine start stop step low found}
 }
 
 proc asaro::benches::supply_deck {} {
     set control [join [list {.control
 set num_threads=1
-let half = @vsupply[dc]/2} [declare {idd_ua vout_high_v vout_low_v vout_nobias_v trip_coarse trip_fine}] {
+let half = @vsupply[dc]/2} [declare [concat {idd_ua vout_high_v vout_low_v vout_nobias_v} [search_vectors]]] {
 * output high
 alter vdiff dc = 50m
 op
@@ -103,7 +121,10 @@ echo "vout_low_v = $&vout_low_v"
 
 * peak through the trip point
 * Either edge will do, since the current peaks wherever out switches.} \
-        [coarse] [search cross {
+        [search cross {
+let start = trip_fine - 2m
+let stop = trip_fine + 2m
+dc vdiff $&start $&stop 10u
 let idd_ua = vecmax(abs(i(vsupply)))*1e6
 echo "idd_ua = $&idd_ua"
 }] {
@@ -123,7 +144,7 @@ echo "vout_nobias_v = $&vout_nobias_v"
 proc asaro::benches::offset_deck {} {
     set control [join [list {.control
 set num_threads=1
-let half = @vsupply[dc]/2} [declare {trip_coarse trip_fine}] "" [coarse] [search rise {
+let half = @vsupply[dc]/2} [declare [search_vectors]] "" [search rise {
 let vos_mv = trip_fine*1000
 echo "vos_mv = $&vos_mv"
 }] {.endc
@@ -160,7 +181,7 @@ proc asaro::benches::delay_deck {} {
             "  echo \"$figure = failed\"" \
             "end"] \n]
     }
-    set vectors {trip_coarse trip_fine level tpd_rise tpd_fall tpd_small_rise tpd_small_fall tpd_us tpd_small_us}
+    set vectors [concat [search_vectors] {level tpd_rise tpd_fall tpd_small_rise tpd_small_fall tpd_us tpd_small_us}]
 
     # inp is inn plus vdiff plus estep times a unit step
     set fixture {xdut vdd 0 inp inn ibias out threshold_comparator
@@ -173,7 +194,7 @@ ibias ibias 0 100n
 cload out 0 50f}
     set control [join [list {.control
 set num_threads=1
-let half = @vsupply[dc]/2} [declare $vectors] "" [coarse] [search rise [join $edges \n\n]] {.endc
+let half = @vsupply[dc]/2} [declare $vectors] "" [search rise [join $edges \n\n]] {.endc
 
 .end
 }] \n]
@@ -181,7 +202,7 @@ let half = @vsupply[dc]/2} [declare $vectors] "" [coarse] [search rise [join $ed
 }
 
 proc asaro::benches::supply_shift_deck {} {
-    set vectors {supply half trip_coarse trip_fine found trip_nominal trip_low trip_high trip_shift_mv}
+    set vectors [concat [search_vectors] {supply half counted trip_nominal trip_low trip_high trip_shift_mv}]
     set lines [list ".control" "set num_threads=1" "let nominal = @vsupply\[dc\]" [declare $vectors]]
     foreach {label scale name} {
         "nominal supply"  1   trip_nominal
@@ -192,11 +213,10 @@ proc asaro::benches::supply_shift_deck {} {
             "let supply = nominal*$scale" \
             "let half = supply/2" \
             "alter vsupply dc = \$&supply" \
-            [coarse] \
-            [search rise "let $name = trip_fine\nlet found = found + 1"]
+            [search rise "let $name = trip_fine\nlet counted = counted + 1"]
     }
     lappend lines "" "* shifts against nominal" \
-        "if found eq 3" \
+        "if counted eq 3" \
         "  let trip_shift_mv = abs(trip_low - trip_nominal)*1000" \
         "  echo \"trip_shift_mv = \$&trip_shift_mv\"" \
         "  let trip_shift_mv = abs(trip_high - trip_nominal)*1000" \

@@ -205,8 +205,11 @@ proc asaro::benches::supply_shift_deck {} {
     return [join [list [header "trip point shift with the supply"] [fixture] "" [join $lines \n]] \n]
 }
 
-# The walk starts at VDD/3 and goes down the grid, then up, stopping each way at
-# the first step that fails. The grid counts follow from the kit supply.
+# Each end of the range is found by bisection on the grid index, first below
+# VDD/3 and then above it. Each bisection holds the last index known to work
+# (VDD/3 at the start) and the first known to fail (one past the end of the grid)
+# and probes the index halfway between them until the two are neighbours. The grid
+# counts follow from the kit supply.
 proc asaro::benches::common_mode_deck {supply} {
     variable pitch
     set count [expr {round($supply / $pitch)}]
@@ -214,7 +217,7 @@ proc asaro::benches::common_mode_deck {supply} {
     set above [expr {$count / 3 + 1}]
 
     # Under the HSPICE compatibility that signoff sets, ngspice solves every point
-    # of a DC sweep as a fresh operating point, so the walk keeps its points few.
+    # of a DC sweep as a fresh operating point, so the probe keeps its points few.
     # The swing is read at the two ends of the span alone, the crossing is narrowed
     # in decades of step, and once the reference is known the 1 mV sweep covers
     # only the 6 mV either side of it that a working step can reach.
@@ -253,7 +256,9 @@ if out_low lt 0.1*supply and out_high gt 0.9*supply
 end
 }
 
-    set walk {
+    set bisection {
+* The bisection assumes one edge on each side of VDD/3, so a failing island inside
+* a working range would be missed, where a walk would stop at it.
 while direction lt 2
   destroy all
   alter vinn dc = $&vcm
@@ -262,7 +267,7 @@ while direction lt 2
   let works = 0
 %PROBE%
 
-  * reference at VDD/3, then the walk
+  * reference at VDD/3, then the bisection
   if direction eq 0
     if works
       let trip_reference = trip
@@ -274,7 +279,8 @@ while direction lt 2
       let vcm_max_v = vcm
       let range_found = 1
       let direction = -1
-      let k = %BELOW%
+      let working = %DOWN%
+      let failing = -1
     else
       echo "out does not switch with a common mode of VDD/3"
       let direction = 2
@@ -284,18 +290,27 @@ while direction lt 2
       let works = abs(trip - trip_reference) le 5m and abs(idd_trip - idd_reference) le 0.1*idd_reference
     end
     if works
+      let working = k
       if direction lt 0
         let vcm_min_v = vcm
       else
         let vcm_max_v = vcm
       end
-      let k = k + direction
-    end
-    if not works or k lt 0 or k gt %COUNT%
-      let direction = direction + 2
-      let k = %ABOVE%
+    else
+      let failing = k
     end
   end
+
+  * next index, or the other side
+  if direction lt 0 and abs(failing - working) le 1
+    let direction = 1
+    let working = %UP%
+    let failing = %PAST%
+  end
+  if direction eq 1 and abs(failing - working) le 1
+    let direction = 2
+  end
+  let k = floor((working + failing)/2)
   let vcm = k*pitch
 end
 
@@ -307,9 +322,9 @@ end
 
 .end
 }
-    set walk [string map [list %COUNT% $count %BELOW% $below %ABOVE% $above %PROBE% [indent $probe 2]] \
-        [string trim $walk \n]]
-    set vectors {k direction works out_low out_high trip step start idd_trip
+    set bisection [string map [list %DOWN% [expr {$below + 1}] %UP% [expr {$above - 1}] \
+        %PAST% [expr {$count + 1}] %PROBE% [indent $probe 2]] [string trim $bisection \n]]
+    set vectors {k direction working failing works out_low out_high trip step start idd_trip
         trip_reference idd_reference vcm_min_v vcm_max_v range_found}
     set control [join [list {.control
 set num_threads=1
@@ -320,7 +335,7 @@ let half = supply/2} \
         "let center = 0" \
         "let span = 100m" \
         "let first_step = 10m" \
-        [declare $vectors] "" $walk ""] \n]
+        [declare $vectors] "" $bisection ""] \n]
     return [join [list [header "common-mode input range"] [fixture] "" $control] \n]
 }
 

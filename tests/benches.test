@@ -135,6 +135,51 @@ proc bench_clean {result} {
     return clean
 }
 
+# The common-mode deck for SKY130's supply on a behavioural stand-in from
+# tests/cases, which needs no models. The start-up file sets the HSPICE
+# compatibility that sign-off runs ngspice under. params replaces the values of
+# the stand-in's own .param line.
+proc bench_stand_in_run {name stand_in {params {}}} {
+    global root
+    set text [bench_read [file join $root tests cases $stand_in]]
+    dict for {param value} $params {
+        if {[regsub -line "(\\m$param=)\\S+" $text "\\1$value" text] != 1} {
+            error "no parameter $param in $stand_in"
+        }
+    }
+    set folder [makeDirectory $name]
+    set netlist [file join $folder stand_in.spice]
+    bench_write $netlist $text
+
+    set supply [dict get [asaro::kit::get sky130] supply]
+    set lines [split [asaro::benches::common_mode_deck $supply] \n]
+    set deck [file join $folder common_mode.run.sp]
+    bench_write $deck [join [list "* common_mode bench on $stand_in" ".param vdd=$supply" \
+        ".include $netlist" {*}[lrange $lines 1 end]] \n]
+    bench_write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+
+    set messages [file join $folder stderr.log]
+    set pipe [open |[list env SPICE_USERINIT_DIR=$folder ngspice -b $deck 2> $messages] r]
+    set output [read $pipe]
+    set status ok
+    if {[catch {close $pipe} message]} {
+        set status "ngspice failed: $message"
+    }
+    set result [bench_parse $output [bench_read $messages]]
+    dict set result status $status
+    dict set result output $output
+    removeDirectory $name
+    return $result
+}
+
+# Every value printed under a name, to the millivolt
+proc bench_printed {result name} {
+    if {![dict exists $result values $name]} {
+        return {}
+    }
+    lmap value [dict get $result values $name] {format %.3f $value}
+}
+
 test benches-1.1 {the writer gives the five decks} -setup {
     set out [bench_decks benches_five]
 } -body {
@@ -230,5 +275,42 @@ foreach kit {sky130 sg13g2} {
         removeFile swapped_threshold_comparator.spice
     } -result {clean trip_coarse 0 clean 1}
 }
+
+# The stand-in on SKY130's grid of 10 mV, with VDD/3 at 0.6 V. Its trip point
+# lies 0.3217 mV/V x (0.6 V - vcm) from the reference, at most 0.39 mV over the
+# grid. Below 0.305 V it moves up by another 5.5 mV, so 0.30 V fails the 5 mV
+# criterion (5.6 mV) and 0.31 V is the bottom. Above 1.265 V the supply current
+# drops by 15 percent, so 1.27 V fails the 10 percent criterion and 1.26 V is the
+# top. A shift of 20 mV puts the trip point outside the 6 mV that the probe sweeps,
+# so the same ends come from missed trip measures.
+test benches-3.1 {common mode: each end of the stand-in is set by its own criterion} -body {
+    set result [bench_stand_in_run stand_in_range common_mode_stand_in.spice]
+    list [bench_clean $result] [dict get $result failed] \
+        [bench_printed $result vcm_min_v] [bench_printed $result vcm_max_v]
+} -result {clean {} 0.310 1.260}
+
+test benches-3.2 {common mode: a trip point past the probe's sweep fails only the trip measure} -body {
+    set result [bench_stand_in_run stand_in_miss common_mode_stand_in.spice {trip_shift 20e-3}]
+    list [bench_clean $result] [lsort -unique [dict get $result failed]] \
+        [bench_printed $result vcm_min_v] [bench_printed $result vcm_max_v]
+} -result {clean trip 0.310 1.260}
+
+# With both edges off the grid the ends are the ends of the grid, and with the
+# edges 5 mV either side of VDD/3 both neighbours fail and both ends are VDD/3.
+test benches-3.3 {common mode: a stand-in that works over the whole grid gives 0 and VDD} -body {
+    set result [bench_stand_in_run stand_in_whole common_mode_stand_in.spice {low_edge -1 high_edge 2}]
+    list [bench_clean $result] [bench_printed $result vcm_min_v] [bench_printed $result vcm_max_v]
+} -result {clean 0.000 1.800}
+
+test benches-3.4 {common mode: a stand-in whose neighbours of VDD/3 fail gives VDD/3 for both ends} -body {
+    set result [bench_stand_in_run stand_in_narrow common_mode_stand_in.spice {low_edge 0.595 high_edge 0.605}]
+    list [bench_clean $result] [bench_printed $result vcm_min_v] [bench_printed $result vcm_max_v]
+} -result {clean 0.600 0.600}
+
+test benches-3.5 {common mode: a stand-in that never switches prints no figures} -body {
+    set result [bench_stand_in_run stand_in_stuck common_mode_stuck.spice]
+    list [bench_clean $result] [dict get $result values] \
+        [string match "*out does not switch with a common mode of VDD/3*" [dict get $result output]]
+} -result {clean {} 1}
 
 cleanupTests

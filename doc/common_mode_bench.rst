@@ -1,0 +1,77 @@
+Common-mode bench
+=================
+
+The common-mode bench gives the lowest and highest common mode at which the comparator still works (``vcm_min_v`` and ``vcm_max_v``). It first probes the comparator with ``inn`` at VDD/3, which gives the reference trip point and the supply current there. A probe at another common mode works when ``out`` swings from below 10 percent to above 90 percent of VDD between -100 mV and +100 mV of input, the trip point lies within 5 mV of the reference, and the supply current at the trip point lies within 10 percent of the reference's. The common modes lie on a grid of 10 mV, with 180 steps on SKY130 and 120 on SG13G2. Each end of the range is found by bisection on the grid index. Below VDD/3 we start with VDD/3 as the last index known to work and index -1, one past the end of the grid, as the first known to fail. We probe the index halfway between them and move one of the two to it, until the two are neighbours. The same is then done above VDD/3, with the failing index one past VDD. An end is reported as VDD/3 when its neighbouring grid point already fails, and as 0 V or VDD when the last grid point works.
+
+The bench used to walk the grid, one probe a grid point from VDD/3 outward, and stopped each way at the first point that failed. Each probe runs two operating points and three or four DC sweeps, and under the HSPICE compatibility that sign-off sets, every point of a sweep is solved as a fresh operating point. The walk took between 84 and 159 probes at the corners below, and a SKY130 run took up to 54 s. The bisection needs at most 6 probes below VDD/3 and 7 above it, so a run takes 12 to 14 probes and 3 to 9 s. About 1 s of each run is sign-off's own work before ngspice starts.
+
+The bisection assumes that the working common modes form one interval around VDD/3, with one edge on each side. A failing island inside a working range can be stepped over, so the bench would report the outer edge where the walk stopped at the island. Where the range is one interval, both methods give the same grid point, and their resolution is one grid step. The bisection also probes common modes far past an edge, where the trip point can lie outside the 6 mV that the probe sweeps about the reference. The ``trip`` measure then fails, which counts as a failed probe, and it is listed in the bench's ``may_fail``. The stand-in comparators of the bench tests check both ends, the grid ends, the VDD/3 convention and a block that never switches.
+
+Comparison with the walk
+------------------------
+
+Both decks were run on the extracted layout of each kit at three corners. The new deck ran through ``signoff sim signoff/threshold_comparator_KIT.toml common_mode --corner CORNER``. The walk is the deck as committed before the change (commit ``abca0ab``), which ran through a copy of the configuration under ``build/`` whose common-mode bench names a copy of that deck. Every command ran alone under ``taskset -c 4-7`` after ``make kits``, and the times are the wall-clock time of the whole command. The figures of the two decks are equal at every corner.
+
+.. list-table:: SKY130
+   :header-rows: 1
+
+   * - Corner
+     - Walk min (V)
+     - Walk max (V)
+     - Bisection min (V)
+     - Bisection max (V)
+     - Walk time (s)
+     - Bisection time (s)
+   * - tt
+     - 0
+     - 1.40
+     - 0
+     - 1.40
+     - 45.0
+     - 6.6
+   * - ss_cold
+     - 0
+     - 1.15
+     - 0
+     - 1.15
+     - 40.2
+     - 8.5
+   * - ff_hot
+     - 0.19
+     - 1.75
+     - 0.19
+     - 1.75
+     - 53.5
+     - 6.1
+
+.. list-table:: SG13G2
+   :header-rows: 1
+
+   * - Corner
+     - Walk min (V)
+     - Walk max (V)
+     - Bisection min (V)
+     - Bisection max (V)
+     - Walk time (s)
+     - Bisection time (s)
+   * - tt
+     - 0
+     - 0.93
+     - 0
+     - 0.93
+     - 17.4
+     - 4.6
+   * - ss_cold
+     - 0
+     - 0.82
+     - 0
+     - 0.82
+     - 40.2
+     - 6.7
+   * - ff_hot
+     - 0.09
+     - 1.11
+     - 0.09
+     - 1.11
+     - 21.6
+     - 3.1

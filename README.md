@@ -64,4 +64,4 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 | `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on, and on SG13G2 the worst output-high level and rising delay at ff and 125 C |
 | `signoff/` | sign-off configurations, locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |
-| `doc/` | design review table, matching report and its plots, sizing reports of both kits |
+| `doc/` | design review table, matching report and its plots, sizing reports of both kits, and the common-mode bench against the walk it replaced |

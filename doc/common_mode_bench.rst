@@ -3,14 +3,14 @@ Common-mode bench
 
 The common-mode bench gives the lowest and highest common mode at which the comparator still works (``vcm_min_v`` and ``vcm_max_v``). It first probes the comparator with ``inn`` at VDD/3, which gives the reference trip point and the supply current there. A probe at another common mode works when ``out`` swings from below 10 percent to above 90 percent of VDD between -100 mV and +100 mV of input, the trip point lies within 5 mV of the reference, and the supply current at the trip point lies within 10 percent of the reference's. The common modes lie on a grid of 10 mV, with 180 steps on SKY130 and 120 on SG13G2. Each end of the range is found by bisection on the grid index. Below VDD/3 we start with VDD/3 as the last index known to work and index -1, one past the end of the grid, as the first known to fail. We probe the index halfway between them and move one of the two to it, until the two are neighbours. The same is then done above VDD/3, with the failing index one past VDD. An end is reported as VDD/3 when its neighbouring grid point already fails, and as 0 V or VDD when the last grid point works.
 
-The bench used to walk the grid, one probe a grid point from VDD/3 outward, and stopped each way at the first point that failed. Each probe runs two operating points and three or four DC sweeps, and under the HSPICE compatibility that sign-off sets, every point of a sweep is solved as a fresh operating point. The walk took between 84 and 159 probes at the corners below, and a SKY130 run took up to 54 s. The bisection needs at most 6 probes below VDD/3 and 7 above it, so a run takes 12 to 14 probes and 3 to 9 s. About 1 s of each run is sign-off's own work before ngspice starts.
+The bench used to walk the grid, one probe a grid point from VDD/3 outward, and stopped each way at the first point that failed. Each probe runs two operating points and three or four DC sweeps, and under the HSPICE compatibility that sign-off sets, every point of a sweep is solved as a fresh operating point. The walk took between 84 and 159 probes at the corners below, and a run took up to 57 s. The bisection needs at most 6 probes below VDD/3 and 7 above it, so a run takes 12 to 14 probes and 3 to 10 s. At SKY130 tt, ngspice alone took 44.4 s for the walk and 5.3 s for the bisection, so about 1 s of each command is sign-off's own work.
 
 The bisection assumes that the working common modes form one interval around VDD/3, with one edge on each side. A failing island inside a working range can be stepped over, so the bench would report the outer edge where the walk stopped at the island. Where the range is one interval, both methods give the same grid point, and their resolution is one grid step. The bisection also probes common modes far past an edge, where the trip point can lie outside the 6 mV that the probe sweeps about the reference. The ``trip`` measure then fails, which counts as a failed probe, and it is listed in the bench's ``may_fail``. The stand-in comparators of the bench tests check both ends, the grid ends, the VDD/3 convention and a block that never switches.
 
 Comparison with the walk
 ------------------------
 
-Both decks were run on the extracted layout of each kit at three corners. The new deck ran through ``signoff sim signoff/threshold_comparator_KIT.toml common_mode --corner CORNER``. The walk is the deck as committed before the change (commit ``abca0ab``), which ran through a copy of the configuration under ``build/`` whose common-mode bench names a copy of that deck. Every command ran alone under ``taskset -c 4-7`` after ``make kits``, and the times are the wall-clock time of the whole command. The figures of the two decks are equal at every corner.
+Both decks were run on the extracted layout of each kit at the nine corners of its limits file. The new deck ran through ``signoff sim signoff/threshold_comparator_KIT.toml common_mode --corner CORNER``. The walk is the deck as committed before the change (commit ``abca0ab``), which ran through a copy of the configuration under ``build/`` whose common-mode bench names a copy of that deck. The commands ran one after another under ``taskset -c 4-7`` after ``make kits``, and the times are the wall-clock time of the whole command. The figures of the two decks are equal at every corner. Over the nine corners the walk took 368 s on SKY130 and 309 s on SG13G2, and the bisection 52 s on each.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -36,6 +36,20 @@ Both decks were run on the extracted layout of each kit at three corners. The ne
      - 1.15
      - 40.2
      - 8.5
+   * - ss_hot
+     - 0.12
+     - 1.58
+     - 0.12
+     - 1.58
+     - 39.1
+     - 4.9
+   * - ff_cold
+     - 0
+     - 1.28
+     - 0
+     - 1.28
+     - 35.9
+     - 5.5
    * - ff_hot
      - 0.19
      - 1.75
@@ -43,6 +57,34 @@ Both decks were run on the extracted layout of each kit at three corners. The ne
      - 1.75
      - 53.5
      - 6.1
+   * - sf_cold
+     - 0
+     - 1.13
+     - 0
+     - 1.13
+     - 30.9
+     - 5.2
+   * - sf_hot
+     - 0.05
+     - 1.59
+     - 0.05
+     - 1.59
+     - 48.5
+     - 5.2
+   * - fs_cold
+     - 0
+     - 1.27
+     - 0
+     - 1.27
+     - 36.7
+     - 5.0
+   * - fs_hot
+     - 0.26
+     - 1.72
+     - 0.26
+     - 1.72
+     - 38.1
+     - 4.9
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -68,6 +110,20 @@ Both decks were run on the extracted layout of each kit at three corners. The ne
      - 0.82
      - 40.2
      - 6.7
+   * - ss_hot
+     - 0.04
+     - 1.01
+     - 0.04
+     - 1.01
+     - 14.6
+     - 2.8
+   * - ff_cold
+     - 0
+     - 0.92
+     - 0
+     - 0.92
+     - 57.0
+     - 9.4
    * - ff_hot
      - 0.09
      - 1.11
@@ -75,3 +131,31 @@ Both decks were run on the extracted layout of each kit at three corners. The ne
      - 1.11
      - 21.6
      - 3.1
+   * - sf_cold
+     - 0
+     - 0.89
+     - 0
+     - 0.89
+     - 56.6
+     - 9.6
+   * - sf_hot
+     - 0.10
+     - 1.08
+     - 0.10
+     - 1.08
+     - 23.6
+     - 3.3
+   * - fs_cold
+     - 0
+     - 0.85
+     - 0
+     - 0.85
+     - 53.9
+     - 9.1
+   * - fs_hot
+     - 0.02
+     - 1.03
+     - 0.02
+     - 1.03
+     - 24.0
+     - 3.8

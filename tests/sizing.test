@@ -132,10 +132,23 @@ test sizing-3.5 {the ramp time against closed forms} -body {
 source [file join $root layout footprint.tcl]
 set design_sizes [file join $root designs threshold_comparator sky130 sizes.tcl]
 
+# The sizing context of a kit from the committed coefficients and the gm/ID
+# tables, built once for each kit and set of sizing settings, because a build
+# reads every table and simulates the leakage of MN4
+proc sizing_context {kit} {
+    global root sizing_contexts
+    set key [list $kit $asaro::sizing::settings $asaro::sizing::kit_settings]
+    if {![info exists sizing_contexts($key)]} {
+        set sizing_contexts($key) [asaro::sizing::context $kit [file join $root results matching $kit.csv] \
+            [file join $root build gmid]]
+    }
+    return $sizing_contexts($key)
+}
+
 proc committed_prediction {{kit sky130}} {
     global root
     set sizes [file join $root designs threshold_comparator $kit sizes.tcl]
-    set context [asaro::sizing::context $kit [file join $root results matching $kit.csv] [file join $root build gmid]]
+    set context [sizing_context $kit]
     set candidate [asaro::sizing::candidate [asaro::sizes::read $sizes $kit]]
     return [list $context [asaro::sizing::predict $context $candidate]]
 }
@@ -252,7 +265,7 @@ test sizing-4.5 {an area row just below the smallest footprint that meets the ta
     dict set asaro::sizing::settings mirror_lengths {2}
     dict set asaro::sizing::settings mirror_widths {5}
     dict set asaro::sizing::settings unit_sizes {{4 4}}
-    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
+    set context [sizing_context sky130]
 } -body {
     set search [asaro::sizing::search $context 1.6]
     lassign [asaro::sizing::choose [dict get $search passed]] chosen
@@ -272,8 +285,7 @@ test sizing-5.1 {the leakage holds at 20 percent of the pull-up, and just past i
 } -result {1 0 1 0}
 
 proc sg13g2_context {} {
-    global root
-    asaro::sizing::context sg13g2 [file join $root results matching sg13g2.csv] [file join $root build gmid]
+    sizing_context sg13g2
 }
 
 test sizing-5.2 {the inverters are tried in order and the first whose MN4 holds is taken} -body {
@@ -331,7 +343,7 @@ test sizing-6.3 {where no sizing meets the stretch row the target falls back to 
     dict set asaro::sizing::settings mirror_widths {5}
     dict set asaro::sizing::settings mirror_fingers {4}
     dict set asaro::sizing::settings unit_sizes {{4 4}}
-    set context [asaro::sizing::context sky130 [file join $root results matching sky130.csv] [file join $root build gmid]]
+    set context [sizing_context sky130]
 } -body {
     set aimed [asaro::sizing::aimed_search $context ""]
     list [dict get $aimed aim] [dict get $aimed stretch_target] [dict get $aimed target] \

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was read before any design work by six readers who had only the requirements, the plan and the limits files, and a second reading of the plan added one case. A later reading of the plan's changes (the edge terms of the fit, the structure rule, the crossings and the power-up ramp) gave the R3 cases, of which the table holds those that the work so far answers. Each finding keeps its identifier. The table gives the failing case in short, its severity, what was done about it, and the test or run that covers it. Where that test does not exist yet, the table says so, and the item stands in ``signoff/pending``.
+The plan was read before any design work by six readers who had only the requirements, the plan and the limits files, and a second reading of the plan added one case. A later reading of the plan's changes (the edge terms of the fit, the structure rule, the crossings and the power-up ramp) gave the R3 cases, and the reading of the StrongARM comparator and the CI budget on two cores gave the R4 cases. The table holds those that the work so far answers. Each finding keeps its identifier. The table gives the failing case in short, its severity, what was done about it, and the test or run that covers it. Where that test does not exist yet, the table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read before any design work by six readers who had only the require
      - An unweighted fit of the SKY130 nfet through the origin, dominated by 1 x 1 um, predicts the 3 x 3 and 12 x 6 um pairs 16 and 26 percent high.
      - serious
      - The fit is weighted by 1/sigma^2 through the origin and starts at 2 x 2 um, with 0.5 x 0.5, 1 x 1 and 2 x 1 um reported apart. In ``make fit`` the SKY130 nfet predicts 3 x 3 and 12 x 6 um 1.1 and 7.2 percent high at 25 C, with residuals of +97, +12 and +16 percent at 0.5 x 0.5, 1 x 1 and 2 x 1 um.
-     - ``tests/matching.test`` (held-out geometries of all four devices within 15 percent at 25 C, with 400 pairs, in CI, judged on the kit's law since R3-2) and ``make fit`` at four temperatures.
+     - ``tests/matching.test`` (held-out geometries of all four devices within 15 percent at 25 C, on the 400-pair sigmas that ``make fit`` commits, judged on the kit's law since R3-2), the spot check of those sigmas in CI (R4-6), and ``make fit`` at four temperatures.
    * - DR-2
      - Full dummy units and rows put the cell near 3100 um2, over the 3000 um2 row.
      - serious
@@ -40,7 +40,7 @@ The plan was read before any design work by six readers who had only the require
    * - DR-6
      - The common-mode bench at 0.1 mV steps would take CI over 60 minutes on two cores.
      - serious on 2 cores
-     - The common-mode bench steps the common mode by 10 mV and narrows each crossing in steps of 10, 1, 0.1 and 0.01 mV, and the offset bench sweeps in 1 mV and then 0.01 mV steps. The fit caches the sigma of every geometry under ``build/fit``, so the 1/area fault reruns only the regression.
+     - The common-mode bench works on a grid of 10 mV, finds each end of its range by bisection on that grid, and narrows each crossing in steps of 10, 1, 0.1 and 0.01 mV. The trip search of the other benches narrows a 10 mV sweep in decades to 0.01 mV (R4-1). The 1/area fault reruns only the regression, on the committed sigmas.
      - The measured CI time of each change, in the README.
    * - DR-7
      - The stretch route lowers the pair's VSG by 31 mV at 125 C and lifts the bottom of the range past its headroom.
@@ -80,13 +80,13 @@ The plan was read before any design work by six readers who had only the require
    * - DR-14
      - A worker pool sized by the core count ignores the cores that sign-off grants.
      - margin
-     - The pool takes ``ASARO_JOBS``, then ``OMP_NUM_THREADS``, then the core count. The 1/area fault sits in the SKY130 configuration only and reruns from the cached sigmas. A bipolar deck holds at most 6400 instances, so the pairs at k = 16, 24 and 32 run as two to four decks, each with its own seed.
+     - The pool takes ``ASARO_JOBS``, then ``OMP_NUM_THREADS``, then the core count. The 1/area fault sits in the SKY130 configuration only and reruns the regression on the committed sigmas. A bipolar deck holds at most 6400 instances, so the pairs at k = 16, 24 and 32 run as two to four decks, each with its own seed.
      - ``tests/ngspice.test`` (the pool size and a failed run among good ones), ``tests/matching.test`` (the split of k = 24 and 32 into four decks of 100 pairs with four seeds), and the measured CI time in the README.
    * - DR-15
      - Seeds set in ``.control`` leave the kits' draws unfixed, and one seed for all decks repeats the draws.
      - serious
      - ``.option seed`` in each deck, with a seed of its own for every device and geometry and the same seed at every temperature.
-     - ``tests/matching.test`` (a rerun with the same seed draws the same pairs, and two geometries draw uncorrelated ones).
+     - ``tests/matching.test`` (a rerun with the same seed draws the same pairs, and two spot geometries draw uncorrelated ones), and the spot check in CI, which holds every spot's seed to the committed one.
    * - DR-16
      - The DC-only range includes points where the tail has collapsed.
      - margin
@@ -130,5 +130,15 @@ The plan was read before any design work by six readers who had only the require
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
      - margin on 8 cores, serious on 2
-     - The project stays on 8 cores, and every CI change reports its measured time. With the SKY130 block alone CI took 1479 s on all 8 cores of this machine, 1567 s held to 6 cores and 3391 s held to 2 cores. With the SG13G2 block beside it, and each kit's views built beside the fit cache, CI took 1350 s on 8 cores, 1628 s on 6 and 3601 s on 2 (``.ci/run`` on clean clones, the 6-core and 2-core runs side by side with ``taskset``). The 2-core run ended 1 s past 60 minutes, so this finding now holds: a further check or bench must come with a cut elsewhere before the project can leave 8 cores.
+     - Every CI change reports its measured time. With the SKY130 block alone CI took 1479 s on all 8 cores of this machine, 1567 s held to 6 cores and 3391 s held to 2 cores. With the SG13G2 block beside it, and each kit's views built beside the fit cache, CI took 1350 s on 8 cores, 1628 s on 6 and 3601 s on 2 (``.ci/run`` on clean clones, the 6-core and 2-core runs side by side with ``taskset``), and 2284 s on 2 cores alone at ``abca0ab``. The cut of R4-1 took the 2-core run to 725 s at ``2d758f9``, so the project no longer needs 8 cores.
      - The measured CI time in the README and in each closing note.
+   * - R4-1
+     - The two StrongARM sign-offs need 40 to 52 minutes of simulator time on two cores, and CI already took 2284 s on two cores without them, so CI would end far past 60 minutes.
+     - serious on 2 cores
+     - CI makes room before the StrongARM comes. The held-out test and the 1/area fault read the sigmas that ``make fit`` commits, and CI simulates only a spot list again (R4-6). The offset, supply, delay and supply-shift benches narrow a 10 mV sweep in decades to find the trip point, 63 DC points where they solved 602, and the common-mode bench finds the ends of its range by bisection on its grid. Rerun on sign-off's own run folders, the new trip search moves no figure by more than 0.0044 mV in the trip point, 0.0005 uA in the peak supply current and 0.0026 us in the delay, and the bisection gives the same range at all nine corners of both kits (the report "Searches of the benches"). CI took 725 s on two cores at ``2d758f9`` against 2284 s at ``abca0ab``, with every row, sample count, corner and fault unchanged and one fault added. The StrongARM's own savings (one offset bench for both Monte Carlo rows, those rows at three corners in CI, the trip followed from code to code) come with its benches.
+     - The measured CI time on two and eight cores in the README and in each closing note.
+   * - R4-6
+     - A spot list of one fit and one held-out geometry a device cannot cover the plain, ``ng`` and narrow paths of the deck writer together, so a writer fault on an uncovered path would pass where the full re-simulation at 25 C caught it.
+     - minor, but it would weaken what CI catches
+     - The spot list takes, for each MOS device of each kit, a plain geometry (3 x 3 um), a narrow one (0.5 x 2 um), a short one (8 x 0.18 um) and on SG13G2 one drawn with ``ng`` fingers (12 x 6 um), each bipolar device at k = 2, and one bipolar device a kit at k = 16, which the writer splits into two decks. Each spot's seed must equal the committed one, and each of its sigmas must lie within 0.05 percent of the committed one.
+     - ``tests/spots.test`` (every path on each kit's list, a sigma 0.1 percent off in either sense fails and 0.01 percent passes, just past and just inside 0.05 percent, a missing spot row, another seed, a missing figure and a garbled, short or foreign table), and the fault ``ng_width_per_finger`` in the SG13G2 sign-off, which gives each ``ng`` instance the width of one finger and must fail the spot check (the spots at 12 x 6 um move by 41 to 50 percent).

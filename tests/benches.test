@@ -135,11 +135,11 @@ proc bench_clean {result} {
     return clean
 }
 
-# The common-mode deck for SKY130's supply on a behavioural stand-in from
-# tests/cases, which needs no models. The start-up file sets the HSPICE
-# compatibility that sign-off runs ngspice under. params replaces the values of
-# the stand-in's own .param line.
-proc bench_stand_in_run {name stand_in {params {}}} {
+# A deck of the bench (the common-mode deck by default) for SKY130's supply on a
+# behavioural stand-in from tests/cases, which needs no models. The start-up
+# file sets the HSPICE compatibility that sign-off runs ngspice under. params
+# replaces the values of the stand-in's own .param line.
+proc bench_stand_in_run {name stand_in {params {}} {bench common_mode}} {
     global root
     set text [bench_read [file join $root tests cases $stand_in]]
     dict for {param value} $params {
@@ -152,9 +152,13 @@ proc bench_stand_in_run {name stand_in {params {}}} {
     bench_write $netlist $text
 
     set supply [dict get [asaro::kit::get sky130] supply]
-    set lines [split [asaro::benches::common_mode_deck $supply] \n]
-    set deck [file join $folder common_mode.run.sp]
-    bench_write $deck [join [list "* common_mode bench on $stand_in" ".param vdd=$supply" \
+    if {$bench eq "common_mode"} {
+        set lines [split [asaro::benches::common_mode_deck $supply] \n]
+    } else {
+        set lines [split [asaro::benches::${bench}_deck] \n]
+    }
+    set deck [file join $folder $bench.run.sp]
+    bench_write $deck [join [list "* $bench bench on $stand_in" ".param vdd=$supply" \
         ".include $netlist" {*}[lrange $lines 1 end]] \n]
     bench_write [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 
@@ -312,5 +316,25 @@ test benches-3.5 {common mode: a stand-in that never switches prints no figures}
     list [bench_clean $result] [dict get $result values] \
         [string match "*out does not switch with a common mode of VDD/3*" [dict get $result output]]
 } -result {clean {} 1}
+
+# The trip search of the offset deck on a stand-in whose out follows a tanh of
+# 0.1 mV about its trip point, so the crossing of half the supply lies at the
+# trip point itself: 3.217 mV, -47.553 mV, and 0 V, which sits on a point of
+# every sweep, each within 0.5 uV. A trip point past 100 mV, or an out that
+# falls as inp rises, gives no figure.
+test benches-4.1 {the trip search finds a known trip point to 10 uV, inside a sweep and on one of its points} -body {
+    lmap trip {3.217e-3 -47.553e-3 0} {
+        set result [bench_stand_in_run trip_search trip_stand_in.spice [list trip $trip] offset]
+        set error [expr {abs([bench_value $result vos_mv] - 1000 * $trip)}]
+        list [bench_clean $result] [dict get $result failed] [expr {$error < 0.0005 ? "within" : "off by $error mV"}]
+    }
+} -result {{clean {} within} {clean {} within} {clean {} within}}
+
+test benches-4.2 {a trip point past 100 mV, or the wrong sense, gives no trip point} -body {
+    lmap params {{trip 0.1005} {trip 2e-3 sense -1}} {
+        set result [bench_stand_in_run trip_search trip_stand_in.spice $params offset]
+        list [bench_clean $result] [dict get $result failed] [dict exists $result values vos_mv]
+    }
+} -result {{clean trip_coarse 0} {clean trip_coarse 0}}
 
 cleanupTests

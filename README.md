@@ -9,8 +9,9 @@ The block is the threshold comparator, signed off on SKY130 and on SG13G2. On ea
 | Command | What it does |
 |---|---|
 | `make` | builds the views and the layout from `sizes.tcl` and signs off the comparator |
-| `make test` | builds every netlist and layout from source, runs `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
+| `make test` | builds every netlist and layout from source, runs the spot check of the matching fit, `signoff run` on each configuration and the tcltest suite, and prints `signoff/pending` |
 | `make fit` | fits the matching coefficients of both kits at 25, 50, 75 and 100 C with 400 pairs a geometry or multiplicity, and writes `results/matching/` and the matching report |
+| `make fit-spots` | simulates the spot list of each kit again and holds every seed and sigma to the tables that `make fit` committed, within 0.05 percent, as CI does |
 | `make refit` | fits SG13G2's MOS coefficients at 25 C again at four more seeds, writes `results/matching/sg13g2_refit*.csv` with the spread of the five fits against their sampling errors, and rewrites the matching report (198 s for the committed run with `ASARO_JOBS=5`) |
 | `make bench-fit` | times one deck of 400 pairs against one ngspice run a sample on one core, and adds the ratio to the matching report |
 | `make gmid` | sweeps VGS of the kit's nmos and pmos at every drawn finger width and table length, at every corner of the kit's limits file, into `build/gmid/` (about 30 s a kit on 8 cores) |
@@ -25,15 +26,19 @@ The sizing tool can also aim at another offset, for example `tclsh bin/asaro-mat
 
 The project's sign-off is the `signoff` command installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run. No release is cut while that list holds a row.
 
-CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds, side by side, each kit's gm/ID tables, netlist and layout, reruns the sizing tool into `build/KIT/views` (sign-off holds the committed `sizes.tcl` to it), and caches the fit sigmas of the held-out test at 25 C (`make fit-cache`), which sign-off's 1/area fault reads in its copies of the project. It then runs `signoff run` on both kits and the tcltest suite. The machine is slower than the one that measured the figures of earlier changes: one SKY130 deck of 400 pairs takes 27.2 s on one of its cores, against 12.0 s in the speed benchmark of the matching report. Every figure below comes from the log of `.ci/run` on a clean clone with an empty HOME.
+CI runs `.ci/run`, which installs what is missing, calls `make test` and ends with the tcltest count. `make test` first builds, side by side, each kit's gm/ID tables, netlist and layout, reruns the sizing tool into `build/KIT/views` (sign-off holds the committed `sizes.tcl` to it), and runs the spot check of the matching fit (`make fit-spots`). It then runs `signoff run` on both kits and the tcltest suite.
 
-| Commit | Cores | CI time | Fit cache (SKY130, SG13G2) | Sign-off rows and faults (SKY130, SG13G2) |
-|---|---|---|---|---|
-| the one that made the SG13G2 sizing aim at the stretch offset | 8 | 1350 s | 496 s, 95 s | 399 + 48 s, 143 + 10 s |
-| the review mend | 6 (`taskset`) | 1628 s | 623 s, 102 s | 464 + 52 s, 200 + 11 s |
-| the review mend | 2 (`taskset`) | 3601 s | 1547 s, 231 s | 1095 + 106 s, 445 + 18 s |
+CI does not run the fit. The held-out test and the 1/area fault read the sigma tables that `make fit` commits, and CI simulates a fixed spot list of each kit again at 25 C, 400 pairs and the committed seeds. The list holds, for each MOS device, a plain geometry (3 x 3 um), a narrow one (0.5 x 2 um), a short one (8 x 0.18 um) and on SG13G2 one drawn with `ng` fingers (12 x 6 um), then each bipolar device at k = 2 and one bipolar device a kit at k = 16, which the deck writer splits into two decks. Every spot's seed must equal the committed one and every sigma must lie within 0.05 percent of it, far below the 3.5 percent sampling error of a sigma. A change to the decks or the extraction that moves a sigma therefore fails CI until `make fit` has been run again and its tables committed. The spot records stay in `build/fit`, where the tests and sign-off's copies of the project find them.
 
-The 6-core and 2-core runs ran at the same time on separate cores. The SKY130 fit cache sets the pace on every core count, because its longest decks run last. With both kits the suite no longer fits 60 minutes on two cores: it ended 1 s past them. CI therefore stays on eight cores, and a cut must come before it can move to fewer.
+Every figure below comes from the log of `.ci/run` on a clean clone with an empty HOME, held to the cores given with `taskset` (both the worker pool and sign-off then see that many cores), while other work ran on the remaining cores.
+
+| Commit | Cores | CI time | Kits and fit (cache or spots) | Sign-off rows and faults (SKY130, SG13G2) | tcltest |
+|---|---|---|---|---|---|
+| abca0ab, before the cut | 2 | 2284 s | 898 s (fit cache) | 818 + 72 s, 310 + 18 s | 166 s |
+| 2d758f9 | 2 | 725 s | 206 s (spots) | 190 + 43 s, 152 + 20 s | 112 s |
+| 2d758f9 | 8 | 333 s | 91 s (spots) | 48 + 34 s, 46 + 16 s | 97 s |
+
+Before the cut the run spent its time in three places. The fit cache simulated every fit, edge and held-out geometry of both kits at 25 C (755 s for SKY130 and 143 s for SG13G2 on two cores). The benches found each trip point with 602 DC points, and under the HSPICE compatibility that sign-off sets on SKY130 every point is a fresh operating point, so a SKY130 offset run took 3.3 s of which the models took 0.4 s. The common-mode bench walked its grid one probe a step. The report "Searches of the benches" gives the trip search and the common-mode bisection that replaced them, with their figures against the old ones. CI now fits 60 minutes on two cores with room for the checks still to come.
 
 The configurations in `signoff/` include locked copies of the specification's limits files, which are never edited. The planted faults that sign-off must catch are patches under `tests/faults/`.
 
@@ -57,11 +62,11 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 | Path | Contents |
 |---|---|
 | `bin/asaro-match` | command line |
-| `lib/asaro/` | the Tcl package: kit table, limits reader, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, fit and matching report, gm/ID tables, sizing tool and the 400-sample run |
+| `lib/asaro/` | the Tcl package: kit table, limits reader, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, fit, spot check and matching report, gm/ID tables, sizing tool and the 400-sample run |
 | `layout/` | Magic Tcl layout generator, its footprint procedure, and one file of layers and rules for each kit |
 | `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
 | `results/matching/` | coefficient and sigma tables from `make fit`, the refits at other seeds from `make refit`, and the speed figures from `make bench-fit` |
 | `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on, and on SG13G2 the worst output-high level and rising delay at ff and 125 C |
 | `signoff/` | sign-off configurations, locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |
-| `doc/` | design review table, matching report and its plots, sizing reports of both kits, and the common-mode bench against the walk it replaced |
+| `doc/` | design review table, matching report and its plots, sizing reports of both kits, and the searches of the benches against those they replaced |

@@ -82,7 +82,7 @@ The bisection assumes that the working common modes form one interval around VDD
 The walk against the bisection
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Both decks were run on the extracted layout of each kit at the nine corners of its limits file. The new deck ran through ``signoff sim signoff/threshold_comparator_KIT.toml common_mode --corner CORNER``. The walk is the deck as committed before the change (commit ``abca0ab``, with the earlier trip search), which ran through a copy of the configuration under ``build/`` whose common-mode bench names a copy of that deck. The commands ran one after another under ``taskset -c 4-7`` after ``make kits``, and the times are the wall-clock time of the whole command. The figures of the two decks are equal at every corner. Over the nine corners the walk took 368 s on SKY130 and 309 s on SG13G2, and the bisection 52 s on each.
+Both decks were run on the extracted layout of each kit at the nine corners of its limits file. The new deck ran through ``signoff sim signoff/threshold_comparator_KIT.toml common_mode --corner CORNER``. The walk is the deck as committed before the change (commit ``abca0ab``, with the earlier trip search), which ran through a copy of the configuration under ``build/`` whose common-mode bench names a copy of that deck. The commands ran one after another under ``taskset -c 4-7`` after ``make kits``, and the times are the wall-clock time of the whole command. The figures of the two decks are equal at every corner. Over the nine corners the walk took 368 s on SKY130 and 309 s on SG13G2, and the bisection 52 s on each. The probe has since taken the trip search's narrowing, whose finer sweeps reach two steps above the step found where they reached one, because a sweep's last point can be lost to rounding. Rerun on the common-mode run folders that sign-off left in ``make test`` at commit ``2d758f9``, it gave the same ends at all nine corners of both kits, and the offset bench the same trip points in all 41 tt runs of each kit.
 
 .. list-table:: SKY130
    :header-rows: 1

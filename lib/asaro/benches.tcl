@@ -73,30 +73,38 @@ if trip_coarse lt 0.5
   let trip_fine = trip_coarse
   let start = -100m
   let step = 10m
-  let found = 1
-  while found and step gt 15u
-    let low = start + floor((trip_fine - start)/step)*step
-    let step = step/10
-    let start = low - step
-    let stop = low + 12*step
-    dc vdiff $&start $&stop $&step
-    let trip_fine = 1
-    meas dc trip_fine when v(out)=$&half %EDGE%=1
-    let found = trip_fine lt 0.5
-  end
-  if found
+%NARROW%
+  if trip_fine lt 0.5
 %BODY%
   end
 else
   echo "out never crosses half the supply within 100 mV of inn"
 end
 }
-    return [string map [list %EDGE% $edge %BODY% [indent $body 4]] [string trim $text \n]]
+    return [string map [list %EDGE% $edge %NARROW% [indent [narrow trip_fine $edge] 2] %BODY% [indent $body 4]] \
+        [string trim $text \n]]
 }
 
 # Vectors of the search, declared with the deck's own
 proc asaro::benches::search_vectors {} {
-    return {trip_coarse trip_fine start stop step low found}
+    return {trip_coarse trip_fine start stop step low}
+}
+
+# The crossing in measure, found in the sweep from start in steps of step just
+# run, narrowed in decades of step down to 10 uV. A miss leaves measure at 1.
+proc asaro::benches::narrow {measure edge} {
+    set text {
+while %MEASURE% lt 0.5 and step gt 15u
+  let low = start + floor((%MEASURE% - start)/step)*step
+  let step = step/10
+  let start = low - step
+  let stop = low + 12*step
+  dc vdiff $&start $&stop $&step
+  let %MEASURE% = 1
+  meas dc %MEASURE% when v(out)=$&half %EDGE%=1
+end
+}
+    return [string map [list %MEASURE% $measure %EDGE% $edge] [string trim $text \n]]
 }
 
 proc asaro::benches::supply_deck {} {
@@ -257,16 +265,7 @@ if out_low lt 0.1*supply and out_high gt 0.9*supply
   let trip = 1
   meas dc trip when v(out)=$&half rise=1
 
-  * The next sweep spans the step that holds the crossing, with a finer step to spare either side.
-  while trip lt 0.5 and step gt 15u
-    let low = start + floor((trip - start)/step)*step
-    let step = step/10
-    let start = low - step
-    let stop = low + 11*step
-    dc vdiff $&start $&stop $&step
-    let trip = 1
-    meas dc trip when v(out)=$&half rise=1
-  end
+%NARROW%
 
   if trip lt 0.5
     meas dc idd_trip find i(vsupply) at=$&trip
@@ -342,6 +341,7 @@ end
 
 .end
 }
+    set probe [string map [list %NARROW% [indent [narrow trip rise] 2]] $probe]
     set bisection [string map [list %DOWN% [expr {$below + 1}] %UP% [expr {$above - 1}] \
         %PAST% [expr {$count + 1}] %PROBE% [indent $probe 2]] [string trim $bisection \n]]
     set vectors {k direction working failing works out_low out_high trip step start idd_trip

@@ -26,8 +26,8 @@ namespace eval asaro::spots {
     variable seed 1
 
     # Largest difference of a spot sigma from the committed one, in percent. The
-    # sampling error of a sigma at 400 pairs is 3.5 percent, and the tables round
-    # to five digits, 0.01 percent at worst.
+    # sampling error of a sigma at 400 pairs is 3.5 percent, and a fifth digit of
+    # the tables rounded the other way on another machine is 0.01 percent at worst.
     variable tolerance 0.05
 }
 

@@ -130,12 +130,12 @@ The plan was read before any design work by six readers who had only the require
    * - R3-6
      - CI with both kits and the new checks could pass 60 minutes on a 2-core machine.
      - margin on 8 cores, serious on 2
-     - Every CI change reports its measured time. With the SKY130 block alone CI took 1479 s on all 8 cores of this machine, 1567 s held to 6 cores and 3391 s held to 2 cores. With the SG13G2 block beside it, and each kit's views built beside the fit cache, CI took 1350 s on 8 cores, 1628 s on 6 and 3601 s on 2 (``.ci/run`` on clean clones, the 6-core and 2-core runs side by side with ``taskset``), and 2284 s on 2 cores alone at ``abca0ab``. The cut of R4-1 took the 2-core run to 725 s at ``2d758f9``, so the project no longer needs 8 cores.
+     - Every CI change reports its measured time. With the SKY130 block alone CI took 1479 s on all 8 cores of this machine, 1567 s held to 6 cores and 3391 s held to 2 cores. With the SG13G2 block beside it, and each kit's views built beside the fit cache, CI took 1350 s on 8 cores, 1628 s on 6 and 3601 s on 2 (``.ci/run`` on clean clones, the 6-core and 2-core runs side by side with ``taskset``), and 2284 s on 2 cores alone at ``abca0ab``. The cut of R4-1 took the 2-core run to 741 s and the 8-core run to 357 s at ``ce783c6``, so the project no longer needs 8 cores.
      - The measured CI time in the README and in each closing note.
    * - R4-1
      - The two StrongARM sign-offs need 40 to 52 minutes of simulator time on two cores, and CI already took 2284 s on two cores without them, so CI would end far past 60 minutes.
      - serious on 2 cores
-     - CI makes room before the StrongARM comes. The held-out test and the 1/area fault read the sigmas that ``make fit`` commits, and CI simulates only a spot list again (R4-6). The offset, supply, delay and supply-shift benches narrow a 10 mV sweep in decades to find the trip point, 63 DC points where they solved 602, and the common-mode bench finds the ends of its range by bisection on its grid. Rerun on sign-off's own run folders, the new trip search moves no figure by more than 0.0044 mV in the trip point, 0.0005 uA in the peak supply current and 0.0026 us in the delay, and the bisection gives the same range at all nine corners of both kits (the report "Searches of the benches"). CI took 725 s on two cores at ``2d758f9`` against 2284 s at ``abca0ab``, with every row, sample count, corner and fault unchanged and one fault added. The StrongARM's own savings (one offset bench for both Monte Carlo rows, those rows at three corners in CI, the trip followed from code to code) come with its benches.
+     - CI makes room before the StrongARM comes. The held-out test and the 1/area fault read the sigmas that ``make fit`` commits, and CI simulates only a spot list again (R4-6). The offset, supply, delay and supply-shift benches narrow a 10 mV sweep in decades to find the trip point, 63 DC points where they solved 602, and the common-mode bench finds the ends of its range by bisection on its grid. Rerun on sign-off's own run folders, the new trip search moves no figure by more than 0.0044 mV in the trip point, 0.0005 uA in the peak supply current and 0.0026 us in the delay, and the bisection gives the same range at all nine corners of both kits (the report "Searches of the benches"). CI took 741 s on two cores at ``ce783c6`` against 2284 s at ``abca0ab``, with every row, sample count, corner and fault unchanged and one fault added. The StrongARM's own savings (one offset bench for both Monte Carlo rows, those rows at three corners in CI, the trip followed from code to code) come with its benches.
      - The measured CI time on two and eight cores in the README and in each closing note.
    * - R4-6
      - A spot list of one fit and one held-out geometry a device cannot cover the plain, ``ng`` and narrow paths of the deck writer together, so a writer fault on an uncovered path would pass where the full re-simulation at 25 C caught it.

@@ -200,6 +200,15 @@ test spots-3.2 {a committed line with a field too few is refused} -setup {
     removeDirectory spots_short
 } -returnCodes error -match glob -result {committed sigmas: line * of */spots_short/sg13g2_bipolar_sigmas.csv has * fields, not *}
 
+test spots-3.5 {a committed table that gives a geometry twice is refused, naming both lines} -setup {
+    set folder [spots_tables sky130 spots_twice {^sky130,sky130_fd_pr__nfet_01v8,heldout,3,3,25,} \
+        {apply {{line} {return "$line\n$line"}}}]
+} -body {
+    asaro::fit::committed sky130 $folder
+} -cleanup {
+    removeDirectory spots_twice
+} -returnCodes error -match glob -result {line * of */spots_twice/sky130_sigmas.csv gives sky130_fd_pr__nfet_01v8 at 3 3 and 25 C again, after line * of */spots_twice/sky130_sigmas.csv}
+
 test spots-3.3 {a missing committed table is refused} -setup {
     set folder [makeDirectory spots_none]
 } -body {

@@ -1441,8 +1441,8 @@ proc asaro::fit::write_speed {run path command} {
 
 # The sigma records of one kit from the tables that make fit committed in
 # folder, KIT_sigmas.csv and KIT_bipolar_sigmas.csv, in the form that measure
-# gives them, each with its group. A table that is missing, garbled or of
-# another kit is refused with its line.
+# gives them, each with its group. A table that is missing, garbled, of another
+# kit or gives a geometry twice is refused with its line.
 proc asaro::fit::committed {kit folder} {
     variable groups
     variable multiplicities
@@ -1454,6 +1454,7 @@ proc asaro::fit::committed {kit folder} {
     set bipolar [dict get $entry bipolar]
 
     set records {}
+    set seen {}
     foreach {file columns} {
         sigmas {group w_um l_um temperature_c pairs seed sigma_dvt_mv sigma_dbeta_pct vt_v}
         bipolar_sigmas {group geometry temperature_c pairs seeds sigma_dic_pct}
@@ -1504,6 +1505,14 @@ proc asaro::fit::committed {kit folder} {
                 }
             }
 
+            set key [list $device [expr {$file eq "sigmas" ? [list [dict get $row w_um] [dict get $row l_um]]
+                : [dict get $row geometry]}] [expr {double([dict get $row temperature_c])}]]
+            if {[dict exists $seen $key]} {
+                error "$where gives $device at [lindex $key 1] and [dict get $row temperature_c] C again,\
+                    after [dict get $seen $key]"
+            }
+            dict set seen $key $where
+
             set common [dict create group [dict get $row group] temperature [dict get $row temperature_c] \
                 pairs [dict get $row pairs]]
             if {[dict exists $names $device]} {
@@ -1521,7 +1530,7 @@ proc asaro::fit::committed {kit folder} {
                     seeds [dict get $row seeds] shape [list $width [expr {$value * $length}]] \
                     sigma_dic_pct [dict get $row sigma_dic_pct]]]
             } else {
-                error "$where names device '$device', which $kit has not in that table"
+                error "$where names device '$device', which is no device of that table on $kit"
             }
         }
     }

@@ -30,13 +30,15 @@ CI runs `.ci/run`, which installs what is missing, calls `make test` and ends wi
 
 CI does not run the fit. The held-out test and the 1/area fault read the sigma tables that `make fit` commits, and CI simulates a fixed spot list of each kit again at 25 C, 400 pairs and the committed seeds. The list holds, for each MOS device, a plain geometry (3 x 3 um), a narrow one (0.5 x 2 um), a short one (8 x 0.18 um) and on SG13G2 one drawn with `ng` fingers (12 x 6 um), then each bipolar device at k = 2 and one bipolar device a kit at k = 16, which the deck writer splits into two decks. Every spot's seed must equal the committed one and every sigma must lie within 0.05 percent of it, far below the 3.5 percent sampling error of a sigma. A change to the decks or the extraction that moves a sigma therefore fails CI until `make fit` has been run again and its tables committed. The spot records stay in `build/fit`, where the tests and sign-off's copies of the project find them.
 
-Every figure below comes from the log of `.ci/run` on a clean clone with an empty HOME. The 2-core runs were held to two cores of this 8-core machine with `taskset`, so that the worker pool and sign-off both saw two cores. The run at abca0ab shared the machine with other work on the other cores, and those at ce783c6 ran alone.
+Every figure below comes from the log of `.ci/run` on a clean clone with an empty HOME. The 2-core runs were held to two cores of this 8-core machine with `taskset`, so that the worker pool and sign-off both saw two cores. The run at abca0ab shared the machine with other work on the other cores, and the later ones ran alone. ce783c6 and df09db3 differ only in a check of the committed tables' reader, so their spread (741 and 787 s on two cores) is the machine's own.
 
 | Commit | Cores | CI time | Kits and fit (cache or spots) | Sign-off rows and faults (SKY130, SG13G2) | tcltest |
 |---|---|---|---|---|---|
 | abca0ab, before the cut | 2 | 2284 s | 898 s (fit cache) | 818 + 72 s, 310 + 18 s | 166 s |
 | ce783c6 | 2 | 741 s | 201 s (spots) | 210 + 43 s, 168 + 22 s | 97 s |
 | ce783c6 | 8 | 357 s | 111 s (spots) | 50 + 37 s, 44 + 13 s | 100 s |
+| df09db3 | 2 | 787 s | 224 s (spots) | 204 + 45 s, 185 + 21 s | 106 s |
+| df09db3 | 8 | 323 s | 91 s (spots) | 52 + 33 s, 44 + 15 s | 87 s |
 
 Before the cut the run spent its time in three places. The fit cache simulated every fit, edge and held-out geometry of both kits at 25 C (755 s for SKY130 and 143 s for SG13G2 on two cores). The benches found each trip point with 602 DC points, and under the HSPICE compatibility that sign-off sets on SKY130 every point is a fresh operating point, so a SKY130 offset run took 3.3 s of which the models took 0.4 s. The common-mode bench walked its grid one probe a step. The report "Searches of the benches" gives the trip search and the common-mode bisection that replaced them, with their figures against the old ones. CI now fits 60 minutes on two cores with room for the checks still to come.
 

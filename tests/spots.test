@@ -12,13 +12,9 @@ proc spots_as_committed {kit} {
     set committed [asaro::fit::committed $kit $committed_folder]
     set measured {}
     foreach spot [asaro::spots::items $kit] {
-        lassign $spot path device geometry item
-        foreach record $committed {
-            if {[dict get $record polarity] eq $device && [dict get $record geometry] eq $geometry
-                    && [dict get $record temperature] == [lindex $item 3]} {
-                lappend measured $spot $record
-                break
-            }
+        set record [asaro::spots::committed_record $spot $committed]
+        if {$record ne ""} {
+            lappend measured $spot $record
         }
     }
     return $measured

@@ -713,6 +713,16 @@ proc asaro::fit::decks {item} {
     return [asaro::bipolar::decks $kit $device 1 $value $temperature $pairs $seed]
 }
 
+# The item of one device, geometry and temperature as measure takes it, from the
+# fit's base seed: a MOS pair draws with the seed of its geometry, and a bipolar
+# item keeps the base, from which its decks take theirs
+proc asaro::fit::item {kit device geometry temperature pairs seed} {
+    if {$device in {nmos pmos}} {
+        set seed [asaro::pairs::seed $seed $device {*}$geometry]
+    }
+    return [list $kit $device $geometry $temperature $pairs $seed]
+}
+
 # Measures every pair deck of the list that the cache does not hold yet. Each
 # item is {kit device geometry temperature pairs seed}, the device being nmos,
 # pmos or the name of a bipolar device; returns the records in order. An item is
@@ -910,8 +920,7 @@ proc asaro::fit::kit {kit args} {
             foreach geometry [dict get $groups $group] {
                 asaro::pairs::check $kit $polarity {*}$geometry
                 foreach temperature $temperatures {
-                    lappend items [list $kit $polarity $geometry $temperature $pairs \
-                        [asaro::pairs::seed $seed $polarity {*}$geometry]]
+                    lappend items [item $kit $polarity $geometry $temperature $pairs $seed]
                     lappend memberships $group
                 }
             }
@@ -945,7 +954,7 @@ proc asaro::fit::kit {kit args} {
         foreach member $geometries {
             lassign $member group geometry
             foreach temperature $temperatures {
-                lappend items [list $kit $name $geometry $temperature $pairs $seed]
+                lappend items [item $kit $name $geometry $temperature $pairs $seed]
                 lappend memberships $group
             }
         }

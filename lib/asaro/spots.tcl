@@ -46,18 +46,18 @@ proc asaro::spots::items {kit} {
     foreach polarity {nmos pmos} {
         dict for {path geometry} [dict get $list mos] {
             asaro::pairs::check $kit $polarity {*}$geometry
-            lappend found [list $path $polarity $geometry [list $kit $polarity $geometry $temperature $pairs \
-                [asaro::pairs::seed $seed $polarity {*}$geometry]]]
+            lappend found [list $path $polarity $geometry \
+                [asaro::fit::item $kit $polarity $geometry $temperature $pairs $seed]]
         }
     }
     foreach name [dict keys [dict get $entry bipolar]] {
         dict for {path geometry} [dict get $list bipolar] {
-            lappend found [list $path $name $geometry [list $kit $name $geometry $temperature $pairs $seed]]
+            lappend found [list $path $name $geometry [asaro::fit::item $kit $name $geometry $temperature $pairs $seed]]
         }
     }
     dict for {name geometry} [dict get $list split] {
         asaro::kit::bipolar $kit $name
-        lappend found [list split $name $geometry [list $kit $name $geometry $temperature $pairs $seed]]
+        lappend found [list split $name $geometry [asaro::fit::item $kit $name $geometry $temperature $pairs $seed]]
     }
     return $found
 }
@@ -84,6 +84,18 @@ proc asaro::spots::measure {kit {progress ""}} {
     return $result
 }
 
+# The committed record of a spot, or "" where the tables lack it
+proc asaro::spots::committed_record {spot committed} {
+    lassign [lindex $spot 3] kit device geometry temperature pairs
+    foreach record $committed {
+        if {[dict get $record polarity] eq $device && [dict get $record geometry] eq $geometry
+                && [dict get $record temperature] == $temperature && [dict get $record pairs] == $pairs} {
+            return $record
+        }
+    }
+    return ""
+}
+
 # Each spot against the committed records of its kit: a row a figure and seed,
 # as {path device geometry figure committed measured difference passed}, the
 # difference in percent of the committed value. A spot that the committed
@@ -92,18 +104,8 @@ proc asaro::spots::compare {measured committed} {
     variable tolerance
     set rows {}
     foreach {spot record} $measured {
-        lassign $spot path device geometry item
-        set temperature [lindex $item 3]
-        set match ""
-        foreach candidate $committed {
-            if {[dict get $candidate polarity] eq $device
-                    && [dict get $candidate geometry] eq $geometry
-                    && [dict get $candidate temperature] == $temperature
-                    && [dict get $candidate pairs] == [lindex $item 4]} {
-                set match $candidate
-                break
-            }
-        }
+        lassign $spot path device geometry
+        set match [committed_record $spot $committed]
         if {$match eq ""} {
             lappend rows [list $path $device $geometry row "" "" "" 0]
             continue

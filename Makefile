@@ -31,8 +31,9 @@ views:
 size: gmid-$(KIT)
 	$(TCLSH) bin/asaro-match size --kit $(KIT)
 
-# The same views and sizes written into build/, which sign-off compares with the committed ones
-rebuilt-views: gmid-$(KIT)
+# The same views and sizes written into build/, which sign-off compares with the committed ones.
+# The sizing report reads the schematic netlist, so that is written first.
+rebuilt-views: gmid-$(KIT) netlist
 	$(TCLSH) bin/asaro-match views --kit $(KIT) --out $(BUILD)/views
 	$(TCLSH) bin/asaro-match size --kit $(KIT) --out $(BUILD)/views
 
@@ -110,11 +111,13 @@ no-bias: netlist
 	  > designs/threshold_comparator/studies/no_bias.txt
 	cat designs/threshold_comparator/studies/no_bias.txt
 
-# Matching coefficients of both kits at every temperature, with 400 pairs, and the report
+# Matching coefficients of both kits at every temperature, with 400 pairs, the
+# study of the threshold shares on SKY130, and the report
 fit:
 	for kit in $(FIT_KITS); do \
 	  $(TCLSH) bin/asaro-match fit --kit $$kit --temps $(FIT_TEMPS) || exit 1; \
 	done
+	$(TCLSH) bin/asaro-match shares --kit sky130
 	$(TCLSH) bin/asaro-match report
 
 # The second method for the intervals: SG13G2's MOS coefficients at 25 C fitted

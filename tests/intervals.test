@@ -94,7 +94,7 @@ test intervals-2.2 {an edge term whose interval includes zero reads not resolved
                 sigma_dvt_mv [expr {sqrt(25.0 / ($w * $l) + 0.25 / $l ** 2)}]]
         }
     }
-    set law [asaro::fit::judge_law $scan threshold sigma_dvt_mv $rows]
+    set law [asaro::fit::judge_law $scan threshold sigma_dvt_mv $rows additive]
     set width [dict get $law terms width]
     set cells [asaro::fit::law_cells $law]
     list [rounded [list [dict get $law terms area value] [dict get $law terms length value]] 4] \
@@ -122,7 +122,7 @@ test intervals-3.1 {every coefficient of the committed tables lies inside its ow
                         continue
                     }
                     set value [dict get $row $column]
-                    if {$value eq "not modelled"} {
+                    if {$value in {"not modelled" propagated}} {
                         continue
                     }
                     if {$value eq "not resolved"} {

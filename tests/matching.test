@@ -199,7 +199,7 @@ test matching-1.15 {the law's form and factor follow the model text of each kit}
         [asaro::fit::form $nmos threshold] [asaro::fit::form $nmos current_factor] \
         [asaro::fit::form $nfet current_factor] [asaro::fit::edges $nmos] [asaro::fit::edges $nfet] \
         [format %.5f [asaro::fit::factor $nfet threshold 0.5 8]] [format %.5f [asaro::fit::factor $pfet threshold 0.5 8]]
-} -result {factor area additive additive {not modelled} {width length} {} 1.54123 1.00000}
+} -result {factor area propagated propagated {not modelled} {width length} {} 1.54123 1.00000}
 
 # Smallest geometry
 
@@ -364,25 +364,30 @@ test matching-6.4 {fitted thresholds of plain area terms lie within 10 percent o
 # 3.356 mV um times factors whose limit for a large device is 0.992 x 0.965 x
 # 0.999 = 0.95632, so A = sqrt(2) x 3.356 x 0.95632 = 4.539 mV um for a pair.
 # SG13G2 draws factuo with 0.5 (nmos) and 0.33 (pmos) %um, W with 4 nm and L with
-# 2 nm a device, so for a pair A = 0.707 and 0.467 %um, B_W = 0.566 %um and B_L
-# = 0.283 %um. The bounds catch a factor of 2 and a swap of the width and length
-# terms; they are wider for the edge terms because the extracted current factor
-# feels an L draw less than 2 nm/L at short channels.
+# 2 nm a device, so for a pair A = 0.707 and 0.467 %um, and an additive law would
+# read B_W = 0.566 %um and B_L = 0.283 %um where beta follows 1/W and 1/L. The
+# propagated law fits A alone, and its ratio to the kit's constant is checked
+# too. The bounds catch a factor of 2 and a swap of the width and length terms;
+# they are wider for the additive edge terms because the extracted current
+# factor feels an L draw less than 2 nm/L at short channels.
 test matching-6.5 {the kit's law against the kits' terms by hand} -body {
     set found {}
     set law [dict get [fitted sky130] devices nmos 25 threshold law]
     set value [dict get $law terms area value]
     lappend found [dict get $law form] [expr {abs($value / 4.539 - 1) < 0.1 ? "ok" : "off: $value"}]
     foreach {polarity area} {nmos 0.707 pmos 0.467} {
-        set law [dict get [fitted sg13g2] devices $polarity 25 current_factor law]
-        lappend found [dict get $law form]
-        foreach {name expected bound} [list area $area 0.1 width 0.566 0.25 length 0.283 0.25] {
-            set value [dict get $law terms $name value]
-            lappend found [expr {abs($value / $expected - 1) < $bound ? "ok" : "off: $name $value"}]
+        set outcome [dict get [fitted sg13g2] devices $polarity 25 current_factor]
+        set law [dict get $outcome law]
+        set value [dict get $law terms area value]
+        lappend found [dict get $law form] [expr {abs($value / $area - 1) < 0.1 ? "ok" : "off: area $value"}] \
+            [expr {abs([dict get $law kit_ratio] * $area / $value - 1) < 0.01 ? "ok" : "off: ratio"}]
+        foreach {name expected} {width 0.566 length 0.283} {
+            set value [dict get $outcome additive terms $name value]
+            lappend found [expr {abs($value / $expected - 1) < 0.25 ? "ok" : "off: additive $name $value"}]
         }
     }
     set found
-} -result {factor ok additive ok ok ok additive ok ok ok}
+} -result {factor ok propagated ok ok ok ok propagated ok ok ok ok}
 
 test matching-6.3 {SKY130's current factor reads not modelled} -body {
     set fit [fitted sky130]
@@ -588,5 +593,36 @@ test matching-7.1 {held-out geometries and multiplicities within 15 percent on b
     }
     return ok
 } -result ok
+
+# The 1/area fault of sign-off applied to a copy of the library: the propagated
+# law takes its W and L terms from the model text, so a wrong area law must
+# still show in the held-out errors of A_beta on SG13G2, and not only in A_VT
+test matching-7.2 {the 1/area fault misses held-out A_beta on both SG13G2 devices} -setup {
+    set copy [file join [temporaryDirectory] one_over_area]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root lib] [file join $root results] $copy
+    exec patch -p1 -s -d $copy -i [file join $root tests faults fit_one_over_area.patch]
+} -body {
+    set script {
+        lappend auto_path [file join [lindex $argv 0] lib]
+        package require asaro
+        set fit [asaro::fit::from_tables sg13g2 [file join [lindex $argv 0] results matching] 25]
+        foreach polarity {nmos pmos} {
+            set worst 0.0
+            dict for {geometry error} [dict get $fit devices $polarity 25 current_factor law heldout] {
+                set worst [expr {max($worst, abs($error))}]
+            }
+            puts -nonewline "[expr {$worst > 15.0}] "
+        }
+    }
+    set path [file join $copy check.tcl]
+    set channel [open $path w]
+    puts $channel $script
+    close $channel
+    string trim [exec [info nameofexecutable] $path $copy]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1}
 
 cleanupTests

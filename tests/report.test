@@ -39,6 +39,56 @@ test report-1.3 {a row with a missing field is refused, naming its line} -body {
     asaro::report::read_csv [write_table nokit_short.csv {{# made by: test} kit,device,value sky130,nfet,1 sky130,pfet}]
 } -returnCodes error -match glob -result {line 4 of *nokit_short.csv has 2 fields, not 3}
 
+test report-1.4 {a kit table of the format before the free fit is refused, naming the missing column} -body {
+    set columns [lsearch -all -inline -not -exact [asaro::report::kit_columns] law_free_scale_w]
+    asaro::report::read_csv [write_table nokit_old.csv [list {# made by: test} [join $columns ,] \
+        [join [lrepeat [llength $columns] 1] ,]]] [asaro::report::kit_columns]
+} -returnCodes error -match glob -result {*nokit_old.csv has no column law_free_scale_w: run make fit again}
+
+# A sensitivity table of one row, with the given cells in place of the default ones
+proc sensitivity_table {name args} {
+    set row [dict create kit nokit device nokit_nmos w_um 1 l_um 1 fingers 1 temperature_c 25]
+    foreach figure $asaro::sensitivity::figures {
+        dict set row $figure 1
+    }
+    foreach {column value} $args {
+        if {$value eq "-"} {
+            dict unset row $column
+        } else {
+            dict set row $column $value
+        }
+    }
+    write_table $name [list {# made by: test} [join [dict keys $row] ,] [join [dict values $row] ,]]
+}
+
+test report-1.5 {a sensitivity table without one of its figures is refused} -body {
+    asaro::report::read_sensitivities [sensitivity_table nokit_sensitivities.csv s_beta_area -]
+} -returnCodes error -match glob -result {*nokit_sensitivities.csv has no column s_beta_area: run make fit again}
+
+test report-1.6 {a sensitivity figure that is no number is refused, naming its line} -body {
+    asaro::report::read_sensitivities [sensitivity_table nokit_sensitivities.csv s_vt_l_mv_nm nan?]
+} -returnCodes error -match glob -result {line 3 of *nokit_sensitivities.csv has s_vt_l_mv_nm 'nan?', which is not a number}
+
+# Held-out acceptance of the kit's law
+
+proc heldout_row {temperature errors} {
+    set row [dict create device nokit_nmos coefficient A_VT temperature_c $temperature value 1.0]
+    foreach geometry [dict get $asaro::fit::groups heldout] {
+        set label [asaro::fit::label $geometry]
+        dict set row law_heldout_${label}_pct ""
+        dict set row additive_heldout_${label}_pct ""
+    }
+    return [dict merge $row $errors]
+}
+
+test report-1.7 {a held-out error of the kit's law past the acceptance is written down, with its temperature} -body {
+    list [asaro::report::acceptance_text nokit [list [heldout_row 25 {law_heldout_3x3_pct 14.9}]]] \
+        [asaro::report::acceptance_text nokit [list [heldout_row 25 {law_heldout_3x3_pct 3.0}] \
+            [heldout_row 100 {law_heldout_3x3_pct -15.2 additive_heldout_3x3_pct 20}]]]
+} -result {{Every held-out error of the kit's law on NOKIT lies within the 15 percent acceptance at every\
+    temperature of the fit.} {The kit's law on NOKIT misses the 15 percent acceptance at 3 x 3 um for A_VT of\
+    nokit_nmos at 100 C (-15.2 percent).}}
+
 # Temperature sentences
 
 test report-2.1 {the largest steady change is found in both orders, and a moving one is named} -body {

@@ -294,7 +294,7 @@ test sizing-5.2 {the inverters are tried in order and the first whose MN4 holds 
             list [dict get $record inverter MN4] \
                 [asaro::sizing::leakage_holds [dict get $record leak] [dict get $record pullup]]
         }] [dict get $leakage inverter MN4]
-} -result {ff_hot {{{0.3 0.5} 0} {{0.3 1} 0} {{0.3 2} 0} {{0.3 4} 1}} {0.3 4}}
+} -result {ff_hot {{{0.3 0.5} 0} {{0.3 1} 0} {{0.3 2} 1}} {0.3 2}}
 
 test sizing-5.3 {a list whose inverters all leak too much fails, naming the last} -setup {
     set saved $asaro::sizing::kit_settings
@@ -377,5 +377,162 @@ test sizing-7.1 {the report's hot-corner section: the committed run on its sizes
     list [regexp {over 400 samples} [join $committed]] [regexp {has not run on these sizes yet} [join $other]] \
         [asaro::sizing::hot_text sky130 [file join $root designs threshold_comparator sky130 sizes.tcl] $context]
 } -result {1 1 {}}
+
+# Instances of a netlist
+
+test sizing-8.1 {SPICE numbers with and without their scale, and text that is none} -body {
+    lmap text {10u 0.75 1.1252k 3MEG 2e-6 ten 10um ""} {
+        set value [asaro::sizing::spice_number $text]
+        if {$value eq ""} {
+            set value none
+        } else {
+            format %.6g $value
+        }
+    }
+} -result {1e-05 0.75 1125.2 3e+06 2e-06 none none none}
+
+test sizing-8.2 {the sides of an extracted netlist by their nets, drain and source in either order} -body {
+    asaro::sizing::netlist_sides sg13g2 [file join $cases netlist_sg13g2_extracted.spice]
+} -result {MP1 {{10.0 0.75 1} {10.0 0.75 1}} MP2 {{10.0 0.75 1} {10.0 0.75 1}} MN1 {{2.0 10.0 1} {2.0 10.0 1}} MN2 {{2.0 10.0 1} {2.0 10.0 1}}}
+
+test sizing-8.3 {the sides of a SKY130 schematic, sizes in um without a suffix and in fingers} -body {
+    asaro::sizing::netlist_sides sky130 [file join $cases netlist_sky130_schematic.spice]
+} -result {MP1 {{384.0 0.18 24}} MP2 {{384.0 0.18 24}} MN1 {{20.0 2.0 4}} MN2 {{20.0 2.0 4}}}
+
+test sizing-8.4 {a missing netlist fails} -body {
+    asaro::sizing::netlist_sides sg13g2 [file join $cases no_such_netlist.spice]
+} -returnCodes error -match glob -result {size: cannot read the netlist */no_such_netlist.spice}
+
+test sizing-8.5 {a width that is no number fails with its line} -body {
+    asaro::sizing::netlist_sides sg13g2 [file join $cases netlist_sg13g2_garbled.spice]
+} -returnCodes error -match glob -result {size: line 5 of */netlist_sg13g2_garbled.spice has w 'ten', which is no number: *}
+
+test sizing-8.6 {a netlist without the pair side on inn fails, naming it} -body {
+    asaro::sizing::netlist_sides sg13g2 [file join $cases netlist_sg13g2_no_pair.spice]
+} -returnCodes error -match glob -result {size: * holds no sg13_lv_pmos with its gate on inn and its channel between n1 and tail (MP2)}
+
+test sizing-8.7 {the least width of the kit is read, and just below it, as a size in the wrong unit would be, fails} -body {
+    set line "X1 na inp tail tail sg13_lv_pmos w=0.15u l=0.75u"
+    list [asaro::sizing::spice_instance sg13g2 $line here] \
+        [catch {asaro::sizing::spice_instance sg13g2 [string map {0.15u 0.149u} $line] here} message] $message
+} -result {{pmos x1 na inp tail 0.15 0.75 1} 1 {size: here has w '0.149u', 0.149 um, below the least 0.15 um of sg13_lv_pmos: X1 na inp tail tail sg13_lv_pmos w=0.149u l=0.75u}}
+
+test sizing-8.8 {an instance of the kit's device that cannot be read fails: a node short, an open quote, a multiplier} -body {
+    lmap line {
+        "X1 na inp tail sg13_lv_pmos w=10u l=0.75u"
+        "X1 na inp tail tail sg13_lv_pmos w=10u l=0.75u ad='1p"
+        "X1 na inp tail tail sg13_lv_pmos w=10u l=0.75u m=2"
+        "R1 na inp 1k"
+    } {
+        catch {asaro::sizing::spice_instance sg13g2 $line here} message
+        expr {[string match "size: here *" $message] ? [lindex [split $message :] 1] : $message}
+    }
+} -result {{ here is an instance of sg13_lv_pmos that cannot be read} { here is an instance of sg13_lv_pmos that cannot be read} { here has m=2, and a multiplied instance cannot be read} {}}
+
+# The law for the instances of a device. By hand from the committed
+# sensitivity row of the pmos at 10 x 0.75 um in one finger and 25 C
+# (S_beta_W 0.0097735 %/nm, S_beta_L -0.128033 %/nm, area share 0.94376,
+# spreads 4 and 2 nm) and A_beta = 0.4557 %um:
+# one instance of 160 x 0.75 um in 16 fingers, whose W shift is shared by them,
+#   area 0.4557 x 0.94376 / sqrt(120) = 0.03926, L sqrt(2) x 0.128033 x 2 = 0.36213,
+#   W sqrt(2) x 0.0097735 x 4 / 16 = 0.00346, together 0.3643 %;
+# sixteen instances of 10 x 0.75 um, each with draws of its own,
+#   area 0.4557 x 0.94376 / sqrt(7.5) = 0.15704, L 0.36213, W sqrt(2) x 0.0097735 x 4 = 0.05529,
+#   sqrt((0.15704^2 + 0.36213^2 + 0.05529^2) / 16) = 0.0996 %.
+test sizing-9.1 {the pair's dbeta/beta for one instance in 16 fingers and for sixteen instances, by hand within 1 percent} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sg13g2.csv] sg13g2]
+    set law [asaro::sizing::coefficient $coefficients pmos A_beta 25]
+    set one [asaro::sizing::instances_sigma $law {{160 0.75 16}}]
+    set sixteen [asaro::sizing::instances_sigma $law [lrepeat 16 {10 0.75 1}]]
+    list [expr {abs($one / 0.3643 - 1) <= 0.01}] [expr {abs($sixteen / 0.0996 - 1) <= 0.01}] \
+        [format %.4f $one] [format %.4f $sixteen]
+} -result {1 1 0.3643 0.0996}
+
+test sizing-9.2 {equal instances give law_sigma's figure; unequal ones weigh by W/L, in either order} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sg13g2.csv] sg13g2]
+    set law [asaro::sizing::coefficient $coefficients pmos A_VT 25]
+    set ten [asaro::fit::law_sigma $law 10 0.75 1 1]
+    set five [asaro::fit::law_sigma $law 5 0.75 1 1]
+    # shares 2/3 and 1/3 of the current
+    set hand [expr {sqrt((2.0 / 3) ** 2 * $ten ** 2 + (1.0 / 3) ** 2 * $five ** 2)}]
+    list [format %.6f [expr {[asaro::sizing::instances_sigma $law [lrepeat 4 {10 0.75 1}]]
+            - [asaro::fit::law_sigma $law 40 0.75 4 1]}]] \
+        [format %.6f [expr {[asaro::sizing::instances_sigma $law {{10 0.75 1} {5 0.75 1}}] - $hand}]] \
+        [format %.6f [expr {[asaro::sizing::instances_sigma $law {{5 0.75 1} {10 0.75 1}}] - $hand}]]
+} -result {0.000000 0.000000 0.000000}
+
+test sizing-9.3 {sides of unequal instances take the mean variance of the two, in either order} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sg13g2.csv] sg13g2]
+    set law [asaro::sizing::coefficient $coefficients pmos A_VT 25]
+    set hand [expr {sqrt(([asaro::fit::law_sigma $law 20 0.75 2 1] ** 2 + [asaro::fit::law_sigma $law 10 0.75 1 1] ** 2) / 2)}]
+    set one {{10 0.75 1} {10 0.75 1}}
+    set other {{10 0.75 1}}
+    list [format %.6f [expr {[lindex [asaro::sizing::sides_sigmas $coefficients pmos $one $other 25] 0] - $hand}]] \
+        [format %.6f [expr {[lindex [asaro::sizing::sides_sigmas $coefficients pmos $other $one 25] 0] - $hand}]]
+} -result {0.000000 0.000000}
+
+test sizing-9.4 {the propagated law in words names its area term and where its W and L terms come from} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sg13g2.csv] sg13g2]
+    asaro::sizing::law_text [asaro::sizing::coefficient $coefficients pmos A_beta 25]
+} -result {propagated law with A = 0.456 and W and L terms from the kit's own spreads and sensitivities}
+
+test sizing-9.5 {the law check simulates the sensitivities of a whole device off the grid's finger widths, and only those} -body {
+    set coefficients [asaro::sizing::coefficients [file join $results sg13g2.csv] sg13g2]
+    set before [catch {asaro::fit::law_sigma [asaro::sizing::coefficient $coefficients nmos A_VT 25] 4 10}]
+    lassign [asaro::sizing::check_sensitivities sg13g2 $coefficients {{pmos 160 0.75 16} {nmos 4 10 2}} 25] \
+        checked simulated
+    set sigma [asaro::fit::law_sigma [asaro::sizing::coefficient $checked nmos A_VT 25] 4 10]
+    list $before $simulated [expr {$sigma > 0}]
+} -result {1 {{nmos 4 10 1}} 1}
+
+# The netlists that sign-off and make mc400 simulate, made by make kits and
+# signoff run before the tests. The instances that the sizing assumes must be
+# those of the netlists, and its offset theirs.
+foreach kit {sg13g2 sky130} {
+    test sizing-10.1-$kit "$kit: the extracted layout holds every finger as an instance of its own, as the sizing assumes" -body {
+        lassign [committed_prediction $kit] context predicted
+        set candidate [asaro::sizing::candidate [asaro::sizes::read \
+            [file join $root designs threshold_comparator $kit sizes.tcl] $kit]]
+        set read [asaro::sizing::netlist_sides $kit [dict get [asaro::sizing::netlist_paths $kit] extracted]]
+        set differences {}
+        foreach corner [dict get $context monte_carlo] {
+            set sigma [asaro::sizing::sides_offset $context $predicted $read $corner]
+            if {abs($sigma / [dict get $predicted offset $corner] - 1) > 1e-9} {
+                lappend differences $corner
+            }
+        }
+        list [asaro::sizing::same_sides $read [asaro::sizing::drawn_sides $candidate extracted]] $differences
+    } -result {1 {}}
+
+    test sizing-10.2-$kit "$kit: the schematic holds each side as one instance of the whole width in its fingers" -body {
+        set candidate [asaro::sizing::candidate [asaro::sizes::read \
+            [file join $root designs threshold_comparator $kit sizes.tcl] $kit]]
+        set read [asaro::sizing::netlist_sides $kit [dict get [asaro::sizing::netlist_paths $kit] schematic]]
+        asaro::sizing::same_sides $read [asaro::sizing::drawn_sides $candidate schematic]
+    } -result 1
+}
+
+# The report's section on the simulated netlists
+proc netlist_section {kit sizes paths} {
+    global root
+    lassign [committed_prediction $kit] context predicted
+    set candidate [asaro::sizing::candidate [asaro::sizes::read \
+        [file join $root designs threshold_comparator $kit sizes.tcl] $kit]]
+    set result [dict create kit $kit context $context predicted $predicted chosen $candidate]
+    join [asaro::sizing::netlist_text $result $sizes $paths]
+}
+
+test sizing-10.3 {the report's netlist section: read netlists against the committed run, a missing and a stale netlist, other sizes} -body {
+    set sizes [file join $root designs threshold_comparator sg13g2 sizes.tcl]
+    set paths [asaro::sizing::netlist_paths sg13g2]
+    set read [netlist_section sg13g2 $sizes $paths]
+    set missing [netlist_section sg13g2 $sizes [dict replace $paths extracted [file join $cases no_such_netlist.spice]]]
+    set stale [netlist_section sg13g2 $sizes [dict replace $paths extracted [file join $cases netlist_sg13g2_extracted.spice]]]
+    set other [netlist_section sg13g2 [file join $cases mc400_sizes.tcl] $paths]
+    list [regexp {instances were read from .*and .*make mc400 \(mV\)} $read] \
+        [regexp {extracted netlist \(.*\) was not there when this report was written, so the prediction takes the layout generator's rule} $missing] \
+        [regexp {extracted netlist \(.*\) was made from other sizes} $stale] \
+        [regexp {has not run on these sizes yet} $other] [regexp {make mc400 \(mV\)} $other]
+} -result {1 1 1 1 0}
 
 cleanupTests

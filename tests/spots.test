@@ -251,6 +251,62 @@ test spots-4.1 {the fit from the committed sigmas gives the held-out errors of t
         }
     }
     list $compared [expr {$worst < 0.05 ? "within" : "off by $worst"}]
-} -result {30 within}
+} -result {42 within}
+
+# Sensitivity spots
+
+# The sensitivity rows of SG13G2's MOS spots as the committed table holds them,
+# with one figure of one spot moved by a factor and an offset
+proc sensitivities_as_committed {{device ""} {geometry ""} {figure ""} {factor 1.0} {offset 0.0}} {
+    global committed_folder
+    set table [asaro::sensitivity::read sg13g2 $committed_folder]
+    set measured {}
+    foreach polarity {nmos pmos} {
+        dict for {path shape} [dict get $asaro::spots::spots sg13g2 mos] {
+            lassign $shape w l
+            set fingers [asaro::pairs::fingers [asaro::kit::device sg13g2 $polarity] $w]
+            set row [dict merge [dict create polarity $polarity w_um $w l_um $l fingers $fingers temperature_c 25] \
+                [asaro::sensitivity::row $table $polarity $w $l $fingers 25]]
+            if {$polarity eq $device && $shape eq $geometry} {
+                dict set row $figure [expr {[dict get $row $figure] * $factor + $offset}]
+            }
+            lappend measured [list $path $polarity $shape] $row
+        }
+    }
+    return [list $measured $table]
+}
+
+test spots-5.1 {sensitivity spots that reproduce the committed table pass, every figure of each} -body {
+    lassign [sensitivities_as_committed] measured table
+    set rows [asaro::spots::compare_sensitivities $measured $table]
+    list [expr {[llength $measured] / 2}] [llength $rows] [spots_failed $rows]
+} -result {8 96 {}}
+
+# 1e-4 of the value is the limit away from zero, in both senses
+test spots-5.2 {a sensitivity 2e-4 off fails in both senses, and 0.5e-4 off passes in both} -body {
+    set found {}
+    foreach factor {1.0002 0.9998 1.00005 0.99995} {
+        lassign [sensitivities_as_committed nmos {8 0.18} s_vt_l_mv_nm $factor] measured table
+        lappend found $factor [spots_failed [asaro::spots::compare_sensitivities $measured $table]]
+    }
+    set found
+} -result {1.0002 {{short nmos {8 0.18} s_vt_l_mv_nm}} 0.9998 {{short nmos {8 0.18} s_vt_l_mv_nm}} 1.00005 {} 0.99995 {}}
+
+# The VT slope with W of the wide pmos is 6.2e-6 mV/nm, so 1e-5 mV/nm is its limit
+test spots-5.3 {near zero the absolute limit holds: 1.1e-5 off fails and 0.9e-5 passes} -body {
+    set found {}
+    foreach offset {1.1e-5 -1.1e-5 0.9e-5 -0.9e-5} {
+        lassign [sensitivities_as_committed pmos {8 0.18} s_vt_w_mv_nm 1.0 $offset] measured table
+        lappend found [llength [spots_failed [asaro::spots::compare_sensitivities $measured $table]]]
+    }
+    set found
+} -result {1 1 0 0}
+
+test spots-5.4 {a sensitivity spot that the table lacks fails, and says so} -body {
+    lassign [sensitivities_as_committed] measured table
+    set table [dict remove $table {nmos 0.5 2.0 1 25.0}]
+    set rows [asaro::spots::compare_sensitivities $measured $table]
+    list [spots_failed $rows] [asaro::spots::misses sg13g2 $rows]
+} -result {{{narrow nmos {0.5 2} row}} {{sg13g2 sg13_lv_nmos 0.5x2 (narrow): no committed row}}}
 
 cleanupTests

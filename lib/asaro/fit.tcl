@@ -18,7 +18,7 @@ namespace eval asaro::fit {
         reported {{0.5 0.5} {1 1} {2 1}}
         fit      {{2 2} {4 2} {4 4} {8 4} {8 8} {16 8}}
         edge     {{0.5 2} {0.5 8} {16 0.15} {16 0.35}}
-        heldout  {{3 3} {12 6} {1 4} {8 0.18} {16 3}}
+        heldout  {{3 3} {12 6} {1 4} {8 0.18} {16 3} {36 0.9} {0.6 0.16}}
         study    {{3 10}}
     }
 
@@ -51,13 +51,14 @@ namespace eval asaro::fit {
     # Prediction error of the plain area law, in percent, inside its validity range
     variable validity_limit 15.0
 
-    # The kit's law, by its form: the reason given in the report. The threshold
-    # takes the additive form too where the kit draws W and L, although the text
-    # does not say how VT follows those draws; the fit then reads how much it does.
+    # The kit's law, by its form: the reason given in the report. The additive
+    # form, with free width and length terms, is no kit's law any more; it is
+    # fitted beside the propagated law for comparison.
     variable reasons {
-        area     "the term is a plain area constant"
-        factor   "the area term is multiplied by geometry factors of the model text, so its edge parts still fall with area"
-        additive "the kit draws W or L of each instance by a fixed absolute spread beside its area terms"
+        area       "the term is a plain area constant"
+        factor     "the area term is multiplied by geometry factors of the model text, so its edge parts still fall with area"
+        propagated "the kit draws W and L of each instance by a fixed absolute spread beside its area terms, and each draw moves VT and beta by the device's own sensitivity at its geometry"
+        additive   "free width and length terms stand for the W and L draws"
     }
 }
 
@@ -189,16 +190,18 @@ proc asaro::fit::diagnostic {points} {
 
 # Weighted least squares of variances on their terms, through the origin and
 # with every term held at zero or above. Each row is {variance x1 x2 ...}, and
-# counts holds the pairs behind each. A variance from N pairs has the relative
-# standard error s = sqrt(2/(N - 1)), so each row is divided by its variance
-# times s and 1/s is regressed on the scaled terms. Every subset of terms is
-# solved, and the least residual among the solutions with no negative term is
-# the constrained fit. The standard errors come from the whole design, scaled as
+# counts holds the pairs behind each; offsets, where given, holds a known part
+# of each variance that no term carries. A variance from N pairs has the
+# relative standard error s = sqrt(2/(N - 1)), so each row is divided by its
+# variance times s and (1 - offset/variance)/s is regressed on the scaled
+# terms. Every subset of terms is solved, and the least residual among the
+# solutions with no negative term is the constrained fit; where none has, every
+# term is zero. The standard errors come from the whole design, scaled as
 # interval_scale says. Returns a dict of lists, one entry a term: values, errors,
 # sampling (the errors of sampling alone), lower and upper (the bounds at the
 # confidence), resolved (1 where the lower bound is above zero); and the
 # condition number of the design, scatter and inflated.
-proc asaro::fit::regress_terms {rows counts} {
+proc asaro::fit::regress_terms {rows counts {offsets ""}} {
     variable condition_limit
     set count [llength $rows]
     set terms [expr {[llength [lindex $rows 0]] - 1}]
@@ -211,9 +214,18 @@ proc asaro::fit::regress_terms {rows counts} {
     if {[llength $counts] != $count} {
         error "a regression of $count rows needs $count counts of pairs, not [llength $counts]"
     }
+    if {$offsets eq ""} {
+        set offsets [lrepeat $count 0.0]
+    }
+    if {[llength $offsets] != $count} {
+        error "a regression of $count rows needs $count offsets, not [llength $offsets]"
+    }
     set design {}
     set target {}
-    foreach row $rows pairs $counts {
+    foreach row $rows pairs $counts offset $offsets {
+        if {![string is double -strict $offset] || $offset < 0} {
+            error "a regression offset must be a number of zero or above, not '$offset'"
+        }
         if {[llength $row] != $terms + 1} {
             error "a regression row needs a variance and $terms terms, not '$row'"
         }
@@ -228,7 +240,7 @@ proc asaro::fit::regress_terms {rows counts} {
         }
         set relative [expr {2.0 * [sampling_error $pairs]}]
         lappend design [lmap x [lrange $row 1 end] {expr {double($x) / ($variance * $relative)}}]
-        lappend target [expr {1.0 / $relative}]
+        lappend target [expr {(1.0 - double($offset) / $variance) / $relative}]
     }
 
     set condition [condition $design]
@@ -257,6 +269,10 @@ proc asaro::fit::regress_terms {rows counts} {
         if {$best eq "" || $residual < [lindex $best 1]} {
             set best [list $values $residual]
         }
+    }
+    if {$best eq ""} {
+        set values [lrepeat $terms 0.0]
+        set best [list $values [residual_sum $design $values $target]]
     }
     lassign $best values residual
 
@@ -351,14 +367,14 @@ proc asaro::fit::condition {design} {
 }
 
 # The form of the kit's law for one class, from the scan of its model text:
-# additive where the kit draws W or L of each instance by an absolute spread,
+# propagated where the kit draws W or L of each instance by an absolute spread,
 # area where the class is a plain area constant, factor otherwise
 proc asaro::fit::form {scan class} {
     if {[dict get $scan $class] ne "modelled"} {
         return "not modelled"
     }
     if {[dict get $scan geometry] eq "modelled"} {
-        return additive
+        return propagated
     }
     if {[dict get $scan constant_$class] ne ""} {
         return area
@@ -410,12 +426,22 @@ proc asaro::fit::spread {scan class w l} {
 }
 
 # The squares that multiply the law's squared coefficients at one instance of w
-# x l um: the area term, times the text's geometry factor in the factor form,
-# then each edge term of the law
-proc asaro::fit::law_terms {law w l} {
+# x l um: the area term, times the text's geometry factor in the factor form or
+# the share of the area draw that reaches the figure in the propagated form,
+# then each edge term of the additive law. A law with a share command (the
+# study of the threshold shares) multiplies its area term by that share too.
+proc asaro::fit::law_terms {law w l {fingers ""}} {
     set factor 1.0
-    if {[dict get $law form] eq "factor"} {
-        set factor [{*}[dict get $law factor] $w $l]
+    switch -- [dict get $law form] {
+        factor {
+            set factor [{*}[dict get $law factor] $w $l]
+        }
+        propagated {
+            set factor [dict get [{*}[dict get $law sensitivities] $w $l $fingers] area]
+        }
+    }
+    if {[dict exists $law share]} {
+        set factor [expr {$factor * [{*}[dict get $law share] $w $l]}]
     }
     set terms [list [expr {([law [expr {$w * $l}]] * $factor) ** 2}]]
     foreach edge [dict get $law edges] {
@@ -424,13 +450,26 @@ proc asaro::fit::law_terms {law w l} {
     return $terms
 }
 
+# The part of a pair's variance that the propagated law takes from the model
+# text alone at one instance: the one-sigma shifts of the W and L draws,
+# twice, because each device of the pair draws its own. Zero in other forms.
+proc asaro::fit::fixed_variance {law w l {fingers ""}} {
+    if {[dict get $law form] ne "propagated"} {
+        return 0.0
+    }
+    set shifts [{*}[dict get $law sensitivities] $w $l $fingers]
+    return [expr {2.0 * ([dict get $shifts width] ** 2 + [dict get $shifts length] ** 2)}]
+}
+
 # Pair-difference sigma of the kit's law for a device of w x l um drawn as
-# instances equal instances side by side, each with its own draw. law is a dict
-# of form, edges (width, length, those of the law), coefficients (area and each
-# edge) and, for the factor form, factor: a command that takes w and l. The W
-# spread of k instances adds sqrt(k) more and the L spread sqrt(k) less than
-# one instance of all.
-proc asaro::fit::law_sigma {law w l {instances 1}} {
+# instances equal instances side by side, each with its own draw and, where
+# fingers is given, each in that many fingers (else as the pair decks draw
+# it). law is a dict of form, edges (width, length, those of the law),
+# coefficients (area and each edge), for the factor form factor, a command
+# that takes w and l, and for the propagated form sensitivities, a command
+# that takes w, l and fingers and gives the area share and the W and L shifts.
+# The W and L draws of k instances average to 1/sqrt(k) of one instance's.
+proc asaro::fit::law_sigma {law w l {instances 1} {fingers ""}} {
     foreach {what value} [list W $w L $l] {
         if {![string is double -strict $value] || $value <= 0} {
             error "the law needs a positive $what in um, not '$value'"
@@ -439,9 +478,12 @@ proc asaro::fit::law_sigma {law w l {instances 1}} {
     if {![string is integer -strict $instances] || $instances < 1} {
         error "a device is drawn as one instance or more, not '$instances'"
     }
+    if {$fingers ne "" && (![string is integer -strict $fingers] || $fingers < 1)} {
+        error "an instance has one finger or more, not '$fingers'"
+    }
     set finger [expr {double($w) / $instances}]
-    set variance 0.0
-    foreach term [law_terms $law $finger $l] name [concat area [dict get $law edges]] {
+    set variance [fixed_variance $law $finger $l $fingers]
+    foreach term [law_terms $law $finger $l $fingers] name [concat area [dict get $law edges]] {
         set variance [expr {$variance + [dict get $law coefficients $name] ** 2 * $term}]
     }
     return [expr {sqrt($variance / $instances)}]
@@ -449,23 +491,41 @@ proc asaro::fit::law_sigma {law w l {instances 1}} {
 
 # The kit's law of one class fitted to the fit and edge rows of one device and
 # temperature, with its prediction error at every held-out geometry and its
-# residual at the reported and study ones
-proc asaro::fit::judge_law {scan class key rows} {
-    set form [form $scan $class]
+# residual at the reported and study ones. form may name another form than the
+# model text's, for a comparison. The propagated form needs sensitivity, a
+# command that takes polarity, class, temperature, w, l and fingers, and the
+# share study passes share, a command that takes w and l.
+proc asaro::fit::judge_law {scan class key rows {form ""} {sensitivity ""} {share ""}} {
+    if {$form eq ""} {
+        set form [form $scan $class]
+    }
     set law [dict create form $form edges [expr {$form eq "additive" ? [edges $scan] : {}}] coefficients {}]
     if {$form eq "factor"} {
         dict set law factor [list [namespace current]::factor $scan $class]
     }
+    if {$share ne ""} {
+        dict set law share $share
+    }
+    if {$form eq "propagated"} {
+        if {$sensitivity eq ""} {
+            error "the propagated law of [dict get $scan device] needs the sensitivities of its geometries"
+        }
+        set first [lindex $rows 0]
+        dict set law sensitivities [list {*}$sensitivity [dict get $first polarity] $class \
+            [dict get $first temperature]]
+    }
 
     set fitted {}
     set counts {}
+    set offsets {}
     foreach row $rows {
         if {[dict get $row group] in {fit edge}} {
             lappend fitted [list [expr {[measured $row $key] ** 2}] {*}[law_terms $law {*}[shape $row]]]
             lappend counts [count_of $row]
+            lappend offsets [fixed_variance $law {*}[shape $row]]
         }
     }
-    set regression [regress_terms $fitted $counts]
+    set regression [regress_terms $fitted $counts $offsets]
 
     # Each term is the square root of its fitted square, and so are its bounds;
     # the square and its errors stay beside it for the refits
@@ -493,7 +553,39 @@ proc asaro::fit::judge_law {scan class key rows} {
         set how [expr {$group eq "heldout" ? "error_of" : "residual_of"}]
         dict set outcome $group [label [dict get $row geometry]] [$how $predicted [measured $row $key]]
     }
+    if {$form eq "propagated"} {
+        dict set outcome free_scales [free_scales $law $key $rows]
+    }
     return $outcome
+}
+
+# Diagnostic of the propagated law: the same rows fitted with the W and L
+# shifts each under a free scale beside the area term. A scale far from 1 means
+# that the model text is not read right. For beta the W shift is close to 1/W,
+# which on aspect ratios of 1 and 2 trades against the area term, so this fit
+# is printed only. Returns the area term and the two scales, each scale with
+# whether its interval stays above zero, or the reason why the rows cannot
+# separate them.
+proc asaro::fit::free_scales {law key rows} {
+    set fitted {}
+    set counts {}
+    foreach row $rows {
+        if {[dict get $row group] ni {fit edge}} {
+            continue
+        }
+        set shifts [{*}[dict get $law sensitivities] {*}[shape $row] ""]
+        lappend fitted [list [expr {[measured $row $key] ** 2}] [lindex [law_terms $law {*}[shape $row]] 0] \
+            [expr {2.0 * [dict get $shifts width] ** 2}] [expr {2.0 * [dict get $shifts length] ** 2}]]
+        lappend counts [count_of $row]
+    }
+    if {[catch {regress_terms $fitted $counts} regression]} {
+        return [dict create separated 0 reason $regression]
+    }
+    lassign [dict get $regression values] area width length
+    lassign [dict get $regression resolved] -> width_resolved length_resolved
+    return [dict create separated 1 area [expr {sqrt($area)}] width [expr {sqrt($width)}] \
+        length [expr {sqrt($length)}] width_resolved $width_resolved length_resolved $length_resolved \
+        condition [dict get $regression condition]]
 }
 
 # The measured sigma of a row, which must be a positive number
@@ -861,18 +953,20 @@ proc asaro::fit::extract_bipolar {item folders crc seeds} {
 }
 
 # Fits one kit. Options: -temperatures, -pairs, -seed, -groups, -devices (nmos,
-# pmos and the kit's bipolar devices, all by default) and -progress. Returns a
-# dict with the scan, the coefficient of each device, class and temperature,
-# and the sigma of every geometry.
+# pmos and the kit's bipolar devices, all by default), -sensitivities (the
+# table of asaro::sensitivity::read or table; where the kit needs one and none
+# is given, its groups' geometries are simulated) and -progress. Returns a dict
+# with the scan, the coefficient of each device, class and temperature, the
+# sigma of every geometry and the sensitivity table.
 proc asaro::fit::kit {kit args} {
     variable groups
     set entry [asaro::kit::get $kit]
     set bipolar [dict get $entry bipolar]
     set options [dict merge [dict create -temperatures 25 -pairs 400 -seed 1 \
         -groups {reported fit edge heldout study} -devices [concat nmos pmos [dict keys $bipolar]] \
-        -progress ""] $args]
+        -sensitivities "" -progress ""] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-temperatures -pairs -seed -groups -devices -progress}} {
+        if {$key ni {-temperatures -pairs -seed -groups -devices -sensitivities -progress}} {
             error "unknown fit option $key"
         }
     }
@@ -962,6 +1056,21 @@ proc asaro::fit::kit {kit args} {
 
     set records [measure $items [dict get $options -progress]]
 
+    set sensitivities [dict get $options -sensitivities]
+    if {$sensitivities eq "" && [asaro::sensitivity::needed $kit]} {
+        set requests {}
+        foreach request [asaro::sensitivity::requests $kit $temperatures] {
+            lassign $request polarity w l
+            foreach group $wanted {
+                if {[list $w $l] in [dict get $groups $group] && $request ni $requests} {
+                    lappend requests $request
+                }
+            }
+        }
+        set sensitivities [asaro::sensitivity::table [asaro::sensitivity::measure $kit $requests]]
+    }
+    set sensitivity [expr {$sensitivities eq "" ? "" : [list asaro::sensitivity::shifts $kit $sensitivities]}]
+
     set sigmas {}
     foreach record $records group $memberships {
         set record [dict replace $record group $group]
@@ -971,14 +1080,15 @@ proc asaro::fit::kit {kit args} {
         lappend sigmas $record
     }
     set result [dict create kit $kit pairs $pairs seed $seed temperatures $temperatures scans $scans \
-        bipolar_scans $scanned sigmas $sigmas devices {}]
-    dict set result devices [judge_all $scans $scanned $sigmas $temperatures]
+        bipolar_scans $scanned sigmas $sigmas sensitivities $sensitivities devices {}]
+    dict set result devices [judge_all $scans $scanned $sigmas $temperatures $sensitivity]
     return $result
 }
 
 # The coefficients of every device, class and temperature that the sigmas hold,
-# from the MOS scans by polarity and the bipolar scans by name
-proc asaro::fit::judge_all {scans bipolar_scans sigmas temperatures} {
+# from the MOS scans by polarity and the bipolar scans by name, with the
+# sensitivity command of judge
+proc asaro::fit::judge_all {scans bipolar_scans sigmas temperatures {sensitivity ""}} {
     variable coefficients
     variable bipolar_coefficient
     set devices {}
@@ -990,7 +1100,7 @@ proc asaro::fit::judge_all {scans bipolar_scans sigmas temperatures} {
         foreach temperature $temperatures {
             set rows [rows_of $sigmas $polarity $temperature]
             dict for {class coefficient} $coefficients {
-                dict set devices $polarity $temperature $class [judge $scan $class $coefficient $rows]
+                dict set devices $polarity $temperature $class [judge $scan $class $coefficient $rows $sensitivity]
             }
         }
     }
@@ -1050,8 +1160,10 @@ proc asaro::fit::bipolar_record {kit record} {
         sweep_ideality [dict get $region ideality]]
 }
 
-# Coefficient of one class from the rows of one device and temperature
-proc asaro::fit::judge {scan class coefficient rows} {
+# Coefficient of one class from the rows of one device and temperature.
+# sensitivity is the command that gives the propagated law its W and L shifts
+# (asaro::sensitivity::shifts with the kit and its table), where the kit needs it.
+proc asaro::fit::judge {scan class coefficient rows {sensitivity ""}} {
     set key sigma_[dict get $coefficient field]
     if {[dict get $scan $class] ne "modelled"} {
         return [dict create value "not modelled"]
@@ -1099,26 +1211,39 @@ proc asaro::fit::judge {scan class coefficient rows} {
         dict set outcome $group [label [dict get $row geometry]] [$how $value $area [dict get $row $key]]
     }
 
+    # The smallest of the reported geometries, whose residual the tables give
     set shapes {}
     set labels {}
     foreach row $rows {
+        if {[dict get $row group] ne "reported"} {
+            continue
+        }
         lappend shapes [shape $row]
         if {![dict exists $labels [shape $row]]} {
             dict set labels [shape $row] [label [dict get $row geometry]]
         }
     }
-    dict set outcome smallest [dict get $labels [smallest $shapes]]
-
-    if {$class in {threshold current_factor}} {
-        dict set outcome law [judge_law $scan $class $key $rows]
+    if {[llength $shapes] > 0} {
+        dict set outcome smallest [dict get $labels [smallest $shapes]]
     }
 
-    # A plain area constant of the kit, for a pair the square root of 2 larger
+    if {$class in {threshold current_factor}} {
+        dict set outcome law [judge_law $scan $class $key $rows "" $sensitivity]
+        if {[dict get $outcome law form] eq "propagated"} {
+            dict set outcome additive [judge_law $scan $class $key $rows additive]
+        }
+    }
+
+    # A plain area constant of the kit, for a pair the square root of 2 larger,
+    # against the thesis's coefficient and the law's area term
     set constant [dict get $scan constant_$class]
     if {$constant ne ""} {
         set pair [expr {sqrt(2.0) * $constant * [dict get $coefficient scale]}]
         dict set outcome kit_constant $pair
         dict set outcome kit_ratio [expr {$value / $pair}]
+        if {[dict exists $outcome law terms area]} {
+            dict set outcome law kit_ratio [expr {[dict get $outcome law terms area value] / $pair}]
+        }
     }
     return $outcome
 }
@@ -1161,6 +1286,10 @@ proc asaro::fit::write {result folder command} {
             lappend columns law_residual_[label $geometry]_pct
         }
     }
+    lappend columns law_ratio_to_kit law_free_area law_free_scale_w law_free_scale_l
+    foreach geometry [dict get $groups heldout] {
+        lappend columns additive_heldout_[label $geometry]_pct
+    }
 
     set lines [list "# made by: $command" [join $columns ,]]
     foreach polarity {nmos pmos} {
@@ -1180,8 +1309,8 @@ proc asaro::fit::write {result folder command} {
                 foreach geometry [dict get $groups heldout] {
                     lappend row [number [lookup $outcome heldout [label $geometry]] 3]
                 }
-                set smallest [dict get $outcome smallest]
-                lappend row $smallest [number [lookup $outcome reported $smallest] 3]
+                set smallest [lookup $outcome smallest]
+                lappend row $smallest [expr {$smallest eq "" ? "" : [number [lookup $outcome reported $smallest] 3]}]
                 foreach geometry [dict get $groups reported] {
                     lappend row [number [lookup $outcome reported [label $geometry]] 3]
                 }
@@ -1198,6 +1327,10 @@ proc asaro::fit::write {result folder command} {
                     foreach geometry [dict get $groups $group] {
                         lappend row [number [lookup $outcome law $group [label $geometry]] 3]
                     }
+                }
+                lappend row [number [lookup $outcome law kit_ratio]] {*}[free_cells [lookup $outcome law free_scales]]
+                foreach geometry [dict get $groups heldout] {
+                    lappend row [number [lookup $outcome additive heldout [label $geometry]] 3]
                 }
                 lappend lines [join $row ,]
             }
@@ -1278,8 +1411,8 @@ proc asaro::fit::write_bipolar {result folder command} {
             foreach k [dict get $multiplicities heldout] {
                 lappend row [number [lookup $outcome heldout k$k] 3]
             }
-            set smallest [dict get $outcome smallest]
-            lappend row $smallest [number [lookup $outcome reported $smallest] 3]
+            set smallest [lookup $outcome smallest]
+            lappend row $smallest [expr {$smallest eq "" ? "" : [number [lookup $outcome reported $smallest] 3]}]
             foreach nx $nx_study {
                 lappend row [number [lookup $outcome study nx$nx] 3]
             }
@@ -1348,13 +1481,15 @@ proc asaro::fit::write_bipolar {result folder command} {
 
 # The law's cells of a table line: its form, then the area, width and length
 # terms, each as its value and its lower and upper bounds, then the condition
-# number, the scatter and whether the residuals widened the intervals. A term whose interval includes zero reads "not
-# resolved" beside its bounds, and a term without model text "not modelled".
+# number, the scatter and whether the residuals widened the intervals. A term
+# whose interval includes zero reads "not resolved" beside its bounds, a term
+# that the propagated law takes from the sensitivities "propagated", and a term
+# without model text "not modelled".
 proc asaro::fit::law_cells {law} {
     set cells [list [dict get $law form]]
     foreach name {area width length} {
         if {![dict exists $law terms $name]} {
-            lappend cells "not modelled" "" ""
+            lappend cells [expr {[dict get $law form] eq "propagated" ? "propagated" : "not modelled"}] "" ""
             continue
         }
         set term [dict get $law terms $name]
@@ -1362,6 +1497,23 @@ proc asaro::fit::law_cells {law} {
             [number [dict get $term lower]] [number [dict get $term upper]]
     }
     lappend cells [number [dict get $law condition] 3] [number [dict get $law scatter] 3] [dict get $law inflated]
+    return $cells
+}
+
+# The free-scale diagnostic's cells: the area term and the W and L scales, a
+# scale whose interval reaches zero "not resolved", and "not separated" where
+# the rows could not tell the terms apart; empty without the diagnostic
+proc asaro::fit::free_cells {free} {
+    if {$free eq ""} {
+        return {"" "" ""}
+    }
+    if {![dict get $free separated]} {
+        return {"not separated" "" ""}
+    }
+    set cells [list [number [dict get $free area]]]
+    foreach edge {width length} {
+        lappend cells [expr {[dict get $free ${edge}_resolved] ? [number [dict get $free $edge] 3] : "not resolved"}]
+    }
     return $cells
 }
 
@@ -1546,6 +1698,31 @@ proc asaro::fit::committed {kit folder} {
     return $records
 }
 
+# Study of a kit whose law has no sensitivity terms: its threshold law fitted
+# again with each area term times the share of a threshold shift that reaches
+# the extracted VT at that geometry (the committed table of asaro-match
+# shares), beside the law as it stands, at 25 C. Returns, by polarity, the
+# area term of each and their held-out errors {law shared}.
+proc asaro::fit::share_study {kit folder} {
+    set fit [from_tables $kit $folder 25]
+    set shares [asaro::sensitivity::read_shares $kit $folder]
+    set result {}
+    foreach polarity {nmos pmos} {
+        set scan [dict get $fit scans $polarity]
+        set rows [rows_of [dict get $fit sigmas] $polarity 25]
+        set plain [dict get $fit devices $polarity 25 threshold law]
+        set shared [judge_law $scan threshold sigma_dvt_mv $rows "" "" \
+            [list apply {{shares polarity w l} {asaro::sensitivity::share $shares $polarity $w $l}} $shares $polarity]]
+        set errors {}
+        dict for {geometry error} [dict get $plain heldout] {
+            dict set errors $geometry [list $error [dict get $shared heldout $geometry]]
+        }
+        dict set result $polarity [dict create form [dict get $plain form] \
+            area [dict get $plain terms area value] shared_area [dict get $shared terms area value] heldout $errors]
+    }
+    return $result
+}
+
 # The fit of one kit from its committed sigmas, without a deck, in the form that
 # kit returns: the temperatures and groups given, every device of the tables
 proc asaro::fit::from_tables {kit folder temperatures {wanted {fit edge heldout}}} {
@@ -1572,8 +1749,14 @@ proc asaro::fit::from_tables {kit folder temperatures {wanted {fit edge heldout}
             rows_of $sigmas $device $temperature
         }
     }
+    set sensitivities ""
+    set sensitivity ""
+    if {[asaro::sensitivity::needed $kit]} {
+        set sensitivities [asaro::sensitivity::read $kit $folder]
+        set sensitivity [list asaro::sensitivity::shifts $kit $sensitivities]
+    }
     set result [dict create kit $kit temperatures $temperatures scans $scans bipolar_scans $bipolar_scans \
-        sigmas $sigmas]
-    dict set result devices [judge_all $scans $bipolar_scans $sigmas $temperatures]
+        sigmas $sigmas sensitivities $sensitivities]
+    dict set result devices [judge_all $scans $bipolar_scans $sigmas $temperatures $sensitivity]
     return $result
 }

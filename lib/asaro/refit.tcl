@@ -176,8 +176,9 @@ proc asaro::refit::write_sigmas {kit fits path command} {
 }
 
 # The fits again from a sigma table of write_sigmas, one a base seed in the
-# order of the table, without a deck. A missing column or a garbled figure is
-# refused with its line.
+# order of the table, without a deck, with the sensitivity table of make fit
+# in the same folder where the kit's law needs it. A missing column or a
+# garbled figure is refused with its line.
 proc asaro::refit::from_sigmas {kit path} {
     if {[catch {asaro::report::read_csv $path} table]} {
         error "refit sigmas: $table"
@@ -239,11 +240,18 @@ proc asaro::refit::from_sigmas {kit path} {
     foreach polarity {nmos pmos} {
         dict set scans $polarity [asaro::fit::scan $kit $polarity]
     }
+
+    # The sensitivities that make fit committed beside the table
+    set sensitivity ""
+    if {[asaro::sensitivity::needed $kit]} {
+        set sensitivity [list asaro::sensitivity::shifts $kit \
+            [asaro::sensitivity::read $kit [file dirname $path]]]
+    }
     set fits {}
     foreach seed $order {
         set sigmas [dict get $records $seed]
         lappend fits [dict create kit $kit seed $seed temperatures $temperatures sigmas $sigmas \
-            devices [asaro::fit::judge_all $scans {} $sigmas $temperatures]]
+            devices [asaro::fit::judge_all $scans {} $sigmas $temperatures $sensitivity]]
     }
     return $fits
 }

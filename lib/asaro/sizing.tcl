@@ -136,7 +136,8 @@ proc asaro::sizing::coefficients {path kit} {
         }
         set law ""
         if {$value ne "not modelled"} {
-            set law [law $kit $polarity $coefficient $row "line $number of coefficient table $path"]
+            set law [law $kit $polarity $coefficient $row "line $number of coefficient table $path" \
+                [file dirname $path]]
         }
         dict set result $polarity $coefficient $temperature $law
     }
@@ -152,17 +153,18 @@ proc asaro::sizing::coefficients {path kit} {
 }
 
 # The kit's law of one table row. Its area term must be there; an edge term
-# may read "not modelled".
-proc asaro::sizing::law {kit polarity coefficient row where} {
+# may read "not modelled", and in the propagated law it reads "propagated" and
+# comes from the sensitivity table beside the coefficient table.
+proc asaro::sizing::law {kit polarity coefficient row where folder} {
     set form [dict get $row law]
-    if {$form ni {area factor additive}} {
+    if {$form ni {area factor additive propagated}} {
         fail "$where has law '$form'"
     }
     set law [dict create form $form edges {} coefficients {}]
     foreach {name column} {area law_a width law_b_w length law_b_l} {
         set value [dict get $row $column]
         set upper [dict get $row ${column}_upper]
-        if {$value eq "not modelled" && $name ne "area"} {
+        if {$name ne "area" && $value eq ($form eq "propagated" ? "propagated" : "not modelled")} {
             continue
         }
         if {$value eq "not resolved"} {
@@ -176,11 +178,27 @@ proc asaro::sizing::law {kit polarity coefficient row where} {
             dict lappend law edges $name
         }
     }
+    set class [expr {$coefficient eq "A_VT" ? "threshold" : "current_factor"}]
     if {$form eq "factor"} {
-        set class [expr {$coefficient eq "A_VT" ? "threshold" : "current_factor"}]
         dict set law factor [list asaro::fit::factor [model_scan $kit $polarity] $class]
     }
+    if {$form eq "propagated"} {
+        dict set law sensitivities [list asaro::sensitivity::shifts $kit [sensitivity_table $kit $folder] \
+            $polarity $class [dict get $row temperature_c]]
+    }
     return $law
+}
+
+# The committed sensitivity table of a kit, once per run
+proc asaro::sizing::sensitivity_table {kit folder} {
+    variable sensitivities
+    if {![info exists sensitivities($kit,$folder)]} {
+        if {[catch {asaro::sensitivity::read $kit $folder} table]} {
+            fail $table
+        }
+        set sensitivities($kit,$folder) $table
+    }
+    return $sensitivities($kit,$folder)
 }
 
 # The model scan of a device, once per run
@@ -235,6 +253,235 @@ proc asaro::sizing::offset_sigma {pair mirror pair_gm_id mirror_gm_id} {
     # percent of current over gm/ID gives volts; times 1000 for mV
     set variance [expr {$variance + $beta * (10.0 / double($pair_gm_id))**2}]
     return [expr {sqrt($variance)}]
+}
+
+# The instances of a netlist
+
+# A SPICE number with its scale suffix, or "" where the text is none
+proc asaro::sizing::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        return ""
+    }
+    set scales {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+# The element lines of a SPICE netlist as {number line}, each with its
+# continuation lines joined to it
+proc asaro::sizing::spice_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read the netlist $path"
+    }
+    set lines {}
+    set number 0
+    foreach line [split [asaro::ngspice::read_text $path "cannot read the netlist $path"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "line $number of $path continues no line"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return [lsearch -all -inline -not -index 1 -glob $lines .*]
+}
+
+# One instance of a kit's MOS device: {polarity name drain gate source w l
+# fingers}, sizes in um; "" where the line is no instance of the kit's MOS
+# devices
+proc asaro::sizing::spice_instance {kit line where} {
+    set devices {}
+    foreach polarity {nmos pmos} {
+        set device [asaro::kit::device $kit $polarity]
+        dict set devices [string tolower [dict get $device name]] [list $polarity $device]
+    }
+    set tokens [regexp -all -inline {(?:[^\s'"]+|'[^']*'|"[^"]*")+} [string tolower $line]]
+    set positional [lsearch -all -inline -not $tokens *=*]
+    set model [lindex [lmap token $positional {expr {[dict exists $devices $token] ? $token : [continue]}}] 0]
+    if {$model eq ""} {
+        return ""
+    }
+    lassign [dict get $devices $model] polarity device
+    set name [dict get $device name]
+    if {[string index [lindex $tokens 0] 0] ne "x" || [llength $positional] != 6
+            || [lindex $positional 5] ne $model || [regexp -all {'} $line] % 2 || [regexp -all {"} $line] % 2} {
+        fail "$where is an instance of $name that cannot be read: $line"
+    }
+    set parameters {}
+    foreach token [lsearch -all -inline $tokens *=*] {
+        if {![regexp {^(\w+)=(.+)$} $token -> key value]} {
+            fail "$where has the parameter '$token', which cannot be read: $line"
+        }
+        dict set parameters $key $value
+    }
+
+    # Sizes in um; one in the wrong unit lands far below the kit's least
+    set scale [expr {[dict get [asaro::kit::get $kit] scale] eq "u" ? 1e6 : 1.0}]
+    set sizes {}
+    foreach key {w l} least [list [dict get $device wmin] [dict get $device lmin]] {
+        if {![dict exists $parameters $key]} {
+            fail "$where gives no $key: $line"
+        }
+        set value [spice_number [dict get $parameters $key]]
+        if {$value eq ""} {
+            fail "$where has $key '[dict get $parameters $key]', which is no number: $line"
+        }
+        set value [expr {$value * $scale}]
+        if {$value < $least * (1 - 1e-9)} {
+            fail "$where has $key '[dict get $parameters $key]', [format %g $value] um, below the least\
+                $least um of $name: $line"
+        }
+        lappend sizes $value
+    }
+
+    set fingers 1
+    foreach key {nf ng} {
+        if {[dict exists $parameters $key]} {
+            set fingers [spice_number [dict get $parameters $key]]
+            if {$fingers eq "" || $fingers < 1 || $fingers != round($fingers)} {
+                fail "$where has $key '[dict get $parameters $key]', which is no count of fingers: $line"
+            }
+            set fingers [expr {int(round($fingers))}]
+        }
+    }
+
+    # The copies of a multiplied instance share its draws, so they are no
+    # instances of their own, and the law has no term for them
+    foreach key {m mult} {
+        if {[dict exists $parameters $key] && [spice_number [dict get $parameters $key]] != 1} {
+            fail "$where has $key=[dict get $parameters $key], and a multiplied instance cannot be read: $line"
+        }
+    }
+    return [list $polarity {*}[lrange $positional 0 3] {*}$sizes $fingers]
+}
+
+# The instances {w l fingers} in um of each side of the pair and the mirror in
+# a netlist of the comparator, schematic or extracted, as a dict by side. A
+# side is found by its gate and the two nets of its channel, in either order,
+# because extraction does not keep drain and source apart. Every line of the
+# kit's MOS devices must be read, and every side must be there.
+proc asaro::sizing::netlist_sides {kit path} {
+    set sides {
+        MP1 {pmos inp {na tail}}
+        MP2 {pmos inn {n1 tail}}
+        MN1 {nmos na {na vss}}
+        MN2 {nmos na {n1 vss}}
+    }
+    set result [dict map {side wanted} $sides {list}]
+
+    foreach entry [spice_lines $path] {
+        lassign $entry number line
+        set instance [spice_instance $kit $line "line $number of $path"]
+        if {$instance eq ""} {
+            continue
+        }
+        lassign $instance polarity name drain gate source w l fingers
+        dict for {side wanted} $sides {
+            lassign $wanted kind control channel
+            if {$kind eq $polarity && $gate eq $control && [lsort [list $drain $source]] eq [lsort $channel]} {
+                dict lappend result $side [list $w $l $fingers]
+            }
+        }
+    }
+
+    dict for {side wanted} $sides {
+        if {[llength [dict get $result $side]] == 0} {
+            lassign $wanted polarity control channel
+            fail "$path holds no [dict get [asaro::kit::device $kit $polarity] name] with its gate on $control\
+                and its channel between [join $channel { and }] ($side)"
+        }
+    }
+    return $result
+}
+
+# The sides as the layout generator draws a candidate, every finger an
+# instance of its own, and as the schematic draws it, one instance of the
+# whole width in its fingers
+proc asaro::sizing::drawn_sides {candidate view} {
+    set result {}
+    foreach {key names} {pair {MP1 MP2} mirror {MN1 MN2}} {
+        lassign [dict get $candidate $key] w l nf
+        if {$view eq "extracted"} {
+            set instances [lrepeat $nf [list $w $l 1]]
+        } else {
+            set instances [list [list [expr {$w * $nf}] $l $nf]]
+        }
+        foreach name $names {
+            dict set result $name $instances
+        }
+    }
+    return $result
+}
+
+# Sides in a form that compares, each instance rounded to 1 nm and sorted
+proc asaro::sizing::same_sides {one other} {
+    set forms {}
+    foreach sides [list $one $other] {
+        lappend forms [dict map {side instances} $sides {
+            lsort [lmap instance $instances {
+                lassign $instance w l fingers
+                list [number $w] [number $l] $fingers
+            }]
+        }]
+    }
+    foreach side {MP1 MP2 MN1 MN2} {
+        if {[dict get [lindex $forms 0] $side] ne [dict get [lindex $forms 1] $side]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Pair-difference sigma of the law for a device of several instances in
+# parallel. Each instance carries its share of the current, taken as its W/L,
+# so the variances add weighted by the square of that share. Equal instances
+# give law_sigma's figure for the device drawn that way.
+proc asaro::sizing::instances_sigma {law instances} {
+    set total 0.0
+    foreach instance $instances {
+        lassign $instance w l
+        set total [expr {$total + double($w) / $l}]
+    }
+    set variance 0.0
+    foreach instance $instances {
+        lassign $instance w l fingers
+        set share [expr {$w / double($l) / $total}]
+        set variance [expr {$variance + $share**2 * [asaro::fit::law_sigma $law $w $l 1 $fingers]**2}]
+    }
+    return [expr {sqrt($variance)}]
+}
+
+# Pair-difference sigmas {dVT in mV, dbeta/beta in percent} of two sides of
+# unequal instances: each side's own pair sigma is what two copies of it
+# give, so the pair's variance is the mean of the two. dbeta/beta is "" where
+# not modelled.
+proc asaro::sizing::sides_sigmas {coefficients polarity one other temperature} {
+    set sigmas {}
+    foreach name {A_VT A_beta} {
+        set law [coefficient $coefficients $polarity $name $temperature]
+        if {$law eq ""} {
+            lappend sigmas ""
+            continue
+        }
+        lappend sigmas [expr {sqrt(([instances_sigma $law $one]**2 + [instances_sigma $law $other]**2) / 2.0)}]
+    }
+    return $sigmas
+}
+
+# Offset sigma in mV of the sides of a netlist at one Monte Carlo corner, with
+# the gm/ID values that predict gives for the sizes
+proc asaro::sizing::sides_offset {context predicted sides corner} {
+    set temperature [dict get [asaro::limits::corner [dict get $context limits] $corner] temp]
+    set coefficients [dict get $context coefficients]
+    set pair [sides_sigmas $coefficients pmos [dict get $sides MP1] [dict get $sides MP2] $temperature]
+    set mirror [sides_sigmas $coefficients nmos [dict get $sides MN1] [dict get $sides MN2] $temperature]
+    return [offset_sigma $pair $mirror [dict get $predicted pair $corner gm_id] [dict get $predicted mirror $corner gm_id]]
 }
 
 proc asaro::sizing::thermal {temperature} {
@@ -1028,7 +1275,7 @@ proc asaro::sizing::table {header rows} {
     return [join $lines \n]
 }
 
-proc asaro::sizing::report_text {result command attempts {hot ""}} {
+proc asaro::sizing::report_text {result command attempts {hot ""} {netlists ""}} {
     use [dict get $result context]
     set kit [dict get $result kit]
     set context [dict get $result context]
@@ -1140,8 +1387,11 @@ proc asaro::sizing::report_text {result command attempts {hot ""}} {
         and the current-factor terms over the pair's gm/ID. Each term is the pair-difference sigma of the\
         kit's law (the report \"Matching coefficients\") at the fitted temperature nearest to each corner,\
         for the device drawn as one instance a finger, as the extracted layout holds it. At 25 C,\
-        [join $terms {; }]." ""
+        [join $terms {; }].[spreads_text $coefficients]" ""
     lappend out {*}[check_text $result] ""
+    if {$netlists ne ""} {
+        lappend out {*}$netlists ""
+    }
 
     # Range and delay by corner
     lappend out "Range and delay at every corner" "-------------------------------" ""
@@ -1266,6 +1516,159 @@ proc asaro::sizing::hot_text {kit sizes_path context} {
     return $out
 }
 
+# The instances of one side in words, equal ones counted together
+proc asaro::sizing::instances_text {instances} {
+    set counts {}
+    foreach instance $instances {
+        lassign $instance w l fingers
+        dict incr counts [list [number $w] [number $l] $fingers]
+    }
+    set parts {}
+    dict for {instance count} $counts {
+        lassign $instance w l fingers
+        set what [expr {$count == 1 ? "one instance" : "$count instances"}]
+        lappend parts "$what of $w x $l um[expr {$fingers > 1 ? " in $fingers fingers" : ""}]"
+    }
+    return [join $parts " and "]
+}
+
+# The netlists that make mc400 simulates, in the build folder
+proc asaro::sizing::netlist_paths {kit} {
+    set root [asaro::kit::root]
+    return [dict create \
+        extracted [file join $root build signoff threshold_comparator_$kit netlists threshold_comparator.spice] \
+        schematic [file join $root build $kit threshold_comparator.spice]]
+}
+
+# The sides of one view: read from its netlist where that is there and holds
+# the instances that the sizes give, else as the generators draw the sizes.
+# Returns {sides source}, source one of read, missing or other.
+proc asaro::sizing::view_sides {kit candidate view path} {
+    set drawn [drawn_sides $candidate $view]
+    if {![file exists $path]} {
+        return [list $drawn missing]
+    }
+    set read [netlist_sides $kit $path]
+    if {![same_sides $read $drawn]} {
+        return [list $drawn other]
+    }
+    return [list $read read]
+}
+
+# The offset predicted for the instances of the extracted layout at every
+# Monte Carlo corner and of the schematic at tt, against make mc400 on these
+# sizes where it has run on them
+proc asaro::sizing::netlist_text {result sizes_path {paths ""}} {
+    use [dict get $result context]
+    set kit [dict get $result kit]
+    set context [dict get $result context]
+    set predicted [dict get $result predicted]
+    set chosen [dict get $result chosen]
+    set root [asaro::kit::root]
+    if {$paths eq ""} {
+        set paths [netlist_paths $kit]
+    }
+
+    # Instances of each view
+    set read {}
+    set notes {}
+    foreach view {extracted schematic} {
+        set path [dict get $paths $view]
+        lassign [view_sides $kit $chosen $view $path] sides($view) source
+        set shown ``[string map [list $root/ ""] $path]``
+        set rule [dict get {extracted "the layout generator's rule of one instance a finger"
+            schematic "the schematic writer's rule of one instance of the whole width"} $view]
+        switch $source {
+            read {
+                lappend read $shown
+            }
+            missing {
+                lappend notes "The $view netlist ($shown) was not there when this report was written, so the\
+                    prediction takes $rule."
+            }
+            other {
+                lappend notes "The $view netlist ($shown) was made from other sizes, so the prediction takes $rule."
+            }
+        }
+    }
+    if {[llength $read] > 0} {
+        set notes [linsert $notes 0 "The instances were read from [join $read { and }]."]
+    }
+    set title "Offset of the simulated netlists"
+    set out [list $title [string repeat - [string length $title]] ""]
+    lappend out "``make mc400`` runs the offset bench on the extracted layout at the five Monte Carlo corners and on\
+        the schematic at tt, and the two netlists draw the devices differently. The extracted layout holds every\
+        finger as an instance of its own, for each pair side [instances_text [dict get $sides(extracted) MP1]]\
+        and for each mirror side [instances_text [dict get $sides(extracted) MN1]]. The schematic holds\
+        [instances_text [dict get $sides(schematic) MP1]] for each pair side and\
+        [instances_text [dict get $sides(schematic) MN1]] for each mirror side. [join $notes { }]\
+        The prediction takes the law for those instances, each instance with draws of its own."
+
+    # How much the split matters, on the pair's current factor
+    set law [coefficient [dict get $context coefficients] pmos A_beta 25]
+    if {$law ne "" && [dict get $law form] eq "propagated"} {
+        set split [instances_sigma $law [dict get $sides(extracted) MP1]]
+        set whole [instances_sigma $law [dict get $sides(schematic) MP1]]
+        lappend out "" "In the propagated law the split matters, because the W and L draws of k instances\
+            average to 1/sqrt(k) while one instance of many fingers takes a single draw of each. At 25 C the\
+            pair's dbeta/beta is [fixed $whole 3] % as the schematic draws it and [fixed $split 3] % as the\
+            extracted layout draws it."
+    }
+    lappend out ""
+
+    # Prediction against the run
+    set rows {}
+    foreach corner [dict get $context monte_carlo] {
+        lappend rows [list extracted $corner [sides_offset $context $predicted $sides(extracted) $corner]]
+    }
+    lappend rows [list schematic tt [sides_offset $context $predicted $sides(schematic) tt]]
+    set mc400 [file join $root results mc400 $kit.csv]
+    if {[catch {asaro::mc400::read $mc400 $sizes_path} table options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {ASARO MC400}} {
+            fail "400-sample table: $table"
+        }
+        lappend out "``make mc400`` has not run on these sizes yet, so the predictions stand alone." "" \
+            [table {Netlist Corner "Predicted sigma (mV)"} [lmap row $rows {
+                lassign $row view corner sigma
+                list $view $corner [fixed $sigma 3]
+            }]]
+        return $out
+    }
+    set cells {}
+    foreach row $rows {
+        lassign $row view corner sigma
+        set measured [dict get $table rows $view $corner]
+        set failed [dict get $measured samples_failed]
+        lappend cells [list $view $corner [fixed $sigma 3] \
+            "[format %.3f [dict get $measured sigma_mv]][expr {$failed > 0 ? " ($failed failed)" : ""}]" \
+            [fixed [expr {$sigma / [dict get $measured sigma_mv]}] 3]]
+    }
+    set samples [dict get $table rows extracted tt samples]
+    lappend out "The measured sigmas come from ``[dict get $table made_by]`` on these sizes, $samples samples at\
+        each corner (seed [dict get $table seed])." "" \
+        [table {Netlist Corner "Predicted sigma (mV)" "make mc400 (mV)" "Predicted/measured"} $cells]
+    return $out
+}
+
+# The W and L terms of the propagated law in words, where a law of the kit takes it
+proc asaro::sizing::spreads_text {coefficients} {
+    foreach polarity {pmos nmos} {
+        foreach name {A_VT A_beta} {
+            set law [coefficient $coefficients $polarity $name 25]
+            if {$law eq "" || [dict get $law form] ne "propagated"} {
+                continue
+            }
+            lassign [dict get $law sensitivities] - - table
+            set row [lindex [dict values $table] 0]
+            return " In the propagated law each instance adds the shifts that its own draws of W and L\
+                ([number [dict get $row sigma_w_nm]] nm and [number [dict get $row sigma_l_nm]] nm at one sigma)\
+                make in VT and beta, by the sensitivities of the committed sensitivity table at the instance's\
+                geometry."
+        }
+    }
+    return ""
+}
+
 # A law in words: its form and coefficients, an unresolved term at its bound
 proc asaro::sizing::law_text {law} {
     set names {area A width B_W length B_L}
@@ -1273,15 +1676,20 @@ proc asaro::sizing::law_text {law} {
     dict for {name value} [dict get $law coefficients] {
         lappend parts "[dict get $names $name] = [format %.3g $value]"
     }
+    if {[dict get $law form] eq "propagated"} {
+        return "propagated law with [join $parts {, }] and W and L terms from the kit's own spreads and sensitivities"
+    }
     set form [dict get {area "area law" factor "factor form of the model text" additive "additive law"} \
         [dict get $law form]]
     return "$form with [join $parts {, }]"
 }
 
 # The law's sigma at the chosen pair and mirror against a deck of pairs of
-# exactly those devices, one instance a side. Returns rows {device geometry
-# coefficient law deck drawn}: the law and the deck for one instance of the whole
-# device, and the law for one instance a finger, as the prediction takes it.
+# exactly those devices, one instance a side. Returns a dict of rows {device
+# geometry coefficient law deck drawn}, the law and the deck for one instance
+# of the whole device and the law for one instance a finger, as the prediction
+# takes it, and simulated, the geometries whose sensitivities the check
+# simulated itself.
 # The decks draw with the fit's seed of their geometry moved up by 30000, beyond
 # every seed of the fit's MOS and bipolar decks, so that they share no draws.
 proc asaro::sizing::law_check {context chosen} {
@@ -1298,11 +1706,13 @@ proc asaro::sizing::law_check {context chosen} {
             [expr {[asaro::pairs::seed 1 $polarity $width $l] + 30000}]]
         lappend devices [list $polarity $width $l $nf]
     }
+    set coefficients [dict get $context coefficients]
+    lassign [check_sensitivities $kit $coefficients $devices $temperature] coefficients simulated
     set rows {}
     foreach record [asaro::fit::measure $items] device $devices {
         lassign $device polarity width l nf
         foreach {name field} {A_VT sigma_dvt_mv A_beta sigma_dbeta_pct} {
-            set law [coefficient [dict get $context coefficients] $polarity $name $temperature]
+            set law [coefficient $coefficients $polarity $name $temperature]
             if {$law eq ""} {
                 continue
             }
@@ -1311,12 +1721,57 @@ proc asaro::sizing::law_check {context chosen} {
                 [asaro::fit::law_sigma $law $width $l $nf]]
         }
     }
-    return $rows
+    return [dict create rows $rows simulated $simulated]
+}
+
+# The committed sensitivity table holds the finger widths of the grid, but a
+# whole device drawn in the pair deck's fingers may have a finger width off
+# the grid (a 4 um mirror is one finger of 4 um). The check then simulates
+# that geometry's sensitivities and adds them to the laws it takes. Returns
+# the coefficients and the geometries {polarity w l fingers} simulated.
+proc asaro::sizing::check_sensitivities {kit coefficients devices temperature} {
+    set missing {}
+    foreach device $devices {
+        lassign $device polarity width l
+        foreach name {A_VT A_beta} {
+            set law [coefficient $coefficients $polarity $name $temperature]
+            if {$law eq "" || [dict get $law form] ne "propagated"} {
+                continue
+            }
+            lassign [dict get $law sensitivities] - - table - - fitted
+            set fingers [asaro::pairs::fingers [asaro::kit::device $kit $polarity] $width]
+            if {[catch {asaro::sensitivity::row $table $polarity $width $l $fingers $fitted}]} {
+                set request [list $polarity $width $l $fingers $fitted]
+                if {$request ni $missing} {
+                    lappend missing $request
+                }
+            }
+        }
+    }
+    if {[llength $missing] == 0} {
+        return [list $coefficients {}]
+    }
+
+    set added [asaro::sensitivity::table [asaro::sensitivity::measure $kit $missing]]
+    foreach device $devices {
+        set polarity [lindex $device 0]
+        foreach name {A_VT A_beta} {
+            dict for {fitted law} [dict get $coefficients $polarity $name] {
+                if {$law eq "" || [dict get $law form] ne "propagated"} {
+                    continue
+                }
+                set command [dict get $law sensitivities]
+                lset command 2 [dict merge [lindex $command 2] $added]
+                dict set coefficients $polarity $name $fitted sensitivities $command
+            }
+        }
+    }
+    return [list $coefficients [lmap request $missing {lrange $request 0 3}]]
 }
 
 proc asaro::sizing::check_text {result} {
     set rows {}
-    foreach row [dict get $result check] {
+    foreach row [dict get $result check rows] {
         lassign $row device geometry name law deck drawn
         lassign $geometry w l nf
         set unit [expr {$name eq "A_VT" ? "mV" : "%"}]
@@ -1328,8 +1783,22 @@ proc asaro::sizing::check_text {result} {
         "The kit's law is fitted at the fit and edge geometries, so at the chosen pair and mirror we compare it\
         with a deck of $pairs pairs of exactly those devices at [setting check_temperature] C, one instance a\
         side, with seeds of their own. The error is the law less the deck, over the deck. The last column is\
-        the law for the device drawn as one instance a finger, which the offset model takes." "" \
+        the law for the device drawn as one instance a finger, which the offset model takes.[simulated_text $result]" "" \
         [table [list Device Geometry Sigma "Law, one instance" "Deck of $pairs pairs" Error "Law, one instance a finger"] $rows]]
+}
+
+# The geometries whose sensitivities the law check simulated itself
+proc asaro::sizing::simulated_text {result} {
+    set simulated [dict get $result check simulated]
+    if {[llength $simulated] == 0} {
+        return ""
+    }
+    set names [lmap entry $simulated {
+        lassign $entry polarity w l fingers
+        format "%s x %s um in %s" [number $w] [number $l] [expr {$fingers == 1 ? "one finger" : "$fingers fingers"}]
+    }]
+    return " The committed sensitivity table holds no row for [join $names { and }], as the deck draws it,\
+        so the tool simulated its sensitivities for the column \"Law, one instance\"."
 }
 
 # Candidate of a sizes dictionary read by asaro::sizes::read, for predictions
@@ -1420,8 +1889,9 @@ proc asaro::sizing::write {result command folder report} {
 
     set attempts [attempts_text [file join $root designs threshold_comparator [dict get $result kit] attempts.csv]]
     set hot [hot_text [dict get $result kit] $sizes_path [dict get $result context]]
+    set netlists [netlist_text $result $sizes_path]
     set channel [open $report w]
-    puts -nonewline $channel [report_text $result $command $attempts $hot]
+    puts -nonewline $channel [report_text $result $command $attempts $hot $netlists]
     close $channel
     return [list $sizes_path $report]
 }

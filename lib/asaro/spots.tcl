@@ -29,6 +29,11 @@ namespace eval asaro::spots {
     # sampling error of a sigma at 400 pairs is 3.5 percent, and a fifth digit of
     # the tables rounded the other way on another machine is 0.01 percent at worst.
     variable tolerance 0.05
+
+    # A sensitivity draws nothing at random, so it must come back to the digits
+    # of the table: within 1e-4 of its value, or 1e-5 in its own unit where the
+    # value lies near zero (the VT slope with W of a wide device)
+    variable sensitivity_tolerance {relative 1e-4 absolute 1e-5}
 }
 
 # Every spot of a kit as {path device geometry item}, the item as measure takes it
@@ -151,10 +156,65 @@ proc asaro::spots::misses {kit rows} {
     return $misses
 }
 
+# The sensitivity decks of the kit's MOS spots at the spots' temperature, where
+# the kit's law propagates W and L draws, as {spot row ...}
+proc asaro::spots::measure_sensitivities {kit} {
+    variable spots
+    variable temperature
+    if {![asaro::sensitivity::needed $kit]} {
+        return {}
+    }
+    set found {}
+    set requests {}
+    foreach polarity {nmos pmos} {
+        set device [asaro::kit::device $kit $polarity]
+        dict for {path geometry} [dict get $spots $kit mos] {
+            lassign $geometry w l
+            lappend found [list $path $polarity $geometry]
+            lappend requests [list $polarity $w $l [asaro::pairs::fingers $device $w] $temperature]
+        }
+    }
+    set result {}
+    foreach spot $found row [asaro::sensitivity::measure $kit $requests] {
+        lappend result $spot $row
+    }
+    return $result
+}
+
+# Each sensitivity spot against the committed table, a row a figure in the
+# form of compare. A geometry that the table lacks is a failed row.
+proc asaro::spots::compare_sensitivities {measured table} {
+    variable sensitivity_tolerance
+    set rows {}
+    foreach {spot row} $measured {
+        lassign $spot path device geometry
+        set key [list $device [expr {double([dict get $row w_um])}] [expr {double([dict get $row l_um])}] \
+            [dict get $row fingers] [expr {double([dict get $row temperature_c])}]]
+        if {![dict exists $table $key]} {
+            lappend rows [list $path $device $geometry row "" "" "" 0]
+            continue
+        }
+        dict for {figure expected} [dict get $table $key] {
+            set value [dict get $row $figure]
+            set allowed [expr {max([dict get $sensitivity_tolerance relative] * abs($expected),
+                                   [dict get $sensitivity_tolerance absolute])}]
+            set difference [expr {$expected == 0 ? "" : 100.0 * ($value - $expected) / abs($expected)}]
+            lappend rows [list $path $device $geometry $figure $expected $value $difference \
+                [expr {abs($value - $expected) <= $allowed}]]
+        }
+    }
+    return $rows
+}
+
 # Simulates the spots of a kit and compares them with the committed tables in
-# folder, as {rows misses}
+# folder, the sigmas and, where the kit's law needs them, the sensitivities, as
+# {rows misses}
 proc asaro::spots::check {kit folder {progress ""}} {
     set committed [asaro::fit::committed $kit $folder]
     set rows [compare [measure $kit $progress] $committed]
+    if {[asaro::sensitivity::needed $kit]} {
+        lappend rows {*}[compare_sensitivities [measure_sensitivities $kit] \
+            [asaro::sensitivity::read $kit $folder]]
+    }
     return [list $rows [misses $kit $rows]]
 }

@@ -67,7 +67,7 @@ The project runs on a Debian machine with these tools on the PATH and the kits u
 | `lib/asaro/` | the Tcl package: kit table, limits reader, sizes reader, instance list, schematic and bench writers, ngspice runner and pool, model scan, MOS and bipolar pair decks, sensitivity decks, fit, spot check and matching report, gm/ID tables, sizing tool and the 400-sample run |
 | `layout/` | Magic Tcl layout generator, its footprint procedure, and one file of layers and rules for each kit |
 | `designs/threshold_comparator/KIT/` | sizes, generated schematic, symbol and benches |
-| `results/matching/` | coefficient and sigma tables from `make fit`, the refits at other seeds from `make refit`, and the speed figures from `make bench-fit` |
+| `results/matching/` | coefficient, sigma and SG13G2 sensitivity tables and the SKY130 threshold shares from `make fit`, the refits at other seeds from `make refit`, and the speed figures from `make bench-fit` |
 | `results/mc400/` | offset sigmas of the 400-sample run from `make mc400`, with the sizes it ran on, and on SG13G2 the worst output-high level and rising delay at ff and 125 C |
 | `signoff/` | sign-off configurations, locked limits copies and `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written for the tests), `fixtures/` (files from elsewhere) and `faults/` |

@@ -39,6 +39,10 @@ Every figure below comes from the log of `.ci/run` on a clean clone with an empt
 | ce783c6 | 8 | 357 s | 111 s (spots) | 50 + 37 s, 44 + 13 s | 100 s |
 | df09db3 | 2 | 787 s | 224 s (spots) | 204 + 45 s, 185 + 21 s | 106 s |
 | df09db3 | 8 | 323 s | 91 s (spots) | 52 + 33 s, 44 + 15 s | 87 s |
+| 73f20de | 2 | 801 s | 232 s (spots) | 198 + 53 s, 161 + 27 s | 128 s |
+| 73f20de | 8 | 339 s | 89 s (spots) | 48 + 37 s, 39 + 15 s | 109 s |
+
+At 73f20de the spot check also simulates the sensitivities of the SG13G2 spots again, and the tcltest suite holds 361 tests where it held 321, among them the tests of the propagated law.
 
 Before the cut the run spent its time in three places. The fit cache simulated every fit, edge and held-out geometry of both kits at 25 C (755 s for SKY130 and 143 s for SG13G2 on two cores). The benches found each trip point with 602 DC points, and under the HSPICE compatibility that sign-off sets on SKY130 every point is a fresh operating point, so a SKY130 offset run took 3.3 s of which the models took 0.4 s. The common-mode bench walked its grid one probe a step. The report "Searches of the benches" gives the trip search and the common-mode bisection that replaced them, with their figures against the old ones. CI now fits 60 minutes on two cores with room for the checks still to come.
 

@@ -45,29 +45,17 @@ test report-1.4 {a kit table of the format before the free fit is refused, namin
         [join [lrepeat [llength $columns] 1] ,]]] [asaro::report::kit_columns]
 } -returnCodes error -match glob -result {*nokit_old.csv has no column law_free_scale_w: run make fit again}
 
-# A sensitivity table of one row, with the given cells in place of the default ones
-proc sensitivity_table {name args} {
-    set row [dict create kit nokit device nokit_nmos w_um 1 l_um 1 fingers 1 temperature_c 25]
-    foreach figure $asaro::sensitivity::figures {
-        dict set row $figure 1
+# The report reads the sensitivity table through the module's own reader
+test report-1.5 {a sensitivity table without one of its figures, or with one that is no number, is refused} -body {
+    set cases [file join $root tests cases sensitivities]
+    set found {}
+    foreach name {no_column garbled} {
+        catch {asaro::report::read_sensitivities sg13g2 [file join $cases $name]} message
+        lappend found [string map [list [file join $cases $name] CASE] $message]
     }
-    foreach {column value} $args {
-        if {$value eq "-"} {
-            dict unset row $column
-        } else {
-            dict set row $column $value
-        }
-    }
-    write_table $name [list {# made by: test} [join [dict keys $row] ,] [join [dict values $row] ,]]
-}
-
-test report-1.5 {a sensitivity table without one of its figures is refused} -body {
-    asaro::report::read_sensitivities [sensitivity_table nokit_sensitivities.csv s_beta_area -]
-} -returnCodes error -match glob -result {*nokit_sensitivities.csv has no column s_beta_area: run make fit again}
-
-test report-1.6 {a sensitivity figure that is no number is refused, naming its line} -body {
-    asaro::report::read_sensitivities [sensitivity_table nokit_sensitivities.csv s_vt_l_mv_nm nan?]
-} -returnCodes error -match glob -result {line 3 of *nokit_sensitivities.csv has s_vt_l_mv_nm 'nan?', which is not a number}
+    join $found \n
+} -result {line 3 of CASE/sg13g2_sensitivities.csv has no column s_beta_area
+line 4 of CASE/sg13g2_sensitivities.csv has s_beta_l_pct_nm '-0.0124x4381', which is not a valid value there}
 
 # Held-out acceptance of the kit's law
 

@@ -1058,16 +1058,8 @@ proc asaro::fit::kit {kit args} {
 
     set sensitivities [dict get $options -sensitivities]
     if {$sensitivities eq "" && [asaro::sensitivity::needed $kit]} {
-        set requests {}
-        foreach request [asaro::sensitivity::requests $kit $temperatures] {
-            lassign $request polarity w l
-            foreach group $wanted {
-                if {[list $w $l] in [dict get $groups $group] && $request ni $requests} {
-                    lappend requests $request
-                }
-            }
-        }
-        set sensitivities [asaro::sensitivity::table [asaro::sensitivity::measure $kit $requests]]
+        set sensitivities [asaro::sensitivity::table [asaro::sensitivity::measure $kit \
+            [asaro::sensitivity::requests $kit $temperatures $wanted]]]
     }
     set sensitivity [expr {$sensitivities eq "" ? "" : [list asaro::sensitivity::shifts $kit $sensitivities]}]
 

@@ -265,23 +265,11 @@ proc asaro::report::kit_columns {} {
     return $columns
 }
 
-# The sensitivity table of a kit, every figure a number. Returns {command rows}.
-proc asaro::report::read_sensitivities {path} {
-    set numbers [concat w_um l_um temperature_c $asaro::sensitivity::figures]
-    lassign [read_csv $path [concat kit device fingers $numbers]] command rows
-    set number 2
-    foreach row $rows {
-        incr number
-        foreach column $numbers {
-            if {![string is double -strict [dict get $row $column]]} {
-                error "line $number of $path has $column '[dict get $row $column]', which is not a number"
-            }
-        }
-        if {![string is integer -strict [dict get $row fingers]]} {
-            error "line $number of $path has fingers '[dict get $row fingers]', which is not a whole number"
-        }
-    }
-    return [list $command $rows]
+# The sensitivity table of a kit in folder, checked by the reader that the fit
+# and the sizing use. Returns {command rows}.
+proc asaro::report::read_sensitivities {kit folder} {
+    asaro::sensitivity::read $kit $folder
+    return [read_csv [file join $folder ${kit}_sensitivities.csv]]
 }
 
 # doc/matching.rst and its plots from results/matching
@@ -298,7 +286,7 @@ proc asaro::report::matching {root kits} {
         dict set runs $kit table $command
         lappend commands $command
         if {[llength [select $coefficients law propagated]] > 0} {
-            dict set sensitivities $kit [read_sensitivities [file join $results ${kit}_sensitivities.csv]]
+            dict set sensitivities $kit [read_sensitivities $kit $results]
         }
     }
 

@@ -84,60 +84,63 @@ proc asaro::sensitivity::deck {kit polarity w l fingers temperature} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "a device has one finger or more, not '$fingers'"
     }
-    set entry [asaro::kit::get $kit]
-    set scale [dict get $entry scale]
     set drawn [drawn $kit $polarity]
-    set sign [expr {$polarity eq "pmos" ? -1 : 1}]
-    set drain $asaro::pairs::drain
-    set supply [dict get $entry supply]
-    set name [dict get $device name]
-
     set dw [expr {[dict get $drawn sigma_w] / 1000.0}]
     set dl [expr {[dict get $drawn sigma_l] / 1000.0}]
-    set variants [list nominal $w $l wup [expr {$w + $dw}] $l wdown [expr {$w - $dw}] $l \
-        lup $w [expr {$l + $dl}] ldown $w [expr {$l - $dl}]]
-    set alters {}
+    set variants [list nominal $w $l {} wup [expr {$w + $dw}] $l {} wdown [expr {$w - $dw}] $l {} \
+        lup $w [expr {$l + $dl}] {} ldown $w [expr {$l - $dl}] {}]
     foreach class {threshold current_factor} {
-        set parameter [dict get $drawn $class]
         set nominal [expr {$class eq "threshold" ? 0.0 : 1.0}]
         foreach side {up down} sense {1 -1} {
-            lappend variants ${class}_$side $w $l
-            lappend alters [format "alter @%s.x%s_%s.%s\[%s\] = %.6g" [string index [dict get $device instance] 0] \
-                $class $side [dict get $device instance] $parameter \
+            lappend variants ${class}_$side $w $l [list [dict get $drawn $class] \
                 [expr {$nominal + $sense * [dict get $steps $class]}]]
         }
     }
+    return [variants_deck $kit $polarity $fingers $temperature $variants sensitivities.txt \
+        "Sensitivities of [dict get $device name] at $w x $l um in $fingers fingers and $temperature C on $kit"]
+}
 
+# The deck of one device in several variants on the nominal model, all on one
+# gate sweep with the drain of each at the pair decks' voltage. Each variant is
+# {name w l alter}, alter being {} or {parameter value} to set on the model's
+# own instance inside the kit's subckt, which the nominal text fixes.
+proc asaro::sensitivity::variants_deck {kit polarity fingers temperature variants table title} {
+    set entry [asaro::kit::get $kit]
+    set device [asaro::kit::device $kit $polarity]
+    set scale [dict get $entry scale]
+    set sign [expr {$polarity eq "pmos" ? -1 : 1}]
+    set instance [dict get $device instance]
     set netlist [list ".temp $temperature" "vg g 0 0"]
+    set alters {}
     set vectors {}
-    foreach {variant width length} $variants {
+    foreach {variant width length alter} $variants {
         set size [format "w=%.6g%s l=%.6g%s" $width $scale $length $scale]
         if {$fingers > 1} {
             append size " ng=$fingers"
         }
-        lappend netlist "x$variant d$variant g 0 0 $name $size" "vd$variant d$variant 0 [expr {$sign * $drain}]"
+        lappend netlist "x$variant d$variant g 0 0 [dict get $device name] $size" \
+            "vd$variant d$variant 0 [expr {$sign * $asaro::pairs::drain}]"
         lappend vectors "i(vd$variant)"
+        if {[llength $alter] == 2} {
+            lappend alters [format "alter @%s.x%s.%s\[%s\] = %.6g" [string index $instance 0] $variant $instance \
+                {*}$alter]
+        }
     }
     set control [list {*}$alters "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
-        "dc vg 0 [expr {$sign * $supply}] [expr {$sign * $asaro::pairs::step}]" \
-        "wrdata sensitivities.txt [join $vectors]"]
-    set title "Sensitivities of $name at $w x $l um in $fingers fingers and $temperature C on $kit"
+        "dc vg 0 [expr {$sign * [dict get $entry supply]}] [expr {$sign * $asaro::pairs::step}]" \
+        "wrdata $table [join $vectors]"]
     set models [list [lindex [dict get $entry models] 0] [dict get [dict get $entry sections] tt]]
     return [asaro::ngspice::deck $title 1 $models $netlist $control]
 }
 
-# The figures of one deck's table: VT and beta at the nominal model, and each
-# sensitivity by its central difference
-proc asaro::sensitivity::extract {kit polarity table} {
-    variable steps
-    set drawn [drawn $kit $polarity]
-    set names [dict keys $table]
-    set gates [lmap value [dict get $table [lindex $names 0]] {expr {abs($value)}}]
+# VT and beta of each variant named, from the table of a variants deck, as a
+# dict of {vt beta}
+proc asaro::sensitivity::variant_figures {table variants} {
+    set gates [lmap value [dict get $table [lindex [dict keys $table] 0]] {expr {abs($value)}}]
     set measured {}
-    foreach variant {nominal wup wdown lup ldown threshold_up threshold_down current_factor_up
-                     current_factor_down} {
+    foreach variant $variants {
         if {![dict exists $table i(vd$variant)]} {
-            error "the sensitivity table has no current of $variant"
+            error "the table has no current of $variant"
         }
         set currents [lmap value [dict get $table i(vd$variant)] {expr {abs($value)}}]
         if {[catch {asaro::pairs::device $gates $currents} result]} {
@@ -145,6 +148,16 @@ proc asaro::sensitivity::extract {kit polarity table} {
         }
         dict set measured $variant $result
     }
+    return $measured
+}
+
+# The figures of one deck's table: VT and beta at the nominal model, and each
+# sensitivity by its central difference
+proc asaro::sensitivity::extract {kit polarity table} {
+    variable steps
+    set drawn [drawn $kit $polarity]
+    set measured [variant_figures $table {nominal wup wdown lup ldown threshold_up threshold_down
+        current_factor_up current_factor_down}]
     lassign [dict get $measured nominal] vt beta
 
     set result [dict create vt_v $vt beta_a_v2 $beta]
@@ -202,22 +215,28 @@ proc asaro::sensitivity::measure {kit requests {progress ""}} {
 
 # Every geometry that the table must hold for a kit: each geometry of the fit's
 # groups in the fingers of its pair deck, and each finger width and length of
-# the gm/ID grid as one finger, which the sizing tool draws one instance apiece
-proc asaro::sensitivity::requests {kit temperatures} {
+# the gm/ID grid as one finger, which the sizing tool draws one instance apiece.
+# Where groups are named, the geometries of those groups alone.
+proc asaro::sensitivity::requests {kit temperatures {groups ""}} {
     set requests {}
     set seen {}
     foreach polarity {nmos pmos} {
         set device [asaro::kit::device $kit $polarity]
         set geometries {}
         dict for {group members} $asaro::fit::groups {
+            if {$groups ne "" && $group ni $groups} {
+                continue
+            }
             foreach geometry $members {
                 lassign $geometry w l
                 lappend geometries [list $w $l [asaro::pairs::fingers $device $w]]
             }
         }
-        foreach w [dict get $device widths] {
-            foreach l [dict get $device lengths] {
-                lappend geometries [list $w $l 1]
+        if {$groups eq ""} {
+            foreach w [dict get $device widths] {
+                foreach l [dict get $device lengths] {
+                    lappend geometries [list $w $l 1]
+                }
             }
         }
         foreach geometry $geometries {
@@ -383,29 +402,10 @@ proc asaro::sensitivity::table {rows} {
 proc asaro::sensitivity::share_deck {kit polarity w l fingers temperature} {
     variable steps
     set device [asaro::pairs::check $kit $polarity $w $l]
-    set entry [asaro::kit::get $kit]
-    set scale [dict get $entry scale]
-    set sign [expr {$polarity eq "pmos" ? -1 : 1}]
-    set name [dict get $device name]
-    set size [format "w=%.6g%s l=%.6g%s" $w $scale $l $scale]
-    if {$fingers > 1} {
-        append size " ng=$fingers"
-    }
-    set netlist [list ".temp $temperature" "vg g 0 0"]
-    set alters {}
-    set vectors {}
-    foreach side {up down} sense {1 -1} {
-        lappend netlist "x$side d$side g 0 0 $name $size" "vd$side d$side 0 [expr {$sign * $asaro::pairs::drain}]"
-        lappend alters [format "alter @%s.x%s.%s\[delvto\] = %.6g" [string index [dict get $device instance] 0] \
-            $side [dict get $device instance] [expr {$sense * [dict get $steps threshold]}]]
-        lappend vectors "i(vd$side)"
-    }
-    set control [list {*}$alters "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
-        "dc vg 0 [expr {$sign * [dict get $entry supply]}] [expr {$sign * $asaro::pairs::step}]" \
-        "wrdata shares.txt [join $vectors]"]
-    set title "Share of a threshold shift in VT of $name at $w x $l um and $temperature C on $kit"
-    set models [list [lindex [dict get $entry models] 0] [dict get [dict get $entry sections] tt]]
-    return [asaro::ngspice::deck $title 1 $models $netlist $control]
+    set step [dict get $steps threshold]
+    return [variants_deck $kit $polarity $fingers $temperature \
+        [list up $w $l [list delvto $step] down $w $l [list delvto [expr {-$step}]]] shares.txt \
+        "Share of a threshold shift in VT of [dict get $device name] at $w x $l um and $temperature C on $kit"]
 }
 
 # The share at every geometry of the fit's groups at one temperature, or at
@@ -439,16 +439,11 @@ proc asaro::sensitivity::shares {kit temperature {progress ""} {geometries ""}} 
         lassign $request polarity group w l fingers
         set folder [lindex $run 0]
         set table [asaro::ngspice::read_table [file join $folder shares.txt] [asaro::pairs::rows $kit]]
-        set gates [lmap value [dict get $table [lindex [dict keys $table] 0]] {expr {abs($value)}}]
-        set found {}
-        foreach side {up down} {
-            set currents [lmap value [dict get $table i(vd$side)] {expr {abs($value)}}]
-            if {[catch {asaro::pairs::device $gates $currents} result]} {
-                error "shares in $folder: $side: $result"
-            }
-            lappend found [lindex $result 0]
+        if {[catch {variant_figures $table {up down}} measured]} {
+            error "shares in $folder: $measured"
         }
-        lassign $found up down
+        set up [lindex [dict get $measured up] 0]
+        set down [lindex [dict get $measured down] 0]
         lappend rows [dict create polarity $polarity group $group w_um $w l_um $l fingers $fingers \
             temperature_c $temperature s_vt_area [expr {abs($up - $down) / (2.0 * [dict get $steps threshold])}]]
     }

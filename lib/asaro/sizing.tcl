@@ -1412,7 +1412,10 @@ proc asaro::sizing::report_text {result command attempts {hot ""} {netlists ""}}
         steers in triode, so the bottom is VGS(mirror) + VSD - VSG(pair) - (1/(gm/ID)) ln(1/(1 - exp(-VSD/UT)))\
         with VSD = UT/4, the value that puts the feasibility sizes within 0.05 V of sign-off's figures.\
         The delay is the worse edge at common modes of [join [dict get $context common_modes] {, }] V with\
-        [expr {int(1000 * [setting overdrive])}] mV of overdrive into [expr {int([setting load] * 1e15)}] fF." ""
+        [expr {int(1000 * [setting overdrive])}] mV of overdrive into [expr {int([setting load] * 1e15)}] fF,\
+        both inputs driven by ideal voltage sources. A source resistance on ``inn`` adds to the delay, because the\
+        swing of n1 couples back onto ``inn`` through the gate-drain capacitance of MP2, so the reference must come\
+        from a low impedance." ""
 
     if {$attempts ne ""} {
         lappend out $attempts ""

@@ -2,7 +2,7 @@
 
 asaro-match is a Tcl tool for analog designers who want their own figures for a kit's mismatch. It learns the area-scaling matching coefficients of a PDK from the kit's own statistical models, sizes a micropower threshold comparator from them, and draws, signs off and hands over that comparator on SKY130 and SG13G2.
 
-The block is the threshold comparator, signed off on SKY130 and on SG13G2. On each kit it is sized by the tool from the fitted coefficients and the gm/ID tables of that kit (the reports "Sizing of the threshold comparator on SKY130" and "Sizing of the threshold comparator on SG13G2"), drawn by one Magic generator with a rules file for each kit, and judged by sign-off on the extracted layout at the nine corners of its limits file. The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". Beside the thesis's area coefficient, each MOS coefficient gets the law that the kit's model text gives, and that law is what the sizing tool predicts with. On SKY130 that is the area law or the text's own geometry factors. SG13G2 draws W and L of each instance beside its area terms, so there every draw is carried to VT and beta through the device's own sensitivity at its geometry, measured on the kit's nominal model, and only the area coefficient is fitted. Everything that is not built or not met yet is listed in `signoff/pending`.
+The block is the threshold comparator, signed off on SKY130 and on SG13G2. On each kit it is sized by the tool from the fitted coefficients and the gm/ID tables of that kit (the reports "Sizing of the threshold comparator on SKY130" and "Sizing of the threshold comparator on SG13G2"), drawn by one Magic generator with a rules file for each kit, and judged by sign-off on the extracted layout at the nine corners of its limits file. The comparator needs 100 nA sunk from `ibias`, the current of one bias unit, and every row is signed off at exactly that current. The block draws eight units, so its supply current rises with the bias and its delay grows as the bias falls. `out` is valid only while VDD is within 10 percent of its nominal value and the bias has settled. On SKY130 it can read high on a rising supply below 1.62 V, so a brown-out use must hold its result with a power-on reset. The matching fit covers both kits: A_VT and the current-factor term of sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sg13_lv_nmos and sg13_lv_pmos, and the A-factor of the collector current of npn13G2 and of SKY130's npn and pnp devices, at 25, 50, 75 and 100 C, in `results/matching/` and in the report "Matching coefficients". Beside the thesis's area coefficient, each MOS coefficient gets the law that the kit's model text gives, and that law is what the sizing tool predicts with. On SKY130 that is the area law or the text's own geometry factors. SG13G2 draws W and L of each instance beside its area terms, so there every draw is carried to VT and beta through the device's own sensitivity at its geometry, measured on the kit's nominal model, and only the area coefficient is fitted. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 

@@ -1414,7 +1414,7 @@ proc asaro::sizing::report_text {result command attempts {hot ""} {netlists ""}}
         The delay is the worse edge at common modes of [join [dict get $context common_modes] {, }] V with\
         [expr {int(1000 * [setting overdrive])}] mV of overdrive into [expr {int([setting load] * 1e15)}] fF,\
         both inputs driven by ideal voltage sources. A source resistance on ``inn`` adds to the delay, because the\
-        swing of n1 couples back onto ``inn`` through the gate-drain capacitance of MP2, so the reference must come\
+        swing of ``n1`` couples back onto ``inn`` through the gate-drain capacitance of ``MP2``, so the reference must come\
         from a low impedance." ""
 
     if {$attempts ne ""} {
